@@ -1,0 +1,322 @@
+#!/usr/bin/env python3
+# =============================================================================
+# measure.py
+# Conversion records from converter bench waveforms
+# =============================================================================
+
+import math
+import sys
+
+RING_NODES = 17
+STATES = 2 * RING_NODES
+STATIC = [1 if node % 2 == 0 else 0 for node in range(RING_NODES)]
+
+# Counter taps: node, rising state, falling state
+TAPS = {"a": (1, 2, 19), "b": (9, 10, 27)}
+
+# Least distance from the wavefront at which a counter is trusted
+TRUSTED_DISTANCE = 4
+
+# Both counting edges this far from the wavefront: both counters must agree
+QUARTER_LAP = STATES / 4
+
+LOGIC_MARGIN = 0.1
+FULL_COUNT = 511
+
+
+class MeasureError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Waveform table
+# -----------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no waveform rows")
+
+    names = [name.lower() for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+
+    for name in list(columns):
+        if name.startswith("v(") and name.endswith(")"):
+            columns[name[2:-1]] = columns.pop(name)
+    if "time" not in columns:
+        raise MeasureError(f"{path}: no time column")
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"waveform {name} missing")
+    return table[name]
+
+
+def value_at(times, values, when):
+    """Linear interpolation of a waveform at one time."""
+    if when < times[0] or when > times[-1]:
+        raise MeasureError(f"time {when:.4g} s outside the run")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[low]
+    share = (when - times[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(times, values, level, rising):
+    """Times at which a waveform crosses a level in one direction."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def logic_level(voltage, vdd):
+    """1 or 0 for a clean level, None for one between the rails' margins."""
+    if voltage >= (1 - LOGIC_MARGIN) * vdd:
+        return 1
+    if voltage <= LOGIC_MARGIN * vdd:
+        return 0
+    return None
+
+
+def word(levels):
+    """Unsigned value of a little-endian list of levels, None if any is unknown."""
+    if any(level is None for level in levels):
+        return None
+    return sum(level << index for index, level in enumerate(levels))
+
+
+# -----------------------------------------------------------------------------
+# Phase decode
+# -----------------------------------------------------------------------------
+
+def equal_pairs(phase):
+    """Nodes k whose latched level equals that of node k-1, around the ring."""
+    return [node for node in range(RING_NODES) if phase[node] == phase[node - 1]]
+
+
+def bubble_middle(pairs):
+    """Middle pair of three consecutive pairs (a one-bit bubble), else None."""
+    if len(pairs) != 3:
+        return None
+    for node in pairs:
+        if {(node + 1) % RING_NODES, (node + 2) % RING_NODES} <= set(pairs):
+            return (node + 1) % RING_NODES
+    return None
+
+
+def decode_phase(phase):
+    """Phase state 0..33 and the number of equal-neighbour pairs."""
+    if len(phase) != RING_NODES or any(level not in (0, 1) for level in phase):
+        raise MeasureError("phase needs 17 known levels")
+    pairs = equal_pairs(phase)
+    if not pairs:
+        return None, 0
+    node = bubble_middle(pairs)
+    if node is None:
+        node = pairs[0]
+    state = node if phase[node] == STATIC[node] else RING_NODES + node
+    return state, len(pairs)
+
+
+def ring_distance(first, second):
+    gap = abs(first - second) % STATES
+    return min(gap, STATES - gap)
+
+
+def laps_from(count, state, rising_state):
+    return count - 1 if state >= rising_state else count
+
+
+def expected_code(state, count_a, count_b):
+    """Code from the phase and the counter that lies far from the wavefront."""
+    _, rise_a, fall_a = TAPS["a"]
+    _, rise_b, _ = TAPS["b"]
+    if min(ring_distance(state, rise_a), ring_distance(state, fall_a)) >= TRUSTED_DISTANCE:
+        laps = laps_from(count_a, state, rise_a)
+    else:
+        laps = laps_from(count_b, state, rise_b)
+    return STATES * laps + state
+
+
+def counters_agree(state, count_a, count_b):
+    """Lap agreement where both counting edges lie over a quarter lap away."""
+    _, rise_a, _ = TAPS["a"]
+    _, rise_b, _ = TAPS["b"]
+    if ring_distance(state, rise_a) <= QUARTER_LAP or ring_distance(state, rise_b) <= QUARTER_LAP:
+        return True
+    return laps_from(count_a, state, rise_a) == laps_from(count_b, state, rise_b)
+
+
+# -----------------------------------------------------------------------------
+# Conversions
+# -----------------------------------------------------------------------------
+
+def conversions(table, vdd=None):
+    """One record for each valid strobe in a bench run."""
+    times = column(table, "time")
+    if vdd is None:
+        vdd = max(column(table, "vdd_core"))
+    if not vdd > 0:
+        raise MeasureError("supply not found")
+    half = vdd / 2
+
+    valid = column(table, "valid")
+    sample = column(table, "sample")
+    track = column(table, "track")
+    strobes = crossings(times, valid, half, rising=True)
+    sample_falls = crossings(times, sample, half, rising=False)
+    freezes = crossings(times, track, half, rising=False)
+
+    records = []
+    for strobe in strobes:
+        when = strobe + 250e-9
+        levels = lambda name, width: [
+            logic_level(value_at(times, column(table, f"{name}{bit}"), when), vdd) for bit in range(width)
+        ]
+        record = {
+            "time": strobe,
+            "code": word(levels("code", 9)),
+            "overflow": logic_level(value_at(times, column(table, "overflow"), when), vdd),
+            "count_a": word(levels("lap_a", 5)),
+            "count_b": word(levels("lap_b", 5)),
+            "phase": levels("phase", RING_NODES),
+        }
+
+        held = [fall for fall in sample_falls if fall < strobe]
+        frozen = [freeze for freeze in freezes if freeze < strobe]
+        if not held or not frozen:
+            raise MeasureError(f"strobe at {strobe:.4g} s has no sample or freeze before it")
+        hold_start, freeze = held[-1], frozen[-1]
+        vhold = column(table, "xcore.vhold")
+        record["vin"] = value_at(times, column(table, "vin_source"), hold_start)
+        record["settle_mv"] = 1e3 * (value_at(times, vhold, hold_start) - record["vin"])
+        record["drift_mv"] = 1e3 * (value_at(times, vhold, freeze) - value_at(times, vhold, hold_start + 50e-9))
+        records.append(judge(record))
+    return records
+
+
+def judge(record):
+    """Adds the phase, the pair count and whether the conversion is valid."""
+    record["state"], record["pairs"] = None, None
+    problems = []
+    if any(level is None for level in record["phase"]):
+        problems.append("phase unknown")
+    else:
+        record["state"], record["pairs"] = decode_phase(record["phase"])
+        if record["pairs"] != 1 and bubble_middle(equal_pairs(record["phase"])) is None:
+            problems.append(f"{record['pairs']} equal pairs")
+    for name in ("code", "count_a", "count_b", "overflow"):
+        if record[name] is None:
+            problems.append(f"{name} unknown")
+    if not problems:
+        if record["overflow"] or record["code"] >= FULL_COUNT:
+            problems.append("saturated")
+        if not counters_agree(record["state"], record["count_a"], record["count_b"]):
+            problems.append("counters disagree")
+        if record["code"] != expected_code(record["state"], record["count_a"], record["count_b"]):
+            problems.append("code differs from counters and phase")
+    record["problems"] = problems
+    record["valid"] = not problems
+    return record
+
+
+def sequence_valid(records, inputs):
+    """A step sequence: every conversion valid, codes ordered, repeats within one code."""
+    problems = []
+    if len(records) != len(inputs):
+        return [f"{len(records)} conversions for {len(inputs)} inputs"]
+    for index, record in enumerate(records):
+        if abs(record["vin"] - inputs[index]) > 1e-3:
+            problems.append(f"conversion {index + 1} held {record['vin']:.3f} V, not {inputs[index]} V")
+        if not record["valid"]:
+            problems.append(f"conversion {index + 1}: " + ", ".join(record["problems"]))
+    if problems:
+        return problems
+    for first in range(len(inputs)):
+        for second in range(len(inputs)):
+            low, high = records[first]["code"], records[second]["code"]
+            if inputs[first] < inputs[second] and not low < high:
+                problems.append(f"codes not ordered: {low} at {inputs[first]} V, {high} at {inputs[second]} V")
+            if inputs[first] == inputs[second] and abs(low - high) > 1:
+                problems.append(f"repeat at {inputs[first]} V differs: {low} and {high}")
+    return problems
+
+
+def describe(record):
+    phase = "".join("x" if level is None else str(level) for level in record["phase"])
+    verdict = "valid" if record["valid"] else "INVALID: " + ", ".join(record["problems"])
+    return (f"conversion at {record['time'] * 1e6:8.3f} us  vin {record['vin']:.3f} V  code {record['code']}"
+            f"  counters {record['count_a']} {record['count_b']}  phase {phase} state {record['state']}"
+            f"  pairs {record['pairs']}  {verdict}")
+
+
+# -----------------------------------------------------------------------------
+# Bench reports
+# -----------------------------------------------------------------------------
+
+CONVERT_INPUTS = [0.5, 1.3, 0.9, 0.5, 0.9]
+
+
+def report_steps(path, inputs, bench):
+    records = conversions(read_table(path))
+    for record in records:
+        print(describe(record))
+    problems = sequence_valid(records, inputs)
+    for problem in problems:
+        print(f"{bench} problem: {problem}")
+    print(f"valid = {0 if problems else 1}")
+    for index, record in enumerate(records, start=1):
+        if record["code"] is not None:
+            print(f"code_{index} = {record['code']}")
+    known = [record["pairs"] for record in records if record["pairs"] is not None]
+    if known:
+        print(f"pairs_max = {max(known)}")
+    print(f"settle_mv = {max(abs(record['settle_mv']) for record in records):.4f}")
+    print(f"hold_drift_mv = {max(abs(record['drift_mv']) for record in records):.4f}")
+    return records
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[0] not in ("convert",):
+        print("usage: measure.py convert WAVEFORM_FILE", file=sys.stderr)
+        return 2
+    try:
+        report_steps(arguments[1], CONVERT_INPUTS, arguments[0])
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
