@@ -15,7 +15,7 @@ xstart_n   n0 start     stack vss sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.
 xplain_n   stack n16    floor vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as in the delay element
 xfloor     floor vdd    vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as in the delay element
 xstarve_n  stack n16    tail vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as in the delay element
-xstarve    tail vctrl   vss vss sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=9    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as in the delay element
+xstarve    tail vctrl   vss vss sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=6    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as in the delay element
 
 * ring
 xelement1  n0  n1  vctrl vdd vss delay_element

@@ -125,7 +125,7 @@ def equal_pairs(phase):
 
 
 def bubble_middle(pairs):
-    """Middle pair of three consecutive pairs (a one-bit bubble), else None."""
+    """Middle of three consecutive pairs (a one-bit bubble), else None."""
     if len(pairs) != 3:
         return None
     for node in pairs:
@@ -141,10 +141,13 @@ def decode_phase(phase):
     pairs = equal_pairs(phase)
     if not pairs:
         return None, 0
+    # The middle pair of a bubble sits on the bubble bit, whose level reads
+    # the other half of the lap, so its polarity is taken inverted.
     node = bubble_middle(pairs)
+    inverted = node is not None
     if node is None:
         node = pairs[0]
-    state = node if phase[node] == STATIC[node] else RING_NODES + node
+    state = node if (phase[node] == STATIC[node]) != inverted else RING_NODES + node
     return state, len(pairs)
 
 
@@ -284,7 +287,7 @@ def describe(record):
 # Bench reports
 # -----------------------------------------------------------------------------
 
-CONVERT_INPUTS = [0.5, 1.3, 0.9, 0.5, 0.9]
+STEP_INPUTS = {"convert": [0.5, 1.3, 0.9, 0.5, 0.9], "gates": [0.5, 0.9, 1.3]}
 
 
 def report_steps(path, inputs, bench):
@@ -298,6 +301,8 @@ def report_steps(path, inputs, bench):
     for index, record in enumerate(records, start=1):
         if record["code"] is not None:
             print(f"code_{index} = {record['code']}")
+    if not records:
+        raise MeasureError("no conversion found")
     known = [record["pairs"] for record in records if record["pairs"] is not None]
     if known:
         print(f"pairs_max = {max(known)}")
@@ -306,12 +311,59 @@ def report_steps(path, inputs, bench):
     return records
 
 
+def fine_code(table, vdd=None):
+    """Ring transitions from start to freeze, plus the elapsed share of the last state."""
+    times = column(table, "time")
+    if vdd is None:
+        vdd = max(column(table, "vdd_core"))
+    half = vdd / 2
+    starts = crossings(times, column(table, "run"), half, rising=True)
+    freezes = crossings(times, column(table, "track"), half, rising=False)
+    if not starts or not freezes or freezes[0] <= starts[0]:
+        raise MeasureError("no run window found")
+    start, freeze = starts[0], freezes[0]
+
+    edges = []
+    for node in range(RING_NODES):
+        values = column(table, f"xcore.n{node}")
+        for rising in (True, False):
+            edges += [when for when in crossings(times, values, half, rising) if start < when <= freeze]
+    edges.sort()
+    if len(edges) <= STATES:
+        raise MeasureError(f"only {len(edges)} ring transitions in the window")
+    state_time = (edges[-1] - edges[-1 - STATES]) / STATES
+    share = min((freeze - edges[-1]) / state_time, 0.999)
+    return len(edges) + share, len(edges)
+
+
+def report_mid(path):
+    table = read_table(path)
+    records = conversions(table)
+    for record in records:
+        print(describe(record))
+    if len(records) != 1:
+        raise MeasureError(f"{len(records)} conversions, expected one")
+    record = records[0]
+    fine, transitions = fine_code(table)
+    print(f"ring transitions in the window {transitions}, controller code {record['code']}")
+    if not record["valid"]:
+        raise MeasureError("conversion invalid: " + ", ".join(record["problems"]))
+    if abs(transitions - record["code"]) > 1:
+        raise MeasureError(f"controller code {record['code']} and {transitions} ring transitions differ")
+    print(f"code = {record['code']}")
+    print(f"code_fine = {fine:.4f}")
+    print(f"hold_drift_mv = {abs(record['drift_mv']):.4f}")
+
+
 def main(arguments):
-    if len(arguments) != 2 or arguments[0] not in ("convert",):
-        print("usage: measure.py convert WAVEFORM_FILE", file=sys.stderr)
+    if len(arguments) != 2 or arguments[0] not in ("convert", "gates", "mid"):
+        print("usage: measure.py convert|gates|mid WAVEFORM_FILE", file=sys.stderr)
         return 2
     try:
-        report_steps(arguments[1], CONVERT_INPUTS, arguments[0])
+        if arguments[0] == "mid":
+            report_mid(arguments[1])
+        else:
+            report_steps(arguments[1], STEP_INPUTS[arguments[0]], arguments[0])
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
