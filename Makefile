@@ -3,15 +3,51 @@
 # Build, test and sign-off targets for Miyrin
 # =============================================================================
 
-PYTHON ?= python3
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
 
-.PHONY: all build test convert signoff clean
+.PHONY: all setup build test convert signoff clean
 
 all: build
 
 include mk/logic.mk
 
+# -----------------------------------------------------------------------------
+# Set-up
+# -----------------------------------------------------------------------------
+
+setup:
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "setup: $$tool not found"; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "setup: no sky130A under $(PDK_ROOT)"; exit 1; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 build: cosim gates
+
+# -----------------------------------------------------------------------------
+# Converter at the typical corner
+# -----------------------------------------------------------------------------
+
+convert: setup build
+	$(SIGNOFF) sim signoff/miyrin.toml convert --corner tt
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test: setup build
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory logic-sim
+	$(MAKE) --no-print-directory signoff
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build spec

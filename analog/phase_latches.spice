@@ -10,46 +10,47 @@
 .subckt phase_latches_hold d phase clk clk_b loop_on loop_on_b slave_on slave_on_b vdd vss
 
 * input gate
-XINN  d     clk        s     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
-XINP  d     clk_b      s     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
+XINN  d          clk        s        vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
+XINP  d          clk_b      s        vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
 
-* The storage inverter and the keeper are switched off while tracking, so the
-* slow ring edges on s draw no crowbar current and q_b and fb stay still.
+* The storage inverter and the keeper are clocked off while tracking, so slow
+* ring edges on s draw no crowbar current. q_b and fb then float, and every gate
+* they drive is clocked off too, so their leakage drift draws no current.
 * storage inverter
-XSDN  sn    s          vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on s, trip near mid-rail
-XSCN  q_b   clk_b      sn    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
-XSDP  sp    s          vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on s, trip near mid-rail
-XSCP  q_b   clk        sp    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
+XSDN  sn         s          vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on s, trip near mid-rail
+XSCN  q_b        clk_b      sn       vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
+XSDP  sp         s          vdd      vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on s, trip near mid-rail
+XSCP  q_b        clk        sp       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
 
 * keeper
-XKDN  kn    q_b        vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds s only
-XKCN  fb    clk_b      kn    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
-XKDP  kp    q_b        vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds s only
-XKCP  fb    clk        kp    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
+XKDN  kn         q_b        vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds s only
+XKCN  fb         clk_b      kn       vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
+XKDP  kp         q_b        vdd      vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds s only
+XKCP  fb         clk        kp       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
 
-* The loop closes several gate delays after the input gate opens, once q_b and
+* The loop closes several gate delays after the input gate shuts, once q_b and
 * fb have followed the frozen s, so a stale keeper never writes back into s.
 * feedback gate
-XFBN  fb    loop_on    s     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, diffusion on s
-XFBP  fb    loop_on_b  s     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, diffusion on s
+XFBN  fb         loop_on    s        vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, diffusion on s
+XFBP  fb         loop_on_b  s        vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, diffusion on s
 
 * The slave input is a clocked inverter rather than a transmission gate, so
 * opening it cannot share charge from t back onto fb and s.
 * slave input
-XTDN  tn    fb         vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles once a frame
-XTCN  t     slave_on   tn    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
-XTDP  tp    fb         vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles once a frame
-XTCP  t     slave_on_b tp    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
+XTDN  tn         fb         vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles once a frame
+XTCN  t          slave_on   tn       vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
+XTDP  tp         fb         vdd      vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles once a frame
+XTCP  t          slave_on_b tp       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
 
 * phase line driver
-XONN  phase t          vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 35 fF line under 0.3 ns at ss_cold
-XONP  phase t          vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet for matched edges
+XONN  phase      t          vss      vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 35 fF line under 0.3 ns at ss_cold
+XONP  phase      t          vdd      vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet for matched edges
 
 * slave keeper
-XSKN  k     phase      vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds t only
-XSKP  k     phase      vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds t only
-XSFN  k     slave_on_b t     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback gate
-XSFP  k     slave_on   t     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback gate
+XSKN  k          phase      vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds t only
+XSKP  k          phase      vdd      vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds t only
+XSFN  k          slave_on_b t        vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback gate
+XSFP  k          slave_on   t        vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback gate
 
 .ends phase_latches_hold
 
@@ -60,26 +61,26 @@ XSFP  k     slave_on   t     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 .subckt phase_latches_follow d phase clk clk_b loop_on loop_on_b vdd vss
 
 * input gate
-XINN  d     clk        s     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
-XINP  d     clk_b      s     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
+XINN  d          clk        s        vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
+XINP  d          clk_b      s        vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
 
 * storage inverter
-XSN   q_b   s          vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same trip as the held latches
-XSP   q_b   s          vdd   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same trip as the held latches
+XSN   q_b        s          vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same trip as the held latches
+XSP   q_b        s          vdd      vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same trip as the held latches
 
 * keeper
-XKN   fb    q_b        vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XKP   fb    q_b        vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high threshold, less crowbar on slow q_b
+XKN   fb         q_b        vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XKP   fb         q_b        vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high threshold, less crowbar on slow q_b
 
 * feedback gate
-XFBN  fb    loop_on    s     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, diffusion on s
-XFBP  fb    loop_on_b  s     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, diffusion on s
+XFBN  fb         loop_on    s        vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, diffusion on s
+XFBP  fb         loop_on_b  s        vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, diffusion on s
 
 * phase line driver
-XBN   m     fb         vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sharpens fb
-XBP   m     fb         vdd   vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for matched edges
-XONN  phase m          vss   vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 35 fF line under 0.3 ns at ss_cold
-XONP  phase m          vdd   vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet for matched edges
+XBN   m          fb         vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sharpens fb
+XBP   m          fb         vdd      vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for matched edges
+XONN  phase      m          vss      vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 35 fF line under 0.3 ns at ss_cold
+XONP  phase      m          vdd      vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet for matched edges
 
 .ends phase_latches_follow
 
@@ -92,58 +93,58 @@ XONP  phase m          vdd   vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.
 + phase13 phase14 phase15 phase16 vdd vss
 
 * track buffer
-XP1N  track_inv track     vss   vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ about 25 fF of gates in 0.1 ns
-XP1P  track_inv track     vdd   vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30 $ twice the nfet
+XP1N  track_inv  track      vss      vss sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ about 25 fF of gates in 0.1 ns
+XP1P  track_inv  track      vdd      vdd sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30 $ twice the nfet
 
 * clk rises and clk_b falls only after the loop and slave gates have shut, so
 * no latch opens while a loop or slave gate still conducts. Take loop_on,
 * slave_on and their complements from the far ends of their lines.
 * latch clock
-XCKNA clk       track_inv vss   vss sky130_fd_pr__nfet_01v8 w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78 $ closes 47 gates and wire, 0.15 ns edge
-XCKNB clk       loop_on   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-down only
-XCKNC clk       slave_on  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-down only
-XCKPA clk_p1    track_inv vdd   vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series of three, opening is not critical
-XCKPB clk_p2    loop_on   clk_p1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series of three, opening is not critical
-XCKPC clk       slave_on  clk_p2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series of three, opening is not critical
-XCBPA clk_b     track     vdd   vdd sky130_fd_pr__pfet_01v8 w=4.20 l=0.15 ad=1.2180 as=1.2180 pd=8.98 ps=8.98 $ closes 47 gates and wire, 0.15 ns edge
-XCBPB clk_b     loop_on_b vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-up only
-XCBPC clk_b     slave_on_b vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-up only
-XCBNA clk_b_n1  track     vss   vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series of three, opening is not critical
-XCBNB clk_b_n2  loop_on_b clk_b_n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series of three, opening is not critical
-XCBNC clk_b     slave_on_b clk_b_n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series of three, opening is not critical
+XCKNA clk        track_inv  vss      vss sky130_fd_pr__nfet_01v8     w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78 $ closes 47 gates and wire, 0.15 ns edge
+XCKNB clk        loop_on    vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-down only
+XCKNC clk        slave_on   vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-down only
+XCKPA clk_p1     track_inv  vdd      vdd sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series of three, opening is not critical
+XCKPB clk_p2     loop_on    clk_p1   vdd sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series of three, opening is not critical
+XCKPC clk        slave_on   clk_p2   vdd sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series of three, opening is not critical
+XCBPA clk_b      track      vdd      vdd sky130_fd_pr__pfet_01v8     w=4.20 l=0.15 ad=1.2180 as=1.2180 pd=8.98 ps=8.98 $ closes 47 gates and wire, 0.15 ns edge
+XCBPB clk_b      loop_on_b  vdd      vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-up only
+XCBPC clk_b      slave_on_b vdd      vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-up only
+XCBNA clk_b_n1   track      vss      vss sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series of three, opening is not critical
+XCBNB clk_b_n2   loop_on_b  clk_b_n1 vss sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series of three, opening is not critical
+XCBNC clk_b      slave_on_b clk_b_n2 vss sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series of three, opening is not critical
 
 * Take clk for the delay chain from the far end of its line, after the last latch.
 * stop delay
-XD1N  delay1    clk       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, lets q_b and fb settle first
-XD1P  delay1    clk       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.50 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, lets q_b and fb settle first
-XD2N  delay2    delay1    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, lets q_b and fb settle first
-XD2P  delay2    delay1    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.50 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, lets q_b and fb settle first
-XD3N  delay3    delay2    vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives D4 and a gate input
-XD3P  delay3    delay2    vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
-XD4N  stop_n    delay3    vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ start gate, wire and a gate input
-XD4P  stop_n    delay3    vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
+XD1N  delay1     clk        vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, lets q_b and fb settle first
+XD1P  delay1     clk        vdd      vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.50 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, lets q_b and fb settle first
+XD2N  delay2     delay1     vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, lets q_b and fb settle first
+XD2P  delay2     delay1     vdd      vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.50 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, lets q_b and fb settle first
+XD3N  delay3     delay2     vss      vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives D4 and a gate input
+XD3P  delay3     delay2     vdd      vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
+XD4N  stop_n     delay3     vss      vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ start gate, wire and a gate input
+XD4P  stop_n     delay3     vdd      vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
 
 * The loop and slave gates shut within one or two gate delays of track rising
 * and open only after stop_n has fallen.
 * loop gate clock
-XLNA  loop_on   track     vss   vss sky130_fd_pr__nfet_01v8 w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78 $ fast shut at track rise
-XLNB  loop_on   stop_n    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-down only
-XLPA  loop_p    track     vdd   vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series pair, opening is not critical
-XLPB  loop_on   stop_n    loop_p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series pair, opening is not critical
-XLBPA loop_on_b track_inv vdd   vdd sky130_fd_pr__pfet_01v8 w=4.20 l=0.15 ad=1.2180 as=1.2180 pd=8.98 ps=8.98 $ fast shut at track rise
-XLBPB loop_on_b delay3    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-up only
-XLBNA loop_n    track_inv vss   vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series pair, opening is not critical
-XLBNB loop_on_b delay3    loop_n vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series pair, opening is not critical
+XLNA  loop_on    track      vss      vss sky130_fd_pr__nfet_01v8     w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78 $ fast shut at track rise
+XLNB  loop_on    stop_n     vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-down only
+XLPA  loop_p     track      vdd      vdd sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series pair, opening is not critical
+XLPB  loop_on    stop_n     loop_p   vdd sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series pair, opening is not critical
+XLBPA loop_on_b  track_inv  vdd      vdd sky130_fd_pr__pfet_01v8     w=4.20 l=0.15 ad=1.2180 as=1.2180 pd=8.98 ps=8.98 $ fast shut at track rise
+XLBPB loop_on_b  delay3     vdd      vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-up only
+XLBNA loop_n     track_inv  vss      vss sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series pair, opening is not critical
+XLBNB loop_on_b  delay3     loop_n   vss sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series pair, opening is not critical
 
 * slave clock
-XSNA  slave_on  track     vss   vss sky130_fd_pr__nfet_01v8 w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78 $ fast shut at track rise
-XSNB  slave_on  loop_on_b vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-down only
-XSPA  slave_p   track     vdd   vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series pair, opening is not critical
-XSPB  slave_on  loop_on_b slave_p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series pair, opening is not critical
-XSBPA slave_on_b track_inv vdd  vdd sky130_fd_pr__pfet_01v8 w=4.20 l=0.15 ad=1.2180 as=1.2180 pd=8.98 ps=8.98 $ fast shut at track rise
-XSBPB slave_on_b loop_on  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-up only
-XSBNA slave_n   track_inv vss   vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series pair, opening is not critical
-XSBNB slave_on_b loop_on  slave_n vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series pair, opening is not critical
+XSNA  slave_on   track      vss      vss sky130_fd_pr__nfet_01v8     w=2.10 l=0.15 ad=0.6090 as=0.6090 pd=4.78 ps=4.78 $ fast shut at track rise
+XSNB  slave_on   loop_on_b  vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-down only
+XSPA  slave_p    track      vdd      vdd sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series pair, opening is not critical
+XSPB  slave_on   loop_on_b  slave_p  vdd sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series pair, opening is not critical
+XSBPA slave_on_b track_inv  vdd      vdd sky130_fd_pr__pfet_01v8     w=4.20 l=0.15 ad=1.2180 as=1.2180 pd=8.98 ps=8.98 $ fast shut at track rise
+XSBPB slave_on_b loop_on    vdd      vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-up only
+XSBNA slave_n    track_inv  vss      vss sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series pair, opening is not critical
+XSBNB slave_on_b loop_on    slave_n  vss sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ series pair, opening is not critical
 
 * latches, in clock line order
 XL0   n0  phase0  clk clk_b loop_on loop_on_b slave_on slave_on_b vdd vss phase_latches_hold

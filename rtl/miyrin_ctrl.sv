@@ -30,7 +30,6 @@ module miyrin_ctrl (
     localparam int TAP_A_RISE  = 2;
     localparam int TAP_A_FALL  = 19;
     localparam int TAP_B_RISE  = 10;
-    localparam int TAP_B_FALL  = 27;
     localparam int LAP_STATES  = 34;
     localparam int GUARD       = 4;
 
@@ -109,6 +108,19 @@ module miyrin_ctrl (
     // Phase decoder
     // ------------------------------------------------------------------------
 
+    // The taps and the counters move all through the window. They reach the
+    // decoder only once track has fallen, so the decoder's adders stay still
+    // while the ring runs.
+    logic        decode_open;
+    logic [16:0] latched;
+    logic [4:0]  count_a;
+    logic [4:0]  count_b;
+
+    assign decode_open = armed && !track;
+    assign latched     = phase & {{7{1'b1}}, decode_open, {7{1'b1}}, decode_open, 1'b1};
+    assign count_a     = lap_a & {5{decode_open}};
+    assign count_b     = lap_b & {5{decode_open}};
+
     function automatic int circular_distance(input int from, input int to);
         int difference;
         difference = (from > to) ? from - to : to - from;
@@ -124,7 +136,7 @@ module miyrin_ctrl (
 
     always_comb begin
         for (int k = 0; k < 17; k++)
-            pair[k] = phase[k] ~^ phase[(k + 16) % 17];
+            pair[k] = latched[k] ~^ latched[(k + 16) % 17];
 
         for (int k = 0; k < 17; k++)
             bubble_centre[k] = pair[(k + 16) % 17] & pair[k] & pair[(k + 1) % 17];
@@ -149,7 +161,7 @@ module miyrin_ctrl (
     // The centre pair of a bubble carries the opposite polarity to the two
     // pairs around it, so its polarity is inverted to land between them
     // instead of half a lap away.
-    assign state = ((phase[node] != node[0]) ^ bubble) ? 6'(node) : 6'(node) + 6'd17;
+    assign state = ((latched[node] != node[0]) ^ bubble) ? 6'(node) : 6'(node) + 6'd17;
 
     // ------------------------------------------------------------------------
     // Lap count and code
@@ -169,7 +181,7 @@ module miyrin_ctrl (
         use_b = (circular_distance(int'(state), TAP_A_RISE) < GUARD)
              || (circular_distance(int'(state), TAP_A_FALL) < GUARD);
 
-        chosen_laps = use_b ? lap_b : lap_a;
+        chosen_laps = use_b ? count_b : count_a;
         rise_state  = use_b ? 6'(TAP_B_RISE) : 6'(TAP_A_RISE);
 
         corrupt = 1'b0;
@@ -187,7 +199,9 @@ module miyrin_ctrl (
         full_code = 10'(laps) * 10'(LAP_STATES) + 10'(state);
     end
 
-    assign saturate      = lap_a[4] || lap_b[4] || (full_code > 10'd511);
+    // Only the trusted counter can saturate the code. The other one may have
+    // taken a runt edge from a latch that closed on its tap.
+    assign saturate      = chosen_laps[4] || (full_code > 10'd511);
     assign code_next     = saturate ? 9'd511 : full_code[8:0];
     assign overflow_next = saturate || corrupt;
 

@@ -1,0 +1,49 @@
+# Miyrin
+
+Miyrin is a 7-bit time-domain ADC IP for the housekeeping monitor of a SKY130 microcontroller. It converts supply and sensor voltages of 0.5 to 1.3 V at 100 kS/s from a 1.62 to 1.98 V supply over -40 to 85 C, and delivers a 9-bit raw count with untrimmed gain and offset.
+
+The input is sampled by a transmission gate onto a MIM hold capacitor. The held voltage drives the starving gates of a ring of 16 linearised delay elements closed by a NAND start gate, so the ring passes 34 phase states a lap at a rate set by the input. Transmission-gate latches freeze the ring's phase at the end of a 500 ns window, and a controller on sky130_fd_sc_hd counts laps on two taps and decodes the code as 34 laps plus the phase.
+
+```
+            +-------------- miyrin_core ------------------------------------+
+ vin --10k--| sample_hold --vhold--> delay_loop (16 elements + NAND start)  |
+            |     ^                      | n[16:0]      ^ start = run AND   |
+            |     | sample               v              | delayed track     |
+            |     |               phase_latches --------+                   |
+            |     |                      | phase[16:0] (taps 1 and 9 live,  |
+            +-----|----------------------|  the rest held while tracking)---+
+                  |                      v                 ^ run, track
+ clk 2 MHz ---> miyrin_ctrl: frame sequencer, lap counters A and B,
+ rst_n, enable    phase decoder, code register --> code[8:0], valid, overflow
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs the `signoff` command (the sign-off tool of this design flow), ngspice 45 with d_cosim, Icarus Verilog, Yosys and the SKY130 PDK under `$PDK_ROOT`. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which is printed at the end of every test run.
+
+Two commands do all set-up on a fresh machine:
+
+```
+make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V at tt, printing the codes
+make test       # builds everything, runs the unit tests, the controller testbench and signoff on every configuration
+```
+
+`.ci/run` calls `make test`.
+
+## Layout of the repository
+
+The blocks and their files are listed in the following table.
+
+| Path | Contents |
+|---|---|
+| analog/ | hand-written SPICE blocks: delay_element, delay_loop, phase_latches, sample_hold, miyrin_core |
+| rtl/ | miyrin_ctrl.sv, its d_cosim wrapper and its testbench |
+| benches/ | ngspice decks, the ramp command and the measurement script |
+| scripts/ | synthesis and the netlist writer for the controller, loop curve runs |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| doc/ | datasheet, design notes and design review |
+| tests/ | unit tests of the measurement scripts |
