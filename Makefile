@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
 
-.PHONY: all setup build test convert signoff clean
+.PHONY: all setup build test convert signoff loop-curve clean
 
 all: build
 
@@ -48,6 +48,17 @@ signoff:
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# -----------------------------------------------------------------------------
+# Design runs recorded in the design notes (not part of CI)
+# -----------------------------------------------------------------------------
+
+loop-curve: setup
+	for corner in tt ss_cold ss_hot ff_cold; do \
+	    $(PYTHON) scripts/loop_curve.py build/loop_curve --corner $$corner || exit 1; \
+	done
+	$(PYTHON) scripts/loop_curve.py build/loop_curve --node-cap
+	$(PYTHON) scripts/loop_curve.py build/loop_curve --hold-ratio
 
 clean:
 	rm -rf build spec

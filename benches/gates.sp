@@ -17,6 +17,10 @@ xcontroller clk rst_n enable
 + valid overflow lap_a0 lap_a1 lap_a2 lap_a3 lap_a4 lap_b0 lap_b1 lap_b2 lap_b3 lap_b4
 + vdd_ctrl 0 miyrin_ctrl_gates
 
+* KLU solves the controller's few thousand transistors several times faster
+* than the default solver.
+.option klu
+
 * observed outputs, one standard-cell input each
 ccode0 code0 0 2f
 ccode1 code1 0 2f

@@ -77,12 +77,48 @@ l = 0.908 um, so about eight would be needed in series for the required
 current of a few uA. nfet_05v0_nvt is the same native implant on the same
 oxide with bins up to 25 um, and is used as one device.
 
-STARVING_TABLE
+.. _starving-length:
+
+The starving length sets the code at the top of the range. It was chosen
+from free-running loop runs with the latches and wire loads in place
+(miyrin_core with sample, run and track held high), given in the following
+table as codes over a 500 ns window.
+
+==========  ========  ========  ========  ============
+l (um)      tt 0.5 V  tt 1.3 V  tt span   ss_hot span
+==========  ========  ========  ========  ============
+9           108.7     249.5     140.8     96.1
+7           117.5     276.3     158.8     106.5
+6           124.0     296.4     172.4     114.5
+==========  ========  ========  ========  ============
+
+With l = 6 um the code at 1.3 V is 296 at tt, inside the 280 to 320 target,
+and 443 at ff_cold, under the 470 budget.
 
 2.2 Linearity attempts
 ----------------------
 
-LINEARITY_TABLE
+The curve of code against input bows above the straight line at tt and at
+the slow corners (section 6.1), which makes a second harmonic of -22 to -27
+dBc. That is short of the SNDR row, which the model will judge. The bow
+remains when the floor is removed, so it is not the floor's doing. Most of
+it comes from the next element's trip point, which moves down as the
+starved current grows, so a faster stage must also swing further before the
+next one switches. The element changes tried so far and their effect at
+ss_hot are given in the following table (free-running loop, codes at 0.5,
+0.9 and 1.3 V).
+
+========================================  =====  =====  =====  ==============
+Element change                            0.5 V  0.9 V  1.3 V  bow at 0.9 V
+========================================  =====  =====  =====  ==============
+As built (pfets l = 0.5, switch l = 0.5)  89.6   156.4  204.1  +9.5
+Pull-up pfets l = 0.3                     120.0  213.2  281.8  +12.3
+Starved switch l = 0.15                   106.3  182.9  237.7  +10.9
+========================================  =====  =====  =====  ==============
+
+Neither change helped. The shorter pull-ups also push ff_cold to 565 codes,
+over the full count. The sndr row stays pending until the model exists, and
+these runs count as its first recorded attempt.
 
 3. Phase latches
 ================
@@ -92,7 +128,47 @@ LATCH_SECTION
 4. Sample and hold
 ==================
 
-SAMPLE_SECTION
+The switch is a transmission gate of nfet_01v8_lvt (0.84/0.15) and
+pfet_01v8_lvt (0.84/0.35), with half-size dummies on vhold to cancel charge
+injection. The clock inverter sits inside the block. The hold capacitor is
+two cap_mim_m3_1 units of 30 by 30 um (the largest the kit's generator
+draws), 3.64 pF nominal, with the top plate on vhold and the bottom plate on
+vss. One unit was planned, but at l = 6 um the 17 starving gates take about
+120 fF, so a single 1.82 pF unit would sit near the tenfold margin and
+double the kickback.
+
+The figures below come from scratch runs of the block alone, loaded by 17
+starving gates, with one 1.82 pF unit. The second unit halves the pedestal
+spread and doubles the settling time constant, which the convert bench
+covers at every corner.
+
+================================================  ===========  ==============
+Figure                                            Corner       Value
+================================================  ===========  ==============
+Switch resistance, worst over 0.5 to 1.3 V        ss_cold      30.3 kohm
+Switch resistance, worst over 0.5 to 1.3 V        tt           9.7 kohm
+Regular-threshold pair of the same size, worst    ss_cold      7.5 Mohm
+Settling error after 3 us, 1.3 to 0.9 V step      ss_cold      under 0.1 uV
+Time to settle within 0.16 mV                     ss_cold      636 ns
+Pedestal spread over 0.5 to 1.3 V                 ff_cold      175 uV
+Pedestal spread without the dummies               ff_cold      860 uV
+Droop over 1.5 us of hold                         ss_hot       under 3 uV
+kT/C noise at 85 C                                all          52 uVrms
+================================================  ===========  ==============
+
+The switch resistance at ss_cold is given in the following table (kohm).
+
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+vin    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2    1.3
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+kohm   2.06   3.10   6.66   24.9   30.3   19.2   13.7   10.7   8.90
+=====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+A bound on kickback was taken by stepping all 17 starving drains from 0 to
+0.3 V together, which moved a single 1.82 pF unit by up to 8.8 mV at 1.3 V
+and tt. In the running converter only a few drains move at once, and the
+convert bench measures the drift of the hold node over the window at under
+2.3 mV (section 6.3).
 
 5. Controller
 =============
@@ -102,7 +178,87 @@ CONTROLLER_SECTION
 6. Recorded runs
 ================
 
-RECORDED_SECTION
+6.1 Lap period against input
+----------------------------
+
+The loop with its latches and wire loads ran freely (sample, run and track
+held high) at 9 inputs, by ``scripts/loop_curve.py``. The code is 34 times
+500 ns over the lap period. A degree-5 fit through the points was driven by
+a -1 dBFS sine, with no quantisation. Lap periods and codes are given in the
+following table.
+
+=====  ========  =======  =========  =======  ========  =======  =========  =======
+Input  tt lap    tt code  ss_cold    ss_cold  ss_hot    ss_hot   ff_cold    ff_cold
+(V)    (ns)               lap (ns)   code     lap (ns)  code     lap (ns)   code
+=====  ========  =======  =========  =======  ========  =======  =========  =======
+0.5    137.0     124.1    247.4      68.7     189.9     89.5     92.8       183.2
+0.6    116.4     146.0    195.1      87.1     159.1     106.9    80.4       211.3
+0.7    100.2     169.7    158.5      107.3    136.6     124.4    69.9       243.3
+0.8    87.5      194.3    133.2      127.6    120.5     141.1    61.1       278.2
+0.9    77.8      218.5    115.9      146.7    108.7     156.4    54.0       314.6
+1.0    70.6      240.9    103.9      163.7    99.9      170.1    48.5       350.9
+1.1    65.1      261.3    95.0       178.9    93.2      182.5    44.1       385.2
+1.2    60.8      279.8    88.2       192.8    87.7      193.8    40.8       416.6
+1.3    57.3      296.7    82.7       205.5    83.3      204.1    38.2       445.2
+=====  ========  =======  =========  =======  ========  =======  =========  =======
+
+The harmonics of the sine passed through each curve, and the largest
+deviation from the line through the end points, are given in the following
+table.
+
+========  ===========  ===========  ===========  =========  ===================
+Corner    Gain         2nd (dBc)    3rd (dBc)    THD (dBc)  Largest deviation
+          (codes/V)
+========  ===========  ===========  ===========  =========  ===================
+tt        215.8        -27.1        -35.6        -26.5      +8.9 codes at 1.0 V
+ss_cold   171.0        -23.5        -38.9        -23.3      +9.5 codes at 0.9 V
+ss_hot    143.3        -22.2        -52.9        -22.2      +9.5 codes at 0.9 V
+ff_cold   327.6        -51.7        -32.9        -32.8      -5.6 codes at 0.67 V
+========  ===========  ===========  ===========  =========  ===================
+
+The native device keeps the bottom of the range off threshold at ss_cold
+(68.7 codes at 0.5 V, rising 18 codes for the next 0.1 V), which settles the
+review's first finding. The bow described in section 2.2 is what now limits
+the harmonics.
+
+6.2 Node and hold capacitance
+-----------------------------
+
+The capacitance of ring node n8 at tt was taken from an AC run of
+miyrin_core with the loop static, in the flat band from 1 to 10 MHz. Above
+5 GHz part of each load hides behind the resistance of a switch, so the
+figure there is 14 to 33 percent lower. The split was made by AC runs with
+one load removed at a time, and is given in the following table (fF).
+
+========  =====  ==========  =====  ==============  ===========
+Node      Total  Next gates  Latch  Wire estimate   Own drains
+========  =====  ==========  =====  ==============  ===========
+n8 high   13.9   4.8         3.3    3.0             2.8
+n7 low    31.4   4.7         3.3    3.0             20.4
+========  =====  ==========  =====  ==============  ===========
+
+A low node reaches the element's tail and floor nodes through its open
+switches, and those sit at ground before every falling edge, so the high
+figure (13.9 fF) is the one that sets the edge. It is inside the 20 fF
+budget.
+
+The capacitance on vhold without the hold units, and its ratio to the hold
+capacitor, are given in the following table (tt, loop static; with the
+loop running the figure is within 3 percent).
+
+=====  ========  ===============  =====  ===================  ============
+vin    Total     Starving gates   Wire   Switch and dummies   Hold / total
+(V)    (fF)      (fF)             (fF)   (fF)
+=====  ========  ===============  =====  ===================  ============
+0.5    118.1     95.8             20.0   2.2                  30.8
+0.9    141.3     118.2            20.0   3.2                  25.7
+1.3    144.9     121.8            20.0   3.1                  25.1
+=====  ========  ===============  =====  ===================  ============
+
+6.3 Converter at the typical corner
+-----------------------------------
+
+CONVERTER_RUNS
 
 7. Design failures
 ==================

@@ -16,3 +16,8 @@ export SYNTH_HDL_FRONTEND = slang
 export CORE_UTILIZATION   = 40
 export PLACE_DENSITY      = 0.60
 export TNS_END_PERCENT    = 100
+
+# Clock tree synthesis does not finish on the tap clocks, which also feed
+# the decoder, so only clk gets a tree. The taps stay as driven by the
+# phase latches and are still timed as clocks.
+export CTS_ARGS           = -clk_nets clk -sink_clustering_enable -repair_clock_nets

@@ -18,10 +18,10 @@ DEFAULT_SUBCKT = "miyrin_ctrl_gates"
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Wire load of a net is WIRE_FIXED plus WIRE_PER_PIN for each pin it feeds.
-# The values are about 6 um and 5 um of met1 at 0.17 fF/um, which is what
-# short nets of a placed block of a few hundred cells show.
-WIRE_FIXED = 1.0e-15
-WIRE_PER_PIN = 0.8e-15
+# The values fit the extracted nets of this controller routed on sky130hd
+# (580 nets, 2.7 fF on average). A pin adds about 6 um of met1.
+WIRE_FIXED = 0.2e-15
+WIRE_PER_PIN = 1.1e-15
 
 GROUND_PINS = {"VGND": "vss", "VNB": "vss"}
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd"}
@@ -436,20 +436,23 @@ def convert(module, cell_pins, subckt=DEFAULT_SUBCKT, wire_fixed=WIRE_FIXED,
             sinks[net] += 1
 
     # Extracted loads replace the estimate, net by net. Coupling
-    # capacitance in the SPEF total is placed to ground.
+    # capacitance in the SPEF total is placed to ground. An output that
+    # feeds nothing has no routed wire, so it gets no load.
     loads = []
     estimated = 0
-    for number, net in enumerate(sorted(sinks), start=1):
+    for net in sorted(sinks):
         value = None
         if extracted is not None:
             found = [extracted[bit_name(bit)] for bit in members.get(net, ())
                      if bit_name(bit) in extracted]
             if found:
                 value = sum(found)
+            elif sinks[net] == 0:
+                continue
         if value is None:
             value = wire_fixed + wire_per_pin * sinks[net]
             estimated += 1
-        loads.append(f"cw{number} {net} vss {format_farad(value)}")
+        loads.append(f"cw{len(loads) + 1} {net} vss {format_farad(value)}")
 
     if extracted is None:
         load_note = (f"* Wire load per net: {format_farad(wire_fixed)} plus "
