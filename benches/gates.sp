@@ -18,8 +18,10 @@ xcontroller clk rst_n enable
 + vdd_ctrl 0 miyrin_ctrl_gates
 
 * KLU solves the controller's few thousand transistors several times faster
-* than the default solver.
-.option klu
+* than the default solver. trtol=1 holds the time step short enough that no
+* lap-counter flop is thrown into its other state by a long step taken while
+* the ring moves; with the default of 7 the counters lose and gain counts.
+.option klu trtol=1
 
 * observed outputs, one standard-cell input each
 ccode0 code0 0 2f

@@ -173,7 +173,44 @@ convert bench measures the drift of the hold node over the window at under
 5. Controller
 =============
 
-CONTROLLER_SECTION
+The controller (``rtl/miyrin_ctrl.sv``) holds a free-running 5-bit frame
+counter, five sequencer flops, two 5-bit lap counters clocked by phase taps
+1 and 9, the phase decoder and a code register behind a
+sky130_fd_sc_hd__dlclkp_1 clock gate. Reset loads the state after edge 11,
+so edge 0 falls on the ninth rising clock edge after rst_n rises. rst_n has
+no synchroniser and must not be released on a clock edge.
+
+The synthesised netlist has 376 cells (3013 um2): 10 flops on the free
+clock, 10 on the gated code clock and 5 on each tap. It is typed out to
+SPICE by ``scripts/netlist_to_spice.py`` with an estimated wire load of
+0.2 fF plus 1.1 fF for each fanout pin on every net. The estimate was
+fitted to the 580 extracted nets of the controller routed by
+``scripts/flow_ctrl.sh`` (1609 fF estimated against 1576 fF extracted).
+
+Three decoder points differ from a first reading of the frame.
+
+* The middle pair of a one-bit bubble sits on the bubble bit itself, whose
+  level reads the other half of the lap. Its polarity is taken inverted,
+  which puts the state between the outer pairs rather than 17 states away.
+* Only the trusted counter may saturate the code. The other counter may
+  have taken a runt edge from a latch that closed on its tap.
+* The taps and the counters reach the decoder through AND gates that open
+  only once track has fallen, so the decoder's adders do not toggle with
+  the ring.
+
+The testbench (``rtl/tb_miyrin_ctrl.sv``, ``make logic-sim``) runs the RTL
+against a behavioural ring with codes across and above the range, enable
+dropped at every edge of a frame, reset mid-frame and a check that no
+output is unknown after reset. It ends with 127585 passed, 0 failed. It is
+not yet wrapped as the logic bench of the sign-off configuration, so the
+logic rows stay pending.
+
+The controller also went through the stock OpenROAD flow
+(``scripts/flow_ctrl.sh``, 156 s): no route violation, setup slack
++18.55 ns and hold slack +0.51 ns. Clock-tree synthesis did not finish on
+the tap clocks, so only clk gets a tree. That run is not yet the flow bench
+of the configuration, and its corner settings and 5 percent derate have
+not been checked against the rows.
 
 6. Recorded runs
 ================
