@@ -123,7 +123,21 @@ these runs count as its first recorded attempt.
 3. Phase latches
 ================
 
-LATCH_SECTION
+Each of the 17 latches has an input transmission gate of minimum devices
+into a storage node, a storage inverter and a keeper that closes through a
+second transmission gate. The keeper loop closes several gate delays after
+the input gate opens, once the storage inverter has followed the frozen
+level, so a stale keeper never writes back into the storage node. In the
+fifteen held latches the storage inverter and keeper are switched off while
+tracking, so slow ring edges draw no crowbar current, and a clocked-inverter
+slave stage passes the frozen level to the phase line once track has
+fallen. The two tap latches (nodes 1 and 9) follow the ring and drive their
+phase lines directly.
+
+One latch loads its ring node by 3.3 fF (section 6.2). The track buffer
+drives the latch clock lines, and stop_n is taken from the far end of the
+clock line through four inverters, two of them long, so the start gate can
+stop the ring only after every latch has closed.
 
 4. Sample and hold
 ==================
@@ -302,4 +316,29 @@ CONVERTER_RUNS
 
 Each failure met so far is listed with its cause and fix.
 
-FAILURES_SECTION
+* First ring, five times too fast. With minimum switches and no latch or
+  wire load the lap was 11.5 ns at 1.3 V (code about 1470). Cause: a ring
+  node of a few fF. Fix: switches and pull-ups of l = 0.5 um, which bring
+  the node to its budget without a capacitor, and a longer starving device
+  (section 2.1).
+* Decoder off by 17 states on a one-bit bubble. Cause: the middle pair of a
+  bubble sits on the bubble bit, whose level reads the other half of the
+  lap. Fix: its polarity is inverted in the controller and in the
+  measurement script, and both are tested in both directions.
+* Code saturated by the untrusted counter. Cause: overflow looked at the
+  top bit of both counters. Fix: only the counter the decoder trusts can
+  saturate the code.
+* Controller power of 4.4 uW (mean over three frames, gates bench at tt).
+  Cause: the taps and lap counters drove the decoder's adders all through
+  the window. Fix: AND gates that pass them only once track has fallen.
+* Lap counters of the standard-cell netlist gained and lost counts in the
+  gates bench. Cause: ngspice took steps of about a nanosecond while the
+  ring moved and threw counter flops into their other state, with no edge
+  on their clock. This is a simulation fault, seen with both the default
+  and the KLU solver and with trapezoidal and Gear integration. Fix:
+  ``.option trtol=1`` in the gates bench, after which a conversion at
+  1.3 V counted every tap edge.
+* One MIM unit near the tenfold hold margin. Cause: the 17 starving gates
+  take about 120 fF. Fix: two units, 3.64 pF.
+* Injection dummy of half the switch could not be drawn at minimum width.
+  Fix: switch width doubled to 0.84 um, which settling allows.

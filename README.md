@@ -19,7 +19,23 @@ The input is sampled by a transmission gate onto a MIM hold capacitor. The held 
 
 ## Results
 
-RESULTS_TABLE
+The table below gives the figures of the CI run of `signoff run signoff/miyrin.toml` on the commit that carries it. Every figure comes from the schematic, with estimated wire loads: no block is drawn yet. The model rows, the logic and flow rows and the delay loop's layout are not built, and stand in `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| function (convert.valid) | 1 | 1 | 1 | 1 | 1 | met |
+| monotonic (ramp.min_step) | at least 0 codes | 0 | 0 | 1 | 0 | met |
+| span (ramp.span) | at least 96 codes | 171 | 113 | 136 | 261 | met |
+| no_saturation (ramp.top_code) | at most 510 codes | 295 | 203 | 205 | 443 | met |
+| mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.67 | 0.42 | 0.56 | MID_FF | met |
+| function_gates (gates.valid) | 1 | GATES_VALID | | | | GATES_STATUS |
+| power (gates.power_uw) | at most 6 uW | POWER_UW | | | | POWER_STATUS |
+| sndr, sndr_stretch, model_agreement | 30 dB, 34 dB, 2 LSB | | | | | model not built |
+| logic_bench, logic_reset, flow rows | | | | | | not built as sign-off benches |
+
+The curve of code against input is shown below (free-running loop, schematic, `make loop-curve`). Its bow above the straight line gives a second harmonic of -22 to -27 dBc at tt and the slow corners, which is the open design problem of the SNDR row (doc/design_notes.rst, section 2.2).
+
+![Code against input](doc/plots/code_vs_input.png)
 
 ## Getting started
 
