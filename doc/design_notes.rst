@@ -134,10 +134,33 @@ slave stage passes the frozen level to the phase line once track has
 fallen. The two tap latches (nodes 1 and 9) follow the ring and drive their
 phase lines directly.
 
-One latch loads its ring node by 3.3 fF (section 6.2). The track buffer
-drives the latch clock lines, and stop_n is taken from the far end of the
-clock line through four inverters, two of them long, so the start gate can
-stop the ring only after every latch has closed.
+One latch loads its ring node by 3.3 fF (section 6.2). clk and clk_b are a
+NOR3 and a NAND3 of track with the keeper and slave gate lines, so at track
+rise no latch opens before the keeper and slave gates have shut. stop_n is
+taken from the far end of the clock line through four inverters, two of
+them long, so the start gate can stop the ring only after every latch has
+closed.
+
+The figures below come from scratch runs of the block alone, its ring
+nodes driven from sources through 5 kohm onto 12 fF (0.5 ns rising and
+3 ns falling edges, 2 ns states), with an estimated clock wire of 18 ohm
+and 4 fF for each 20 um latch pitch.
+
+============================================  ========  ========  ========
+Figure                                        tt        ss_cold   ff_cold
+============================================  ========  ========  ========
+Freezes decoded exact or one state early      16 of 16  16 of 16  16 of 16
+Held outputs while tracking, largest swing    3.6 mV    3.2 mV    3.6 mV
+Latch clock skew, first to last               13.4 ps   13.0 ps   13.5 ps
+stop_n fall after the last latch has closed   322 ps    426 ps    196 ps
+Latch energy per ring transition              7.7 fJ    5.8 fJ    9.8 fJ
+Metastable time constant, following latch     59 ps     522 ps    19 ps
+Longest resolution seen, output               1.13 ns   4.60 ns   0.64 ns
+============================================  ========  ========  ========
+
+At 330 ring transitions a conversion, the latches take about 2.5 pJ and
+the two tap lines about 2.1 pJ at tt. One track fall and rise costs
+0.61 pJ without and 1.94 pJ with the estimated clock wire.
 
 4. Sample and hold
 ==================
@@ -309,7 +332,33 @@ vin    Total     Starving gates   Wire   Switch and dummies   Hold / total
 6.3 Converter at the typical corner
 -----------------------------------
 
-CONVERTER_RUNS
+The whole converter runs in the benches of ``signoff/miyrin.toml`` with
+every analog block as transistors. convert, ramp and mid drive the
+controller RTL in Icarus through d_cosim, whose frame outputs reach the
+core through kit buffers. gates uses the controller's standard-cell
+netlist. The figures of the CI run are given in the following table.
+
+=========================  ======  ======  =======  =======
+Figure                     tt      ss_hot  ss_cold  ff_cold
+=========================  ======  ======  =======  =======
+convert codes at 0.5 V     124     90      69       182
+convert codes at 1.3 V     295     203     205      443
+convert codes at 0.9 V     217     155     147      312
+ramp span (codes)          171     113     136      261
+ramp smallest step         0       0       1        0
+ramp conversions           38      30      33       MID_N
+mid sigma (LSB, 30 runs)   0.67    0.42    0.56     MID_FF
+mid hold drift, max (mV)   0.80    0.71    0.39     MID_DRIFT
+=========================  ======  ======  =======  =======
+
+Every conversion of convert and ramp at every corner ended with one pair
+of equal neighbours and with counters that agree. The gates bench at tt
+gave 3.03 uW at worst over the three frames (core 1.27 uW, controller
+1.72 uW on average), and valid codes of 217 at 0.9 V and 295 at 1.3 V,
+equal to the RTL's. Its 0.5 V conversion was invalid, because counter B
+of the standard-cell netlist lost three counts (section 7). The signoff
+run took 40 minutes on 8 cores, over the 30 minutes aimed at, mostly in
+the ramp and the 120 mid runs.
 
 7. Design failures
 ==================
@@ -338,6 +387,21 @@ Each failure met so far is listed with its cause and fix.
   and the KLU solver and with trapezoidal and Gear integration. Fix:
   ``.option trtol=1`` in the gates bench, after which a conversion at
   1.3 V counted every tap edge.
+* The standard-cell counters still miscount in one conversion. With
+  trtol=1 the gates bench gave exact codes at 0.9 and 1.3 V, but counter B
+  ended at 1 instead of 4 in the 0.5 V conversion. The settings tried so
+  far: default tolerances with the default solver and with KLU (counts
+  gained and lost in every conversion), Gear integration (same), a 0.5 ns
+  step ceiling (same), and trtol=1 (one conversion wrong). The cause is
+  not settled, and function_gates stays pending.
+* Crowbar current in always-on latches of minimum devices, 0.3 to 29 fJ a
+  ring transition by edge and corner. Fix: the storage inverter and keeper
+  of the fifteen held latches are clocked off while tracking.
+* Latches opened up to 267 ps before the keeper and slave gates had shut at
+  track rise. Fix: the NOR3 and NAND3 interlock on clk and clk_b.
+* pfet_01v8_hvt of w = 0.42 um is broken in the kit's ss model for l of 0.4
+  to 0.6 um (fatal at 0.5 and 0.6, threshold near zero at 0.4). Fix: hvt
+  devices are used only at l = 0.15 um.
 * One MIM unit near the tenfold hold margin. Cause: the 17 starving gates
   take about 120 fF. Fix: two units, 3.64 pF.
 * Injection dummy of half the switch could not be drawn at minimum width.
