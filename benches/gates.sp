@@ -18,10 +18,11 @@ xcontroller clk rst_n enable
 + vdd_ctrl 0 miyrin_ctrl_gates
 
 * KLU solves the controller's few thousand transistors several times faster
-* than the default solver. trtol=1 holds the time step short enough that no
-* lap-counter flop is thrown into its other state by a long step taken while
-* the ring moves; with the default of 7 the counters lose and gain counts.
-.option klu trtol=1
+* than the default solver. Gear integration with trtol=1 keeps the lap-counter
+* flops from being thrown into their other state by a long trapezoidal step
+* taken while the ring moves; with the defaults the counters gain and lose
+* counts with no edge on their clock.
+.option klu trtol=1 method=gear
 
 * observed outputs, one standard-cell input each
 ccode0 code0 0 2f

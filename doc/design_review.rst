@@ -37,16 +37,16 @@ run that covers it. Status gives what that run has shown so far.
      - run falls at edge 9, start is run AND track delayed after the latch
        clock, latches reopen at edge 11.
      - Every transistor conversion prints its pair count and valid needs one
-       pair. convert, mid and gates run at tt with one pair in every
-       conversion so far.
+       pair. convert, ramp and mid show one pair in every conversion at all
+       four corners.
    * - 3
      - 19 flops on the free clock and a phase bus that follows the loop
        put the total at 7.3 uW or more.
      - serious
      - Fifteen phase lines held while tracking, once-a-frame registers
        clock-gated with dlclkp.
-     - gates bench, power row, with the core and controller power printed
-       apart.
+     - gates bench, power row: 3.03 uW at tt (core 1.27 uW, controller
+       1.72 uW), met on the schematic.
    * - 4
      - A weak plain pull-down made long on the ring node and a long starving
        nfet load the node and the hold capacitor far beyond the plan.
@@ -106,7 +106,8 @@ run that covers it. Status gives what that run has shown so far.
      - minor
      - The ramp straddles lap boundaries and hand-overs. Each conversion
        prints both counters and the phase.
-     - ramp bench.
+     - ramp bench: monotonic at all four corners, 30 to 38 conversions a
+       corner.
    * - 13
      - A tap falling edge caught by the freeze gives its counter a second
        rising edge, and a decoder that looks only at rising edges trusts
@@ -123,5 +124,7 @@ run that covers it. Status gives what that run has shown so far.
        clock.
      - serious
      - Every controller net carries an estimated wire load in the gates
-       bench. The routed netlist with its clock buffers is not used yet.
-     - gates bench power row. The routed netlist is pending with the flow.
+       bench (0.2 fF plus 1.1 fF a fanout pin), fitted to the extracted nets
+       of the routed controller. The routed netlist with its clock buffers is
+       not used yet.
+     - gates bench power row, 3.03 uW. The routed netlist is pending.
