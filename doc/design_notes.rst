@@ -352,13 +352,12 @@ mid hold drift, max (mV)   0.80    0.71    0.39     MID_DRIFT
 =========================  ======  ======  =======  =======
 
 Every conversion of convert and ramp at every corner ended with one pair
-of equal neighbours and with counters that agree. The gates bench at tt
-gave 3.03 uW at worst over the three frames (core 1.27 uW, controller
-1.72 uW on average), and valid codes of 217 at 0.9 V and 295 at 1.3 V,
-equal to the RTL's. Its 0.5 V conversion was invalid, because counter B
-of the standard-cell netlist lost three counts (section 7). The signoff
-run took 40 minutes on 8 cores, over the 30 minutes aimed at, mostly in
-the ramp and the 120 mid runs.
+of equal neighbours and with counters that agree. The gates bench at tt,
+with the controller as its standard-cell netlist, converted 0.5, 0.9 and
+1.3 V to 124, 219 and 297 (the RTL gives 124, 217 and 295) and took
+3.00 uW at worst over the three frames (core 1.25 uW, controller 1.74 uW
+on average). The signoff run took about 40 minutes on 8 cores, over the
+30 minutes aimed at, mostly in the ramp and the 120 mid runs.
 
 7. Design failures
 ==================
@@ -384,16 +383,15 @@ Each failure met so far is listed with its cause and fix.
   gates bench. Cause: ngspice took steps of about a nanosecond while the
   ring moved and threw counter flops into their other state, with no edge
   on their clock. This is a simulation fault, seen with both the default
-  and the KLU solver and with trapezoidal and Gear integration. Fix:
-  ``.option trtol=1`` in the gates bench, after which a conversion at
-  1.3 V counted every tap edge.
-* The standard-cell counters still miscount in one conversion. With
-  trtol=1 the gates bench gave exact codes at 0.9 and 1.3 V, but counter B
-  ended at 1 instead of 4 in the 0.5 V conversion. The settings tried so
-  far: default tolerances with the default solver and with KLU (counts
-  gained and lost in every conversion), Gear integration (same), a 0.5 ns
-  step ceiling (same), and trtol=1 (one conversion wrong). The cause is
-  not settled, and function_gates stays pending.
+  and the KLU solver. Fix: ``.option trtol=1 method=gear`` in the gates
+  bench (next item).
+* With trtol=1 alone the standard-cell counter B still ended at 1 instead
+  of 4 in the 0.5 V conversion. The settings tried: default tolerances with
+  the default solver and with KLU (counts gained and lost in every
+  conversion), Gear integration at the default trtol (same), a 0.5 ns step
+  ceiling (same), trtol=1 (one conversion wrong), and Gear integration with
+  trtol=1, which gave exact codes in all three conversions and is what the
+  gates bench uses.
 * Crowbar current in always-on latches of minimum devices, 0.3 to 29 fJ a
   ring transition by edge and corner. Fix: the storage inverter and keeper
   of the fifteen held latches are clocked off while tracking.
