@@ -27,13 +27,13 @@ The table below gives the figures of the CI run of `signoff run signoff/miyrin.t
 | monotonic (ramp.min_step) | at least 0 codes | 0 | 0 | 1 | 0 | met |
 | span (ramp.span) | at least 96 codes | 171 | 113 | 136 | 261 | met |
 | no_saturation (ramp.top_code) | at most 510 codes | 295 | 203 | 205 | 443 | met |
-| mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.67 | 0.42 | 0.56 | MID_FF | met |
+| mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.67 | 0.42 | 0.56 | 0.72 (first 19 samples) | met |
 | function_gates (gates.valid) | 1 | 1 | | | | met |
 | power (gates.power_uw) | at most 6 uW | 3.00 | | | | met |
 | sndr, sndr_stretch, model_agreement | 30 dB, 34 dB, 2 LSB | | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | | | not built as sign-off benches |
 
-The curve of code against input is shown below (free-running loop, schematic, `make loop-curve`). Its bow above the straight line gives a second harmonic of -22 to -27 dBc at tt and the slow corners, which is the open design problem of the SNDR row (doc/design_notes.rst, section 2.2).
+The curve of code against input is shown below (free-running loop, schematic, `make loop-curve`). Its bow above the straight line gives a second harmonic of -22 to -27 dBc at tt and the slow corners, which is the open design problem of the SNDR row (Miyrin design notes, section 2.2).
 
 ![Code against input](doc/plots/code_vs_input.png)
 
