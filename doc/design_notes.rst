@@ -347,12 +347,9 @@ convert codes at 0.9 V     217     155     147      312
 ramp span (codes)          171     113     136      261
 ramp smallest step         0       0       1        0
 ramp conversions           38      30      33       48
-mid sigma (LSB, 30 runs)   0.67    0.42    0.56     0.72
-mid hold drift, max (mV)   0.80    0.71    0.39     0.82
+mid sigma (LSB, 30 runs)   0.67    0.42    0.56     0.79
+mid hold drift, max (mV)   0.80    0.71    0.39     0.85
 =========================  ======  ======  =======  =======
-
-The ff_cold mid figures were read from the first 19 of its 30 samples; the
-row was met over all 30 in the same run.
 
 Every conversion of convert and ramp at every corner ended with one pair
 of equal neighbours and with counters that agree. The gates bench at tt,
