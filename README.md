@@ -28,7 +28,7 @@ The table below gives the figures of the CI run of `signoff run signoff/miyrin.t
 | span (ramp.span) | at least 96 codes | 171 | 113 | 136 | 261 | met |
 | no_saturation (ramp.top_code) | at most 510 codes | 295 | 203 | 205 | 443 | met |
 | mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.67 | 0.42 | 0.56 | 0.79 | met |
-| function_gates (gates.valid) | 1 | 1 | | | | met |
+| function_gates (gates.valid) | 1 | 0 | | | | unmet, pending |
 | power (gates.power_uw) | at most 6 uW | 3.00 | | | | met |
 | sndr, sndr_stretch, model_agreement | 30 dB, 34 dB, 2 LSB | | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | | | not built as sign-off benches |
