@@ -353,8 +353,9 @@ mid hold drift, max (mV)   0.80    0.71    0.39     0.85
 
 Every conversion of convert and ramp at every corner ended with one pair
 of equal neighbours and with counters that agree. The gates bench at tt,
-with the controller as its standard-cell netlist, converted 0.5, 0.9 and
-1.3 V to 124, 219 and 297 (the RTL gives 124, 217 and 295) and took
+with the controller as its standard-cell netlist, converted 0.9 and 1.3 V
+to 219 and 297 (the RTL gives 217 and 295), but read 22 at 0.5 V in the
+whole CI run (section 7), and took
 3.00 uW at worst over the three frames (core 1.25 uW, controller 1.74 uW
 on average). The signoff run took about 40 minutes on 8 cores, over the
 30 minutes aimed at, mostly in the ramp and the 120 mid runs.
@@ -390,8 +391,9 @@ Each failure met so far is listed with its cause and fix.
   the default solver and with KLU (counts gained and lost in every
   conversion), Gear integration at the default trtol (same), a 0.5 ns step
   ceiling (same), trtol=1 (one conversion wrong), and Gear integration with
-  trtol=1, which gave exact codes in all three conversions and is what the
-  gates bench uses.
+  trtol=1. The last gave exact codes in all three conversions in a run of
+  the gates bench alone, but in the whole CI run the 0.5 V conversion read
+  22 instead of 124. The cause is open and function_gates stays pending.
 * Crowbar current in always-on latches of minimum devices, 0.3 to 29 fJ a
   ring transition by edge and corner. Fix: the storage inverter and keeper
   of the fifteen held latches are clocked off while tracking.
