@@ -6,7 +6,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
+TOOLS   := ngspice iverilog vvp yosys magic $(SIGNOFF)
 
 .PHONY: all setup build test convert signoff loop-curve clean
 

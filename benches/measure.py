@@ -287,11 +287,11 @@ def describe(record):
 # Bench reports
 # -----------------------------------------------------------------------------
 
-STEP_INPUTS = {"convert": [0.5, 1.3, 0.9, 0.5, 0.9], "gates": [0.5, 0.9, 1.3]}
+CONVERT_INPUTS = [0.5, 1.3, 0.9, 0.5, 0.9]
 
 
-def report_steps(path, inputs, bench):
-    records = conversions(read_table(path))
+def report_sequence(records, inputs, bench):
+    """Prints each conversion, what spoils the sequence, valid and the codes."""
     for record in records:
         print(describe(record))
     problems = sequence_valid(records, inputs)
@@ -301,6 +301,11 @@ def report_steps(path, inputs, bench):
     for index, record in enumerate(records, start=1):
         if record["code"] is not None:
             print(f"code_{index} = {record['code']}")
+
+
+def report_steps(path, inputs, bench):
+    records = conversions(read_table(path))
+    report_sequence(records, inputs, bench)
     if not records:
         raise MeasureError("no conversion found")
     known = [record["pairs"] for record in records if record["pairs"] is not None]
@@ -309,6 +314,37 @@ def report_steps(path, inputs, bench):
     print(f"settle_mv = {max(abs(record['settle_mv']) for record in records):.4f}")
     print(f"hold_drift_mv = {max(abs(record['drift_mv']) for record in records):.4f}")
     return records
+
+
+def mean_between(times, values, start, stop):
+    """Time average of a waveform by the trapezoid rule, ends interpolated."""
+    if not start < stop:
+        raise MeasureError("empty averaging window")
+    inside = [(start, value_at(times, values, start))]
+    inside += [(when, value) for when, value in zip(times, values) if start < when < stop]
+    inside.append((stop, value_at(times, values, stop)))
+    area = sum((later - earlier) * (first + second) / 2
+               for (earlier, first), (later, second) in zip(inside, inside[1:]))
+    return area / (stop - start)
+
+
+def frame_power(table):
+    """Supply power in microwatts over one whole frame, sample rise to sample rise."""
+    times = column(table, "time")
+    vdd = max(column(table, "vdd_core"))
+    if not vdd > 0:
+        raise MeasureError("supply not found")
+    starts = crossings(times, column(table, "sample"), vdd / 2, rising=True)
+    if len(starts) < 2:
+        raise MeasureError(f"{len(starts)} frame starts, a whole frame needs two")
+    start, stop = starts[0], starts[1]
+    # ngspice gives a source's current into its positive terminal, so a
+    # supply that delivers power reads negative
+    core = -vdd * mean_between(times, column(table, "i(vcore)"), start, stop) * 1e6
+    controller = -vdd * mean_between(times, column(table, "i(vctrl)"), start, stop) * 1e6
+    if core <= 0 or controller <= 0:
+        raise MeasureError(f"supplies take power: core {core:.4g} uW, controller {controller:.4g} uW")
+    return {"core_uw": core, "controller_uw": controller, "total_uw": core + controller}
 
 
 def fine_code(table, vdd=None):
@@ -356,14 +392,14 @@ def report_mid(path):
 
 
 def main(arguments):
-    if len(arguments) != 2 or arguments[0] not in ("convert", "gates", "mid"):
-        print("usage: measure.py convert|gates|mid WAVEFORM_FILE", file=sys.stderr)
+    if len(arguments) != 2 or arguments[0] not in ("convert", "mid"):
+        print("usage: measure.py convert|mid WAVEFORM_FILE", file=sys.stderr)
         return 2
     try:
         if arguments[0] == "mid":
             report_mid(arguments[1])
         else:
-            report_steps(arguments[1], STEP_INPUTS[arguments[0]], arguments[0])
+            report_steps(arguments[1], CONVERT_INPUTS, "convert")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -6,10 +6,10 @@
 
 import concurrent.futures
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import converter_deck  # noqa: E402
 import measure  # noqa: E402
 
 LOW, HIGH = 0.5, 1.3
@@ -17,77 +17,20 @@ EVEN_POINTS = 17
 CONVERSIONS_PER_RUN = 5
 PARALLEL_RUNS = 4
 
-FRAME = 10e-6
-FIRST_EDGE_ZERO = 4.25e-6
-INPUT_LEAD = 2e-6
-
 # Codes, within a lap, between which the decoder hands over between
 # counters, and the lap boundary itself (between states 33 and 0)
 BOUNDARIES = (5.5, 15.5, 22.5, 33.0)
 
 
 # -----------------------------------------------------------------------------
-# Decks
+# Runs
 # -----------------------------------------------------------------------------
-
-def input_source(inputs):
-    points = [f"0 {inputs[0]:.6f}"]
-    for index in range(1, len(inputs)):
-        change = FIRST_EDGE_ZERO + index * FRAME - INPUT_LEAD
-        points.append(f"{change:.9e} {inputs[index - 1]:.6f} {change + 10e-9:.9e} {inputs[index]:.6f}")
-    return "vsource vin_source 0 pwl(" + " ".join(points) + ")"
-
-
-def deck(inputs, environment, root):
-    stop = FIRST_EDGE_ZERO + (len(inputs) - 1) * FRAME + 5.5e-6
-    probes = ["v(vdd_core)", "v(vin_source)", "v(xcore.vhold)", "v(sample)", "v(track)", "v(valid)", "v(overflow)"]
-    probes += [f"v(code{bit})" for bit in range(9)]
-    probes += [f"v(lap_a{bit})" for bit in range(5)] + [f"v(lap_b{bit})" for bit in range(5)]
-    probes += [f"v(phase{node})" for node in range(17)]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    controller = open(os.path.join(root, "benches/controller_icarus.spice")).read()
-    controller = controller.replace("$ROOT", root)
-    return "\n".join([
-        "Miyrin ramp run",
-        f".include {environment['SIGNOFF_HEADER']}",
-        f".include {environment['SIGNOFF_NETLIST']}",
-        f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-        f".include {root}/analog/phase_latches.spice",
-        f".include {root}/analog/sample_hold.spice",
-        f".include {root}/analog/miyrin_core.spice",
-        f".include {root}/benches/frame.spice",
-        controller,
-        input_source(inputs),
-        "xcontroller clk rst_n enable " + " ".join(f"phase{node}" for node in range(17))
-        + " sample run track " + " ".join(f"code{bit}" for bit in range(9))
-        + " valid overflow " + " ".join(f"lap_a{bit}" for bit in range(5)) + " "
-        + " ".join(f"lap_b{bit}" for bit in range(5)) + " vdd_ctrl 0 miyrin_ctrl_icarus",
-        ".control",
-        "save " + " ".join(probes),
-        f"tran 20n {stop:.9e}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "linearize",
-        "wrdata ramp.dat " + " ".join(probes),
-        ".endc",
-        ".end",
-        "",
-    ])
-
 
 def simulate(job):
     folder, inputs, environment, root = job
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck(inputs, environment, root))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    waveform = os.path.join(folder, "ramp.dat")
-    if result.returncode != 0 or not os.path.exists(waveform):
-        raise measure.MeasureError(f"ngspice failed in {folder}")
-    records = measure.conversions(measure.read_table(waveform))
+    stop = converter_deck.frame_edge(len(inputs) - 1, 0) + 5.5e-6
+    text = converter_deck.deck("Miyrin ramp run", inputs, environment, root, "icarus", stop)
+    records = measure.conversions(converter_deck.simulate(folder, text))
     if len(records) != len(inputs):
         raise measure.MeasureError(f"{folder}: {len(records)} conversions for {len(inputs)} inputs")
     for record, level in zip(records, inputs):
@@ -151,11 +94,9 @@ def figures(records):
 
 
 def main():
-    environment = os.environ
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not environment.get(name):
-            print(f"ramp: {name} not set", file=sys.stderr)
-            return 2
+    environment = converter_deck.signoff_environment("ramp")
+    if environment is None:
+        return 2
     root = os.getcwd()
     try:
         even = [round(LOW + index * (HIGH - LOW) / (EVEN_POINTS - 1), 6) for index in range(EVEN_POINTS)]

@@ -86,13 +86,15 @@ Code at 1.3 V                  at most 510     295     203     205      443
 Span, 0.5 to 1.3 V (codes)     at least 96     171     113     136      261
 Smallest step on the ramp      at least 0      0       0       1        0
 Mid-scale sigma (LSB)          at most 2       0.67    0.42    0.56     0.79
-Power at 100 kS/s (uW)         at most 6       3.00
+Power at 100 kS/s (uW)         at most 6       4.55
 =============================  ==============  ======  ======  =======  =======
 
 Corners: tt is 1.80 V and 27 C, ss_hot 1.62 V and 85 C, ss_cold 1.62 V and
 -40 C, ff_cold 1.98 V and -40 C. The power is the worst of three frames at
 0.5, 0.9 and 1.3 V with the controller as its standard-cell netlist, of
-which the analog core takes 1.25 uW.
+which the analog core takes 1.29 uW. The controller's cells are simulated
+from the kit's layouts, extracted with their junction and inner wire
+capacitance.
 
 The SNDR rows are judged on the model, which is not built yet. A first
 estimate from the free-running loop's curve, with no quantisation, gives a

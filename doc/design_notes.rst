@@ -224,6 +224,16 @@ SPICE by ``scripts/netlist_to_spice.py`` with an estimated wire load of
 fitted to the 580 extracted nets of the controller routed by
 ``scripts/flow_ctrl.sh`` (1609 fF estimated against 1576 fF extracted).
 
+The kit's SPICE netlists of the standard cells carry no junction areas, so
+the inner nodes of a flip-flop hold only gate and overlap charge, about
+1 fC. Each cell that the controller uses is therefore extracted from its
+layout in the kit by magic, with junction areas and perimeters and every
+coupling capacitor inside the cell (``scripts/extract_cells.py``, run by
+``make gates``). The extracted cells carry the suffix ``_extracted``,
+because the kit's own library is loaded in every simulation and ngspice
+keeps the first definition of a subcircuit. The 53 cell types extract with
+the kit's pin order and device count, which the script checks.
+
 Three decoder points differ from a first reading of the frame.
 
 * The middle pair of a one-bit bubble sits on the bubble bit itself, whose
@@ -353,12 +363,80 @@ mid hold drift, max (mV)   0.80    0.71    0.39     0.85
 
 Every conversion of convert and ramp at every corner ended with one pair
 of equal neighbours and with counters that agree. The gates bench at tt,
-with the controller as its standard-cell netlist, converted 0.9 and 1.3 V
-to 219 and 297 (the RTL gives 217 and 295), but read 22 at 0.5 V in the
-whole CI run (section 7), and took
-3.00 uW at worst over the three frames (core 1.25 uW, controller 1.74 uW
-on average). The signoff run took about 40 minutes on 8 cores, over the
-30 minutes aimed at, mostly in the ramp and the 120 mid runs.
+with the controller as its netlist of extracted standard cells, converted
+0.5, 0.9 and 1.3 V to 125, 219 and 297 (the RTL gives 124, 217 and 295) and took
+4.55 uW at worst over the three frames (core 1.29 uW at worst,
+controller 3.09 uW on average). CI_TIME_SENTENCE
+
+6.4 Step control of the gates bench
+-----------------------------------
+
+The gates bench runs each of its three conversions as a deck of its own,
+from reset to the next edge 0, so that the frame's power covers a whole
+frame and the three decks run side by side. Inside the window of each
+deck the step is bounded, and the reason is given below.
+
+The earlier gates bench, one deck of three frames with the kit's cell
+netlists and ``.option trtol=1 method=gear``, read 22 for 124 at 0.5 V.
+Its waveforms at tt show the cause. At 8199.04 ns in the first frame,
+bits 0 and 1 of lap counter B, which held 3, fell to 0 while their clock
+phase[9] sat at 0 V and the flops' inner clock nodes did not move. The
+slave node of bit 0 went from 1.80 V to 0.32 V within one step of 0.19 ns
+that followed a step of 1.19 ns, with no conducting path to discharge it.
+phase[9] rose 0.7 ns later and the counter went on from 0. The first
+frame at 0.5 V (to 8.27 us) was then run with the step controls given in
+the following table, with the accepted time points of each run. Counter A
+and counter B must both end at 4.
+
+============================  ==============================  ========  ========
+Cell netlists                 Step control                    Counters  Points
+============================  ==============================  ========  ========
+kit                           Gear, trtol=1                   4, 1      3702
+kit                           trapezoidal, defaults           12, 1     1349
+kit                           trapezoidal, reltol=1e-4        3, 4      3329
+kit                           trapezoidal, chgtol=1e-16       6, 6      3081
+kit                           Gear, trtol=1, chgtol=1e-16     4, 4      13788
+extracted                     trapezoidal, defaults           15, 1     1364
+extracted                     Gear, trtol=1                   4, 4      4086
+kit                           trapezoidal, step under 155 ps  4, 4      5680
+kit                           trapezoidal, step under 80 ps   4, 4      10337
+============================  ==============================  ========  ========
+
+With ngspice's own step control the solver takes steps of 1 to 4 ns while
+the ring runs, and counts are gained or lost with either integration
+method. A tighter charge tolerance counts right only with Gear integration
+and then needs 14000 points for the first frame. Breakpoints cannot bound
+the step cheaply, because ngspice cuts the step to a tenth of the
+breakpoint spacing after each one, and a pulse source with a count of
+pulses set breakpoints over its first period only.
+
+The bench therefore bounds the step inside the window alone. An
+unconnected pair of 2.5 GHz sine sources in series drives 1 pF; the second
+starts in antiphase at the window's end, so the pair cancels from then on.
+The truncation error test of that capacitor holds the step under 80 ps,
+53 ps at the median, from 10 ns before edge 7 to 30 ns after edge 8, and
+leaves the step free elsewhere. A dfrtp's two inner clock phases follow a
+tap edge by 64 and 107 ps at tt, so the edge and each phase fall in
+different steps.
+
+The three conversions were run under two step controls, with the
+controller's extracted cells, as given in the following table
+(``signoff sim signoff/miyrin.toml gates --corner tt``, schematic).
+
+==================================  =============  ============  ==========
+Step control                        Codes          Counters      CPU (s)
+==================================  =============  ============  ==========
+trapezoidal, step under 80 ps       125, 219, 297  4, 7, 9 each  4522
+Gear, trtol=1, free step            124, 219, 297  4, 7, 9 each  3270
+==================================  =============  ============  ==========
+
+The CPU time is that of the three decks together, with two such runs
+sharing the machine. The counters agree in every conversion. At 0.5 V the two controls freeze
+the ring one state apart (states 23 and 22), because the accumulated error
+of the ring's timing differs between them over the 500 ns window. The
+bench keeps the bounded step, whose reason is known; Gear integration with
+trtol=1 counted wrongly with the kit's cell netlists and has no such
+reason.
 
 7. Design failures
 ==================
@@ -381,19 +459,17 @@ Each failure met so far is listed with its cause and fix.
   Cause: the taps and lap counters drove the decoder's adders all through
   the window. Fix: AND gates that pass them only once track has fallen.
 * Lap counters of the standard-cell netlist gained and lost counts in the
-  gates bench. Cause: ngspice took steps of about a nanosecond while the
-  ring moved and threw counter flops into their other state, with no edge
-  on their clock. This is a simulation fault, seen with both the default
-  and the KLU solver. Fix: ``.option trtol=1 method=gear`` in the gates
-  bench (next item).
-* With trtol=1 alone the standard-cell counter B still ended at 1 instead
-  of 4 in the 0.5 V conversion. The settings tried: default tolerances with
-  the default solver and with KLU (counts gained and lost in every
-  conversion), Gear integration at the default trtol (same), a 0.5 ns step
-  ceiling (same), trtol=1 (one conversion wrong), and Gear integration with
-  trtol=1. The last gave exact codes in all three conversions in a run of
-  the gates bench alone, but in the whole CI run the 0.5 V conversion read
-  22 instead of 124. The cause is open and function_gates stays pending.
+  gates bench, with no edge on their clock. Cause: ngspice's own step
+  control takes steps of 1 to 4 ns while the ring runs. Gear integration
+  with trtol=1, found by trial, gave exact codes in one run and read 22 for
+  124 at 0.5 V in the next. Fix: the step is bounded under 80 ps inside
+  the window by an unconnected sine pair and left free elsewhere
+  (section 6.4).
+* The kit's standard-cell netlists carry no junction areas, so the
+  controller was simulated without the junction capacitance that the
+  specification asks of every schematic. Fix: the cells are extracted from
+  the kit's layouts at build time (section 5). The controller's power rose
+  from 1.74 to 3.09 uW on average.
 * Crowbar current in always-on latches of minimum devices, 0.3 to 29 fJ a
   ring transition by edge and corner. Fix: the storage inverter and keeper
   of the fifteen held latches are clocked off while tracking.

@@ -48,7 +48,13 @@ $(LOGIC_BUILD)/miyrin_ctrl_gates.v: $(LOGIC_RTL) scripts/synth_ctrl.tcl
 	    CTRL_REPORT=$(LOGIC_BUILD)/miyrin_ctrl_synth.rpt \
 	    yosys -q -l $(LOGIC_BUILD)/synth_ctrl.log -c scripts/synth_ctrl.tcl
 
-$(LOGIC_BUILD)/miyrin_ctrl_gates.spice: $(LOGIC_BUILD)/miyrin_ctrl_gates.v scripts/netlist_to_spice.py
-	PDK_ROOT=$(PDK_ROOT) python3 scripts/netlist_to_spice.py $< -o $@
+# The kit's cell netlists carry no junction areas, so the cells are simulated
+# from their own layouts, extracted by magic.
+$(LOGIC_BUILD)/cells_extracted.spice: $(LOGIC_BUILD)/miyrin_ctrl_gates.v scripts/extract_cells.py
+	PDK_ROOT=$(PDK_ROOT) python3 scripts/extract_cells.py $< -o $@ --work $(LOGIC_BUILD)/cells
+
+$(LOGIC_BUILD)/miyrin_ctrl_gates.spice: $(LOGIC_BUILD)/miyrin_ctrl_gates.v $(LOGIC_BUILD)/cells_extracted.spice scripts/netlist_to_spice.py
+	PDK_ROOT=$(PDK_ROOT) python3 scripts/netlist_to_spice.py $< -o $@ \
+	    --extracted-cells $(LOGIC_BUILD)/cells_extracted.spice
 
 gates: $(LOGIC_BUILD)/miyrin_ctrl_gates.spice

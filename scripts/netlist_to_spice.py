@@ -55,6 +55,20 @@ def read_cell_pins(path):
     return pins
 
 
+EXTRACTED_SUFFIX = "_extracted"
+
+
+def read_extracted_cells(path):
+    """Pins of each extracted cell by its kit name, the suffix and the library text."""
+    pins = read_cell_pins(path)
+    if not all(name.endswith(EXTRACTED_SUFFIX) for name in pins):
+        raise NetlistError(f"{path} holds cells without the suffix {EXTRACTED_SUFFIX}")
+    with open(path, encoding="utf-8") as handle:
+        text = handle.read()
+    kit_names = {name[:-len(EXTRACTED_SUFFIX)]: cell_pins for name, cell_pins in pins.items()}
+    return kit_names, EXTRACTED_SUFFIX, "\n* Cells extracted from the kit's layouts\n" + text
+
+
 # ----------------------------------------------------------------------------
 # Verilog reader
 # ----------------------------------------------------------------------------
@@ -359,7 +373,7 @@ def format_farad(value):
 
 def convert(module, cell_pins, subckt=DEFAULT_SUBCKT, wire_fixed=WIRE_FIXED,
             wire_per_pin=WIRE_PER_PIN, source="netlist", extracted=None,
-            spef_source="SPEF"):
+            spef_source="SPEF", cell_suffix=""):
     ports = set(module.ports)
 
     # Merge assigned nets, keeping port names
@@ -423,7 +437,7 @@ def convert(module, cell_pins, subckt=DEFAULT_SUBCKT, wire_fixed=WIRE_FIXED,
             else:
                 raise NetlistError(f"input {instance.name}.{pin} is not connected")
         instance_name = "x" + re.sub(r"[^A-Za-z0-9_]", "_", instance.name)
-        lines.append(f"{instance_name} {' '.join(nodes)} {instance.cell}")
+        lines.append(f"{instance_name} {' '.join(nodes)} {instance.cell}{cell_suffix}")
 
     if len({line.split()[0] for line in lines}) != len(lines):
         raise NetlistError("two instances map to one SPICE name")
@@ -486,6 +500,8 @@ def main(argv=None):
     parser.add_argument("--wire-fixed", type=float, default=WIRE_FIXED)
     parser.add_argument("--wire-per-pin", type=float, default=WIRE_PER_PIN)
     parser.add_argument("--spef", help="routed SPEF whose net capacitance replaces the estimate")
+    parser.add_argument("--extracted-cells",
+                        help="library from extract_cells.py, whose cells are instanced and appended")
     arguments = parser.parse_args(argv)
 
     cells = arguments.cells
@@ -495,10 +511,13 @@ def main(argv=None):
     try:
         module = read_netlist(arguments.netlist, arguments.top)
         extracted = read_spef(arguments.spef) if arguments.spef else None
-        text = convert(module, read_cell_pins(cells), arguments.subckt,
+        cell_pins, suffix, library = read_cell_pins(cells), "", ""
+        if arguments.extracted_cells:
+            cell_pins, suffix, library = read_extracted_cells(arguments.extracted_cells)
+        text = convert(module, cell_pins, arguments.subckt,
                        arguments.wire_fixed, arguments.wire_per_pin,
                        source=arguments.netlist, extracted=extracted,
-                       spef_source=arguments.spef)
+                       spef_source=arguments.spef, cell_suffix=suffix) + library
     except NetlistError as error:
         print(f"netlist_to_spice: {error}", file=sys.stderr)
         return 1

@@ -315,12 +315,6 @@ def test_ramp_boundaries_interpolate():
     assert all(round(code % measure.STATES, 3) in (5.5, 15.5, 22.5, 33.0) for code in codes)
 
 
-def test_ramp_input_source_holds_then_steps():
-    line = ramp.input_source([0.5, 0.7])
-    assert line.startswith("vsource vin_source 0 pwl(0 0.500000")
-    assert "0.500000 1.225" in line and "0.700000)" in line
-
-
 def test_ramp_without_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert ramp.main() == 2

@@ -19,7 +19,7 @@ The input is sampled by a transmission gate onto a MIM hold capacitor. The held 
 
 ## Results
 
-The table below gives the figures of the CI run of `signoff run signoff/miyrin.toml` on the commit that carries it. Every figure comes from the schematic, with estimated wire loads: no block is drawn yet. The model rows, the logic and flow rows and the delay loop's layout are not built, and stand in `signoff/pending`.
+The table below gives the figures of the CI run of `signoff run signoff/miyrin.toml` on the commit that carries it. Every figure comes from the schematic, with estimated wire loads: no block is drawn yet. The controller's standard cells are simulated from the kit's own layouts, extracted by Magic with their junction areas. The model rows, the logic and flow rows and the delay loop's layout are not built, and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -28,8 +28,8 @@ The table below gives the figures of the CI run of `signoff run signoff/miyrin.t
 | span (ramp.span) | at least 96 codes | 171 | 113 | 136 | 261 | met |
 | no_saturation (ramp.top_code) | at most 510 codes | 295 | 203 | 205 | 443 | met |
 | mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.67 | 0.42 | 0.56 | 0.79 | met |
-| function_gates (gates.valid) | 1 | 0 | | | | unmet, pending |
-| power (gates.power_uw) | at most 6 uW | 3.00 | | | | met |
+| function_gates (gates.valid) | 1 | 1 | | | | met |
+| power (gates.power_uw) | at most 6 uW | 4.55 | | | | met |
 | sndr, sndr_stretch, model_agreement | 30 dB, 34 dB, 2 LSB | | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | | | not built as sign-off benches |
 
@@ -39,7 +39,7 @@ The curve of code against input is shown below (free-running loop, schematic, `m
 
 ## Getting started
 
-The project needs the `signoff` command (the sign-off tool of this design flow), ngspice 45 with d_cosim, Icarus Verilog, Yosys and the SKY130 PDK under `$PDK_ROOT`. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which is printed at the end of every test run.
+The project needs the `signoff` command (the sign-off tool of this design flow), ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic and the SKY130 PDK under `$PDK_ROOT`. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which is printed at the end of every test run.
 
 Two commands do all set-up on a fresh machine:
 
