@@ -407,8 +407,9 @@ the ring runs, and counts are gained or lost with either integration
 method. A tighter charge tolerance counts right only with Gear integration
 and then needs 14000 points for the first frame. Breakpoints cannot bound
 the step cheaply, because ngspice cuts the step to a tenth of the
-breakpoint spacing after each one, and a pulse source with a count of
-pulses set breakpoints over its first period only.
+breakpoint spacing after each one, and the pulse source tried for it
+(50 ps edges with no flat top, 5200 pulses) set breakpoints over its first
+period only.
 
 The bench therefore bounds the step inside the window alone. An
 unconnected pair of 2.5 GHz sine sources in series drives 1 pF; the second

@@ -55,6 +55,14 @@ def renamed(text, cell, kit_pins):
              if line and not line.startswith("*") and not re.match(r"C\S+ \S+ \S+ 0$", line)]
     lines = [f".subckt {cell}{SUFFIX} {' '.join(kit_pins)}" if line.startswith(f".subckt {cell} ") else line
              for line in lines]
+
+    # magic lists the couplings in no fixed order, so they are sorted and
+    # renumbered to keep the netlist, and every figure, the same from build
+    # to build
+    couplings = sorted((sorted(line.split()[1:3]), line.split()[3]) for line in lines if re.match(r"C\S+ ", line))
+    others = [line for line in lines if not re.match(r"C\S+ ", line)]
+    couplings = [f"C{index} {first} {second} {value}" for index, ((first, second), value) in enumerate(couplings)]
+    lines = others[:-1] + couplings + others[-1:]
     lines = [f".ends {cell}{SUFFIX}" if line.split() and line.split()[0] == ".ends" else line for line in lines]
     return "\n".join(lines)
 

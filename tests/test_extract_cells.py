@@ -47,6 +47,14 @@ def test_renamed_cell_keeps_devices_and_pins():
     assert not any(line.startswith("C1") for line in lines)
 
 
+def test_couplings_come_out_in_one_order():
+    swapped = EXTRACTED_INVERTER.replace("C0 A Y 0.0468f\n", "C7 VPB Y 0.011f\nC3 Y A 0.0468f\n")
+    text = extract_cells.renamed(swapped, "sky130_fd_sc_hd__inv_1", INVERTER_PINS)
+    reordered = swapped.replace("C7 VPB Y 0.011f\nC3 Y A 0.0468f\n", "C2 A Y 0.0468f\nC5 Y VPB 0.011f\n")
+    assert extract_cells.renamed(reordered, "sky130_fd_sc_hd__inv_1", INVERTER_PINS) == text
+    assert text.splitlines()[-3:] == ["C0 A Y 0.0468f", "C1 VPB Y 0.011f", ".ends sky130_fd_sc_hd__inv_1_extracted"]
+
+
 def test_renamed_cell_with_other_pin_order_fails():
     with pytest.raises(extract_cells.ExtractError):
         extract_cells.renamed(EXTRACTED_INVERTER, "sky130_fd_sc_hd__inv_1", ["Y", *INVERTER_PINS[:-1]])
