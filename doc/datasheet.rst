@@ -86,7 +86,7 @@ Code at 1.3 V                  at most 510     295     203     205      443
 Span, 0.5 to 1.3 V (codes)     at least 96     171     113     136      261
 Smallest step on the ramp      at least 0      0       0       1        0
 Mid-scale sigma (LSB)          at most 2       0.67    0.42    0.56     0.79
-Power at 100 kS/s (uW)         at most 6       4.55
+Power at 100 kS/s (uW)         at most 6       4.54
 =============================  ==============  ======  ======  =======  =======
 
 Corners: tt is 1.80 V and 27 C, ss_hot 1.62 V and 85 C, ss_cold 1.62 V and

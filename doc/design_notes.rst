@@ -364,9 +364,28 @@ mid hold drift, max (mV)   0.80    0.71    0.39     0.85
 Every conversion of convert and ramp at every corner ended with one pair
 of equal neighbours and with counters that agree. The gates bench at tt,
 with the controller as its netlist of extracted standard cells, converted
-0.5, 0.9 and 1.3 V to 125, 219 and 297 (the RTL gives 124, 217 and 295) and took
-4.55 uW at worst over the three frames (core 1.29 uW at worst,
-controller 3.09 uW on average). CI_TIME_SENTENCE
+0.5, 0.9 and 1.3 V to 125, 219 and 297 (the RTL gives 124, 217 and
+295) and took 4.54 uW at worst over the three frames (core 1.29 uW at
+worst, controller 3.09 uW on average). The whole CI run took 46 minutes
+on 8 cores, against the 25 minutes aimed at. Each bench's wall time in that run is given in the following table,
+with all benches sharing the machine.
+
+==========================  ==============  ===========================
+Bench                       Wall time       Time-out (minutes)
+==========================  ==============  ===========================
+convert, each corner        7 to 15 min     30
+mid, each of 120 runs       1.5 min         30
+ramp, tt and slow corners   17 to 23 min    80
+ramp, ff_cold               35 min          80
+gates, three decks at tt    45 min          100
+==========================  ==============  ===========================
+
+The three gates decks took 2583 to 2695 s of analysis each, of which most
+is the bounded step in the window (section 6.4). The ramp's command runs
+four decks at once while holding one of the run's cores, so the machine
+carries 15 to 20 simulations at the start of the run. The time-outs of
+ramp and gates were raised to at least twice these times. Shortening the benches
+is still open.
 
 6.4 Step control of the gates bench
 -----------------------------------

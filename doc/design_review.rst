@@ -45,7 +45,7 @@ run that covers it. Status gives what that run has shown so far.
      - serious
      - Fifteen phase lines held while tracking, once-a-frame registers
        clock-gated with dlclkp.
-     - gates bench, power row: 4.55 uW at tt (core 1.29 uW, controller
+     - gates bench, power row: 4.54 uW at tt (core 1.29 uW, controller
        3.09 uW), met on the schematic with the controller's cells extracted
        from the kit's layouts.
    * - 4
@@ -128,4 +128,4 @@ run that covers it. Status gives what that run has shown so far.
        bench (0.2 fF plus 1.1 fF a fanout pin), fitted to the extracted nets
        of the routed controller. The routed netlist with its clock buffers is
        not used yet.
-     - gates bench power row, 4.55 uW. The routed netlist is pending.
+     - gates bench power row, 4.54 uW. The routed netlist is pending.

@@ -29,7 +29,7 @@ The table below gives the figures of the CI run of `signoff run signoff/miyrin.t
 | no_saturation (ramp.top_code) | at most 510 codes | 295 | 203 | 205 | 443 | met |
 | mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.67 | 0.42 | 0.56 | 0.79 | met |
 | function_gates (gates.valid) | 1 | 1 | | | | met |
-| power (gates.power_uw) | at most 6 uW | 4.55 | | | | met |
+| power (gates.power_uw) | at most 6 uW | 4.54 | | | | met |
 | sndr, sndr_stretch, model_agreement | 30 dB, 34 dB, 2 LSB | | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | | | not built as sign-off benches |
 
@@ -48,7 +48,7 @@ make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V a
 make test       # builds everything, runs the unit tests, the controller testbench and signoff on every configuration
 ```
 
-`.ci/run` calls `make test`, which takes about 45 minutes on 8 cores, most of it in the ramp and the 120 mismatch runs of the mid bench. `make loop-curve` repeats the loop curve and capacitance runs of the design notes, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot (it needs matplotlib, which the tests do not).
+`.ci/run` calls `make test`, which took 46 minutes on 8 cores in its last run, most of it in the ramp, the 120 mismatch runs of the mid bench and the three decks of the gates bench. `make loop-curve` repeats the loop curve and capacitance runs of the design notes, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot (it needs matplotlib, which the tests do not).
 
 ## Layout of the repository
 
