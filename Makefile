@@ -8,11 +8,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS   := ngspice iverilog vvp yosys magic $(SIGNOFF)
 
-.PHONY: all setup build test convert signoff loop-curve clean
+.PHONY: all setup build test convert signoff loop-curve rails crossings clean
 
 all: build
 
 include mk/logic.mk
+include mk/layout.mk
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -25,7 +26,7 @@ setup:
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "setup: no sky130A under $(PDK_ROOT)"; exit 1; }
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-build: cosim gates
+build: cosim gates $(LAYOUT_GDS)
 
 # -----------------------------------------------------------------------------
 # Converter at the typical corner
@@ -53,12 +54,27 @@ signoff:
 # Design runs recorded in the design notes (not part of CI)
 # -----------------------------------------------------------------------------
 
-loop-curve: setup
+loop-curve: setup $(LAYOUT_GDS)
+	$(SIGNOFF) extract signoff/miyrin_loop.toml delay_loop
 	for corner in tt ss_cold ss_hot ff_cold; do \
-	    $(PYTHON) scripts/loop_curve.py build/loop_curve --corner $$corner || exit 1; \
+	    $(PYTHON) scripts/loop_curve.py build/loop_curve --corner $$corner \
+	        --extracted build/extracted/delay_loop.spice || exit 1; \
 	done
 	$(PYTHON) scripts/loop_curve.py build/loop_curve --node-cap
-	$(PYTHON) scripts/loop_curve.py build/loop_curve --hold-ratio
+	$(PYTHON) scripts/loop_curve.py build/loop_curve --node-cap --extracted build/extracted/delay_loop.spice
+	$(PYTHON) scripts/loop_curve.py build/loop_curve --hold-ratio --extracted build/extracted/delay_loop.spice
+
+rails: setup build
+	for corner in ff_cold ss_hot; do \
+	    $(SIGNOFF) sim benches/outside_ci/crossings.toml rails --corner $$corner || exit 1; \
+	done
+
+crossings: setup build
+	for corner in ss_cold_typical_rc ff_hot_low_vdd ss_hot_low_rc ff_cold_high_rc; do \
+	    for bench in loop mid; do \
+	        $(SIGNOFF) sim benches/outside_ci/crossings.toml $$bench --corner $$corner || exit 1; \
+	    done; \
+	done
 
 clean:
 	rm -rf build spec

@@ -2,16 +2,32 @@
 * delay_element.spice         linearised delay element of the ring
 *******************************************************************************
 
+* A plain inverter, whose pull-down is held to a small floor current, in
+* parallel with a current-starved inverter whose native starving nfet takes
+* the held input on its gate only. The starved leg is, from the output down:
+* native starving device, degeneration resistor, switch. The switch sits at
+* the bottom so that its threshold does not cap the native's drain near
+* vdd - Vt; with it on top the bend of the current moved with supply.
+
+* The floor is four 5 um devices in series rather than one of 20 um. Its
+* source end swings by a volt on every edge, and a 20 um channel takes
+* longer than an edge to follow; the kit's quasi-static model would hand
+* that channel charge to the ring node at once and speed every fall.
+
 .subckt delay_element in out vctrl vdd vss
 
 * plain inverter
-xplain_p   out in       vdd vdd sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ l=0.5 stretches the rising edge to about a quarter of the falling one
-xplain_n   out in       floor vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ l=0.5 adds gate load so the node reaches its budget without a capacitor
-xfloor     floor vdd    vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ about 1 uA floor; the longest bin of the kit
+xplain_p   out    in     vdd    vdd sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ lvt and wide: a fast rise keeps the fixed part of the lap small at ss
+xfloor1    out    vdd    floor1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 1 uA floor from four segments, above their switch
+xfloor2    floor1 vdd    floor2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor3    floor2 vdd    floor3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor4    floor3 vdd    fmid   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xplain_n   fmid   in     vss    vss sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch of the floor leg
 
 * current-starved inverter
-xstarve_p  out in       vdd vdd sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ matches the plain pull-up
-xstarve_n  out in       tail vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch only, the native device below sets the current
-xstarve    tail vctrl   vss vss sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=6    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ native, 0.3 V or more above threshold at 0.5 V; l=6 puts 1.3 V near code 296 at tt
+xstarve_p  out    in     vdd    vdd sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as the plain pull-up
+xstarve    out    vctrl  src    vss sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=3.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ native, sets the current from the held input; l=3.0 sets the code range, about 264 at 1.3 V and tt
+xdegen     src    sw     vss        sky130_fd_pr__res_high_po    w=0.35 l=75                                        $ about 76 k: source degeneration straightens the native's square law
+xstarve_n  sw     in     vss    vss sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch at the bottom, its drain the lowest node of the leg
 
 .ends delay_element

@@ -28,7 +28,7 @@ xstart_ip  start   start_b vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xstart_in  start   start_b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * estimated wiring
-xwires vhold start stop_n n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16
+xwires vhold start stop_n
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8
 + phase9 phase10 phase11 phase12 phase13 phase14 phase15 phase16 vss miyrin_wire_loads
 
@@ -39,32 +39,15 @@ xwires vhold start stop_n n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 
 *******************************************************************************
 
 * Kept apart from the blocks that will be drawn, so that LVS sees devices
-* only and each load goes when its block is laid out. Ring hops are about
-* 15 um of metal 1 and 2 at about 0.2 fF/um; the phase lines cross to the
+* only and each load goes when its block is laid out. The ring hops are
+* drawn, and come from the loop's extraction. The phase lines cross to the
 * controller, about 150 um.
-.subckt miyrin_wire_loads vhold start stop_n n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16
+.subckt miyrin_wire_loads vhold start stop_n
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8
 + phase9 phase10 phase11 phase12 phase13 phase14 phase15 phase16 vss
 cvhold  vhold  vss 20f
 cstart  start  vss 6f
 cstop   stop_n vss 4f
-cn0     n0     vss 3f
-cn1     n1     vss 3f
-cn2     n2     vss 3f
-cn3     n3     vss 3f
-cn4     n4     vss 3f
-cn5     n5     vss 3f
-cn6     n6     vss 3f
-cn7     n7     vss 3f
-cn8     n8     vss 3f
-cn9     n9     vss 3f
-cn10    n10    vss 3f
-cn11    n11    vss 3f
-cn12    n12    vss 3f
-cn13    n13    vss 3f
-cn14    n14    vss 3f
-cn15    n15    vss 3f
-cn16    n16    vss 3f
 cp0     phase0  vss 30f
 cp1     phase1  vss 30f
 cp2     phase2  vss 30f

@@ -29,6 +29,24 @@ PROBES = (["v(vdd_core)", "v(vin_source)", "v(xcore.vhold)", "v(sample)", "v(tra
 
 SUPPLY_PROBES = ["v(vdd_core)", "i(vcore)", "i(vctrl)", "v(sample)"]
 
+# Frames on timed signals: the controller's edges 0 (sample), 6 (hold), 7
+# (run) and 8 (freeze), then run off, track back and the next input, with
+# the idle rest of the controller's frame left out
+RING_START = 100e-9
+RING_FRAME = 5e-6
+RING_EDGES = {
+    "hold":   3.0e-6,
+    "run":    3.5e-6,
+    "freeze": 4.0e-6,
+    "stop":   4.3e-6,
+    "track":  4.5e-6,
+    "input":  4.6e-6,
+}
+RING_EDGE_TIME = 100e-12
+
+RING_PROBES = (["v(vdd_core)", "v(vin_source)", "v(xcore.vhold)", "v(sample)", "v(run)", "v(track)"]
+               + [f"v(phase{node})" for node in range(RING_NODES)])
+
 
 def signoff_environment(program):
     """The environment of a signoff command bench, or None with a message if it is not one."""
@@ -55,6 +73,39 @@ def input_source(inputs):
         change = frame_edge(index, 0) - INPUT_LEAD
         points.append(f"{change:.9e} {inputs[index - 1]:.6f} {change + 10e-9:.9e} {inputs[index]:.6f}")
     return "vsource vin_source 0 pwl(" + " ".join(points) + ")"
+
+
+def ring_start(index):
+    """Time of edge 0 of a frame on timed signals."""
+    return RING_START + index * RING_FRAME
+
+
+def pulses(name, node, spans, idle):
+    """A source that leaves its idle level over each span, with controller-like edges."""
+    busy = "0" if idle else "{vdd}"
+    rest = "{vdd}" if idle else "0"
+    points = [f"0 {rest}"]
+    for start, stop in spans:
+        points.append(f"{start:.9e} {rest} {start + RING_EDGE_TIME:.9e} {busy}")
+        points.append(f"{stop:.9e} {busy} {stop + RING_EDGE_TIME:.9e} {rest}")
+    return f"{name} {node} 0 pwl(" + " ".join(points) + ")"
+
+
+def ring_sources(inputs):
+    """Input and frame sources of one conversion a frame, without the controller."""
+    points = [f"0 {inputs[0]:.6f}"]
+    for index in range(1, len(inputs)):
+        change = ring_start(index - 1) + RING_EDGES["input"]
+        points.append(f"{change:.9e} {inputs[index - 1]:.6f} {change + 10e-9:.9e} {inputs[index]:.6f}")
+    frames = [ring_start(index) for index in range(len(inputs))]
+    return [
+        "vsource vin_source 0 pwl(" + " ".join(points) + ")",
+        pulses("vsample", "sample_source", [(start, start + RING_EDGES["hold"]) for start in frames], False),
+        pulses("vrun", "run_source", [(start + RING_EDGES["run"], start + RING_EDGES["stop"]) for start in frames],
+               False),
+        pulses("vtrack", "track_source", [(start + RING_EDGES["freeze"], start + RING_EDGES["track"])
+                                          for start in frames], True),
+    ]
 
 
 def step_ceiling(windows, frequency):
@@ -92,8 +143,9 @@ def controller_lines(kind, root):
     raise ValueError(f"no controller of kind {kind}")
 
 
-def deck(title, inputs, environment, root, controller, stop, extra=(), supply_file=None):
+def deck(title, inputs, environment, root, controller, stop, extra=(), supply_file=None, max_step=None):
     """A whole-converter run over the inputs, one a frame, writing converter.dat."""
+    limit = f" 0 {max_step:.9e}" if max_step else ""
     lines = [
         title,
         f".include {environment['SIGNOFF_HEADER']}",
@@ -105,7 +157,7 @@ def deck(title, inputs, environment, root, controller, stop, extra=(), supply_fi
         *extra,
         ".control",
         "save " + " ".join(dict.fromkeys(PROBES + (SUPPLY_PROBES if supply_file else []))),
-        f"tran 20n {stop:.9e}",
+        f"tran 20n {stop:.9e}{limit}",
         "rusage time totiter tranpoints accept rejected trantime",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -115,6 +167,34 @@ def deck(title, inputs, environment, root, controller, stop, extra=(), supply_fi
         lines.append(f"wrdata {supply_file} " + " ".join(SUPPLY_PROBES))
     lines += ["linearize", "wrdata converter.dat " + " ".join(PROBES), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def ring_deck(title, inputs, environment, root, previous):
+    """Conversions on timed frame signals, one a frame, writing converter.dat.
+
+    The hold capacitor starts at the previous level, so the first sample
+    phase settles it as the others do.
+    """
+    stop = ring_start(len(inputs) - 1) + RING_EDGES["freeze"] + measure.READ_DELAY + 20e-9
+    return "\n".join([
+        title,
+        f".include {environment['SIGNOFF_HEADER']}",
+        f".include {environment['SIGNOFF_NETLIST']}",
+        f".include {root}/analog/miyrin_core.spice",
+        f".include {root}/benches/ring_frame.spice",
+        *ring_sources(inputs),
+        f".ic v(xcore.vhold)={previous:.6f}",
+        ".control",
+        "save " + " ".join(RING_PROBES),
+        f"tran 20n {stop:.9e}",
+        "rusage time totiter tranpoints accept rejected trantime",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata converter.dat " + " ".join(RING_PROBES),
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
 def simulate(folder, text):

@@ -27,6 +27,12 @@ STOP = converter_deck.frame_edge(1, 0) + 50e-9
 CEILING_WINDOW = (converter_deck.frame_edge(0, 7) - 10e-9, converter_deck.frame_edge(0, 8) + 30e-9)
 CEILING_FREQUENCY = 2.5e9
 
+# Outside the window the step may grow to 100 ns between clock edges, in
+# place of the 20 ns that the output grid would set. The supplies and the
+# idle controller change little there, and steps that long were a third of
+# the time points outside the window.
+MAX_STEP = 100e-9
+
 
 # -----------------------------------------------------------------------------
 # Runs
@@ -37,7 +43,7 @@ def simulate(job):
     # KLU solves the controller's few thousand transistors several times faster
     extra = [".option klu"] + converter_deck.step_ceiling([CEILING_WINDOW], CEILING_FREQUENCY)
     text = converter_deck.deck("Miyrin gates run", [level], environment, root, "gates", STOP,
-                               extra=extra, supply_file="supply.dat")
+                               extra=extra, supply_file="supply.dat", max_step=MAX_STEP)
     records = measure.conversions(converter_deck.simulate(folder, text))
     if len(records) != 1:
         raise measure.MeasureError(f"{folder}: {len(records)} conversions, expected one")

@@ -23,6 +23,13 @@ QUARTER_LAP = STATES / 4
 LOGIC_MARGIN = 0.1
 FULL_COUNT = 511
 
+# The controller's 5-bit lap counters stop once their top bit is set
+COUNTER_LIMIT = 16
+
+# Delay from the freeze to the reading of the phase lines in benches
+# without the controller, well after the slave stages have settled
+READ_DELAY = 40e-9
+
 
 class MeasureError(Exception):
     pass
@@ -160,15 +167,29 @@ def laps_from(count, state, rising_state):
     return count - 1 if state >= rising_state else count
 
 
+def trusted_tap(state):
+    """The counter whose tap lies far from the wavefront."""
+    _, rise_a, fall_a = TAPS["a"]
+    if min(ring_distance(state, rise_a), ring_distance(state, fall_a)) >= TRUSTED_DISTANCE:
+        return "a"
+    return "b"
+
+
 def expected_code(state, count_a, count_b):
     """Code from the phase and the counter that lies far from the wavefront."""
-    _, rise_a, fall_a = TAPS["a"]
-    _, rise_b, _ = TAPS["b"]
-    if min(ring_distance(state, rise_a), ring_distance(state, fall_a)) >= TRUSTED_DISTANCE:
-        laps = laps_from(count_a, state, rise_a)
-    else:
-        laps = laps_from(count_b, state, rise_b)
-    return STATES * laps + state
+    tap = trusted_tap(state)
+    count = count_a if tap == "a" else count_b
+    return STATES * laps_from(count, state, TAPS[tap][1]) + state
+
+
+def controller_code(state, count_a, count_b):
+    """Code and overflow as the controller forms them from the phase and both counters."""
+    tap = trusted_tap(state)
+    count = count_a if tap == "a" else count_b
+    laps = laps_from(count, state, TAPS[tap][1])
+    full = STATES * max(laps, 0) + state
+    saturated = count >= COUNTER_LIMIT or full > FULL_COUNT
+    return (FULL_COUNT if saturated else full), int(saturated or laps < 0)
 
 
 def counters_agree(state, count_a, count_b):
@@ -184,13 +205,19 @@ def counters_agree(state, count_a, count_b):
 # Conversions
 # -----------------------------------------------------------------------------
 
-def conversions(table, vdd=None):
-    """One record for each valid strobe in a bench run."""
-    times = column(table, "time")
+def supply(table, vdd=None):
+    """The supply of a bench run, from its core supply column unless given."""
     if vdd is None:
         vdd = max(column(table, "vdd_core"))
     if not vdd > 0:
         raise MeasureError("supply not found")
+    return vdd
+
+
+def conversions(table, vdd=None):
+    """One record for each valid strobe in a bench run."""
+    times = column(table, "time")
+    vdd = supply(table, vdd)
     half = vdd / 2
 
     valid = column(table, "valid")
@@ -219,11 +246,62 @@ def conversions(table, vdd=None):
         frozen = [freeze for freeze in freezes if freeze < strobe]
         if not held or not frozen:
             raise MeasureError(f"strobe at {strobe:.4g} s has no sample or freeze before it")
-        hold_start, freeze = held[-1], frozen[-1]
-        vhold = column(table, "xcore.vhold")
-        record["vin"] = value_at(times, column(table, "vin_source"), hold_start)
-        record["settle_mv"] = 1e3 * (value_at(times, vhold, hold_start) - record["vin"])
-        record["drift_mv"] = 1e3 * (value_at(times, vhold, freeze) - value_at(times, vhold, hold_start + 50e-9))
+        add_hold(table, record, held[-1], frozen[-1])
+        records.append(judge(record))
+    return records
+
+
+def add_hold(table, record, hold_start, freeze):
+    """Held input, its settling error at the hold and its drift up to the freeze."""
+    times = column(table, "time")
+    vhold = column(table, "xcore.vhold")
+    record["vin"] = value_at(times, column(table, "vin_source"), hold_start)
+    record["settle_mv"] = 1e3 * (value_at(times, vhold, hold_start) - record["vin"])
+    record["drift_mv"] = 1e3 * (value_at(times, vhold, freeze) - value_at(times, vhold, hold_start + 50e-9))
+
+
+def tap_count(times, values, half, start, stop):
+    """Rising edges of a tap line inside a window, as a lap counter holds them."""
+    edges = [when for when in crossings(times, values, half, rising=True) if start < when <= stop]
+    return min(len(edges), COUNTER_LIMIT)
+
+
+def ring_conversions(table, vdd=None):
+    """One record for each freeze in a run whose frame signals come from the bench.
+
+    The lap counters and the decoder are those of the controller, taken on
+    the tap lines and the latched phases at their logic threshold.
+    """
+    times = column(table, "time")
+    vdd = supply(table, vdd)
+    half = vdd / 2
+
+    starts = crossings(times, column(table, "run"), half, rising=True)
+    sample_falls = crossings(times, column(table, "sample"), half, rising=False)
+    freezes = crossings(times, column(table, "track"), half, rising=False)
+
+    records = []
+    for freeze in freezes:
+        begun = [start for start in starts if start < freeze]
+        held = [fall for fall in sample_falls if fall < freeze]
+        if not begun or not held or held[-1] > begun[-1]:
+            raise MeasureError(f"freeze at {freeze:.4g} s has no sample and run before it")
+        start, read = begun[-1], freeze + READ_DELAY
+        phase = [logic_level(value_at(times, column(table, f"phase{node}"), read), vdd)
+                 for node in range(RING_NODES)]
+        record = {
+            "time": read,
+            "code": None,
+            "overflow": None,
+            "count_a": tap_count(times, column(table, f"phase{TAPS['a'][0]}"), half, start, read),
+            "count_b": tap_count(times, column(table, f"phase{TAPS['b'][0]}"), half, start, read),
+            "phase": phase,
+        }
+        if None not in phase:
+            state, _ = decode_phase(phase)
+            if state is not None:
+                record["code"], record["overflow"] = controller_code(state, record["count_a"], record["count_b"])
+        add_hold(table, record, held[-1], freeze)
         records.append(judge(record))
     return records
 
@@ -374,30 +452,50 @@ def fine_code(table, vdd=None):
 
 def report_mid(path):
     table = read_table(path)
-    records = conversions(table)
+    records = ring_conversions(table)
     for record in records:
         print(describe(record))
     if len(records) != 1:
         raise MeasureError(f"{len(records)} conversions, expected one")
     record = records[0]
     fine, transitions = fine_code(table)
-    print(f"ring transitions in the window {transitions}, controller code {record['code']}")
+    print(f"ring transitions in the window {transitions}, decoded code {record['code']}")
     if not record["valid"]:
         raise MeasureError("conversion invalid: " + ", ".join(record["problems"]))
     if abs(transitions - record["code"]) > 1:
-        raise MeasureError(f"controller code {record['code']} and {transitions} ring transitions differ")
+        raise MeasureError(f"decoded code {record['code']} and {transitions} ring transitions differ")
     print(f"code = {record['code']}")
-    print(f"code_fine = {fine:.4f}")
+    print(f"code_fine = {record['code'] + fine - transitions:.4f}")
+    print(f"settle_mv = {abs(record['settle_mv']):.4f}")
     print(f"hold_drift_mv = {abs(record['drift_mv']):.4f}")
 
 
+RAILS_CONVERSIONS = 4
+
+
+def report_rails(path):
+    """Conversions at the supply, mid-scale, 0 V and mid-scale, with overflow."""
+    records = conversions(read_table(path))
+    for record in records:
+        print(describe(record) + f"  overflow {record['overflow']}")
+    if len(records) != RAILS_CONVERSIONS:
+        raise MeasureError(f"{len(records)} conversions, expected {RAILS_CONVERSIONS}")
+    for index, record in enumerate(records, start=1):
+        if record["code"] is None or record["overflow"] is None:
+            raise MeasureError(f"conversion {index} has an unknown code or overflow")
+        print(f"code_{index} = {record['code']}")
+        print(f"overflow_{index} = {record['overflow']}")
+
+
 def main(arguments):
-    if len(arguments) != 2 or arguments[0] not in ("convert", "mid"):
-        print("usage: measure.py convert|mid WAVEFORM_FILE", file=sys.stderr)
+    if len(arguments) != 2 or arguments[0] not in ("convert", "mid", "rails"):
+        print("usage: measure.py convert|mid|rails WAVEFORM_FILE", file=sys.stderr)
         return 2
     try:
         if arguments[0] == "mid":
             report_mid(arguments[1])
+        elif arguments[0] == "rails":
+            report_rails(arguments[1])
         else:
             report_steps(arguments[1], CONVERT_INPUTS, "convert")
     except MeasureError as error:

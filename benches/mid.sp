@@ -1,38 +1,35 @@
-Miyrin mid bench: one conversion at 0.9 V
+Miyrin mid bench: one conversion at 0.9 V on timed frame signals
 *******************************************************************************
 * mid.sp                      mid-scale conversion with its fine code
 *******************************************************************************
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/analog/miyrin_core.spice
-.include $ROOT/benches/frame.spice
-.include $ROOT/benches/controller_icarus.spice
+.include $ROOT/benches/ring_frame.spice
 
-vsource vin_source 0 0.9
+* The hold capacitor starts from a conversion at the bottom of the range, so
+* the sample phase settles it across 0.4 V.
+vsource    vin_source 0 0.9
+.ic v(xcore.vhold)=0.5
 
-xcontroller clk rst_n enable
-+ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8
-+ phase9 phase10 phase11 phase12 phase13 phase14 phase15 phase16
-+ sample run track code0 code1 code2 code3 code4 code5 code6 code7 code8
-+ valid overflow lap_a0 lap_a1 lap_a2 lap_a3 lap_a4 lap_b0 lap_b1 lap_b2 lap_b3 lap_b4
-+ vdd_ctrl 0 miyrin_ctrl_icarus
+* frame signals at the controller's edges 0, 6, 7 and 8, edge 0 at 100 ns
+vsample    sample_source 0 pwl(0 0 100n 0 100.1n {vdd} 3.1u {vdd} 3.1001u 0)
+vrun       run_source    0 pwl(0 0 3.6u 0 3.6001u {vdd})
+vtrack     track_source  0 pwl(0 {vdd} 4.1u {vdd} 4.1001u 0)
 
 .control
-save v(vin_source) v(xcore.vhold) v(sample) v(run) v(track) v(valid) v(overflow)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
-+ v(lap_a0) v(lap_a1) v(lap_a2) v(lap_a3) v(lap_a4) v(lap_b0) v(lap_b1) v(lap_b2) v(lap_b3) v(lap_b4)
+save v(vdd_core) v(vin_source) v(xcore.vhold) v(sample) v(run) v(track)
 + v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6) v(phase7) v(phase8)
-+ v(phase9) v(phase10) v(phase11) v(phase12) v(phase13) v(phase14) v(phase15) v(phase16) v(vdd_core)
++ v(phase9) v(phase10) v(phase11) v(phase12) v(phase13) v(phase14) v(phase15) v(phase16)
 + v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3) v(xcore.n4) v(xcore.n5) v(xcore.n6) v(xcore.n7) v(xcore.n8)
 + v(xcore.n9) v(xcore.n10) v(xcore.n11) v(xcore.n12) v(xcore.n13) v(xcore.n14) v(xcore.n15) v(xcore.n16)
-tran 20n 9.5u
+tran 20n 4.16u
+rusage time totiter tranpoints accept rejected trantime
 
 * Raw time points, not linearised, so that ring crossings keep their timing.
 set wr_singlescale
 set wr_vecnames
-wrdata mid.dat v(vdd_core) v(vin_source) v(xcore.vhold) v(sample) v(run) v(track) v(valid) v(overflow)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
-+ v(lap_a0) v(lap_a1) v(lap_a2) v(lap_a3) v(lap_a4) v(lap_b0) v(lap_b1) v(lap_b2) v(lap_b3) v(lap_b4)
+wrdata mid.dat v(vdd_core) v(vin_source) v(xcore.vhold) v(sample) v(run) v(track)
 + v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6) v(phase7) v(phase8)
 + v(phase9) v(phase10) v(phase11) v(phase12) v(phase13) v(phase14) v(phase15) v(phase16)
 + v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3) v(xcore.n4) v(xcore.n5) v(xcore.n6) v(xcore.n7) v(xcore.n8)

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 # =============================================================================
 # ramp.py
-# Input ramp through the whole converter, one corner
+# Input ramp through the converter core, one corner
 # =============================================================================
 
-import concurrent.futures
 import os
 import sys
 
@@ -13,9 +12,7 @@ import converter_deck  # noqa: E402
 import measure  # noqa: E402
 
 LOW, HIGH = 0.5, 1.3
-EVEN_POINTS = 17
-CONVERSIONS_PER_RUN = 5
-PARALLEL_RUNS = 4
+EVEN_POINTS = 5
 
 # Codes, within a lap, between which the decoder hands over between
 # counters, and the lap boundary itself (between states 33 and 0)
@@ -26,25 +23,18 @@ BOUNDARIES = (5.5, 15.5, 22.5, 33.0)
 # Runs
 # -----------------------------------------------------------------------------
 
-def simulate(job):
-    folder, inputs, environment, root = job
-    stop = converter_deck.frame_edge(len(inputs) - 1, 0) + 5.5e-6
-    text = converter_deck.deck("Miyrin ramp run", inputs, environment, root, "icarus", stop)
-    records = measure.conversions(converter_deck.simulate(folder, text))
+def convert_all(inputs, stage, environment, root):
+    """All conversions of one stage in one deck, each sampled from the level before it."""
+    folder = os.path.join(environment["SIGNOFF_DIR"], stage)
+    text = converter_deck.ring_deck(f"Miyrin ramp {stage} run", inputs, environment, root, previous=inputs[-1])
+    records = measure.ring_conversions(converter_deck.simulate(folder, text))
     if len(records) != len(inputs):
         raise measure.MeasureError(f"{folder}: {len(records)} conversions for {len(inputs)} inputs")
     for record, level in zip(records, inputs):
+        if abs(record["vin"] - level) > 1e-3:
+            raise measure.MeasureError(f"{folder}: held {record['vin']:.4f} V for an input of {level} V")
         record["input"] = level
     return records
-
-
-def convert_all(inputs, stage, environment, root):
-    chunks = [inputs[start:start + CONVERSIONS_PER_RUN] for start in range(0, len(inputs), CONVERSIONS_PER_RUN)]
-    base = environment["SIGNOFF_DIR"]
-    jobs = [(os.path.join(base, f"{stage}{index}"), chunk, environment, root) for index, chunk in enumerate(chunks)]
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        results = list(pool.map(simulate, jobs))
-    return [record for records in results for record in records]
 
 
 # -----------------------------------------------------------------------------

@@ -2,9 +2,11 @@
 Miyrin design notes
 ====================
 
-All figures here come from schematic simulations in ngspice 45 with the
-kit's combined models, with estimated wire loads. None comes from an
-extracted layout yet. Each figure names the run that made it.
+All figures here come from simulations in ngspice 45 with the kit's
+combined models. The delay loop is drawn, and its extraction (capacitance
+only) stands in every bench run; the other blocks are schematics with
+estimated wire loads. Each figure names the run that made it and says
+which form of the loop it used.
 
 1. Changes from the published converter
 =======================================
@@ -62,63 +64,131 @@ are given in the following table.
 2. Delay element and loop
 =========================
 
-2.1 Sizing
-----------
+2.1 Element
+-----------
 
-The element's falling edge is set by the floor current and the starved
-current together, and its rising edge by two pfets of l = 0.5 um. The
-rising edge stays at about a fifth of the falling one, which compresses the
-top of the range. Together with the floor this bends the convex square law
-of the starving device towards a straight line, as Section IV of the
-reference describes.
+The element keeps the topology of the specification: a plain inverter in
+parallel with a current-starved inverter whose native starving nfet takes
+the held input on its gate only. Its inside was changed after the first
+converter showed a curve that bowed by corner (section 2.3). Each device
+and the reason for its size are given in the following table.
+
+=========  ==================  ===========  ===========================================
+Device     Type                W / L (um)   Reason
+=========  ==================  ===========  ===========================================
+xplain_p   pfet_01v8_lvt       1.68 / 0.35  fast rise, so the fixed part of the lap stays small at ss
+xstarve_p  pfet_01v8_lvt       1.68 / 0.35  as xplain_p
+xfloor1-4  nfet_g5v0d10v5      0.42 / 5     about 1 uA floor with its gate on vdd, four segments in series
+xplain_n   nfet_01v8           0.42 / 0.5   switch of the floor leg, below the floor
+xstarve    nfet_05v0_nvt       0.42 / 3.0  native, 0.4 V or more above threshold at 0.5 V
+xdegen     res_high_po         0.35 / 75    source degeneration of the native
+xstarve_n  nfet_01v8           0.42 / 0.5   switch at the bottom of the starved leg
+=========  ==================  ===========  ===========================================
+
+The starved leg runs from the ring node through the native device, the
+resistor and the switch to vss. With the switch on top, as first built,
+the switch capped the native's drain near vdd - Vt, so the native ran in
+triode at high input by an amount that moved with supply, and the bend of
+the current differed by about 10 points of span between corners. With the
+switch at the bottom the DC bend of the pull-down current is within 2
+points at the four corners.
+
+The floor is drawn as four 5 um devices in series. Its source end swings
+by about a volt on every edge, and a single 20 um channel takes longer
+than an edge to follow (a transit time of roughly L^2 / (mu Vov), about 20
+ns). The kit's model is quasi-static, so one 20 um device hands its
+channel charge to the ring node at once, which sped every fall and made
+the curve look straighter than the silicon would be. Segments of 5 um
+respond within about 1.4 ns, and four and eight segments gave the same
+delays within 2 percent at 1.3 V and 5 percent at 0.5 V. The layout draws
+the four devices, so the schematic, the layout and the simulation agree.
 
 The planned native device, nfet_03v3_nvt, has model bins only up to
-l = 0.908 um, so about eight would be needed in series for the required
-current of a few uA. nfet_05v0_nvt is the same native implant on the same
-oxide with bins up to 25 um, and is used as one device.
+l = 0.908 um. nfet_05v0_nvt is the same native implant on the thick oxide
+with bins up to 25 um, and is used as one device.
 
-.. _starving-length:
+The start gate copies the element's two legs under its start switch, so
+its falling edge tracks the input like every other stage.
 
-The starving length sets the code at the top of the range. It was chosen
-from free-running loop runs with the latches and wire loads in place
-(miyrin_core with sample, run and track held high), given in the following
-table as codes over a 500 ns window.
+2.2 Loop
+--------
 
-==========  ========  ========  ========  ============
-l (um)      tt 0.5 V  tt 1.3 V  tt span   ss_hot span
-==========  ========  ========  ========  ============
-9           108.7     249.5     140.8     96.1
-7           117.5     276.3     158.8     106.5
-6           124.0     296.4     172.4     114.5
-==========  ========  ========  ========  ============
+The loop is 16 elements and the start gate in two rows of the drawn
+layout (section 8). Each ring node carries the next element's gates, its
+own drains, one latch input and the drawn hop. The node capacitance of the
+drawn loop against the schematic is given in section 8.
 
-With l = 6 um the code at 1.3 V is 296 at tt, inside the 280 to 320 target,
-and 443 at ff_cold, under the 470 budget.
-
-2.2 Linearity attempts
+2.3 Linearity attempts
 ----------------------
 
-The curve of code against input bows above the straight line at tt and at
-the slow corners (section 6.1), which makes a second harmonic of -22 to -27
-dBc. That is short of the SNDR row, which the model will judge. The bow
-remains when the floor is removed, so it is not the floor's doing. Most of
-it comes from the next element's trip point, which moves down as the
-starved current grows, so a faster stage must also swing further before the
-next one switches. The element changes tried so far and their effect at
-ss_hot are given in the following table (free-running loop, codes at 0.5,
-0.9 and 1.3 V).
+The code is 34 times 500 ns over the lap period of the free-running loop
+with its latches and phase-line wire, at nine inputs from 0.5 to 1.3 V
+(``scripts/loop_curve.py``, ``make loop-curve``). THD is that of a -1 dBFS
+sine through a degree-5 fit of the curve, with no quantisation. A THD of
+-36 dBc or better at every corner is the design target that leaves margin
+under the sndr row, with a span of at least 110 codes at every corner,
+280 to 320 codes at 1.3 V at tt and at most 470 at ff_cold. The attempts
+are given in the following table as codes at 0.5 / 0.9 / 1.3 V and THD in
+dBc. Attempts 1 to 4 ran on the schematic with an estimate of 3 fF of
+wire on every ring node, and 5 to 7 on the extracted loop.
 
-========================================  =====  =====  =====  ==============
-Element change                            0.5 V  0.9 V  1.3 V  bow at 0.9 V
-========================================  =====  =====  =====  ==============
-As built (pfets l = 0.5, switch l = 0.5)  89.6   156.4  204.1  +9.5
-Pull-up pfets l = 0.3                     120.0  213.2  281.8  +12.3
-Starved switch l = 0.15                   106.3  182.9  237.7  +10.9
-========================================  =====  =====  =====  ==============
+===  ==============================  ===================  ===================  ===================  ===================
+No.  Element                         tt                   ss_hot               ss_cold              ff_cold
+===  ==============================  ===================  ===================  ===================  ===================
+1    First build: switch on top,     124/219/297, -26.5   90/156/204, -22.2    69/147/206, -23.3    183/315/445, -32.8
+     pfets 0.42/0.5, native l 6,
+     one 20 um floor below its
+     switch
+2    Switch at the bottom, 75 k      151/236/320, -55.5   104/175/242, -37.1   79/168/255, -42.4    229/331/437, -45.4
+     resistor, lvt pull-ups
+     0.84/0.35, native l 2.7, one
+     20 um floor above its switch
+3    As 2, native l 3.3              143/221/298, -53.7   97/161/223, -39.6    75/154/235, -40.7    221/315/413, -41.5
+4    As 3, floor as four 5 um        117/227/333, -37.8   88/180/257, -27.6    not run              169/291/430, -30.7
+     segments
+5    As 4, pull-ups 1.68/0.35,       92/166/244, -38.0    67/131/191, -33.3    54/121/192, -34.5    136/220/316, -30.3
+     native l 3.6
+6    As 5, native l 3.0 (built)      97/180/264, -41.5    72/144/208, -31.2    58/131/207, -37.1    141/234/338, -31.4
+7    As 5, native l 2.4, 150 k       not run              60/109/152, -30.1    not run              123/182/243, -44.2
+===  ==============================  ===================  ===================  ===================  ===================
 
-Neither change helped. The shorter pull-ups also push ff_cold to 565 codes,
-over the full count. The sndr row stays pending until the model exists, and
-these runs count as its first recorded attempt.
+Attempts 2 and 3 met the target, but only because the kit's quasi-static
+model of the single 20 um floor handed its channel charge to the ring node
+at once (design review, finding E1). With the floor segmented, the same
+element bends down at ss_hot (+7.7 codes at 0.9 V from the line through
+the ends) and up at ff_cold (-9.1 codes). A sweep on the segmented floor
+at the two extreme corners is given in the following table (schematic,
+3 fF wire estimate, THD in dBc, spans in codes).
+
+==============================================  ============  ===========  =============  ============
+Change from attempt 4                           ss_hot THD    ss_hot span  ff_cold THD    ff_cold span
+==============================================  ============  ===========  =============  ============
+none                                            -27.6         169          -30.7          261
+pull-ups 1.68/0.35                              -29.0         169          -29.7          254
+resistor 150 k                                  -27.4         118          -33.8          163
+pull-ups 1.68/0.35, resistor 150 k              -28.7         118          -33.1          159
+pull-ups 3.36/0.35, native l 2.0                -28.2         187          -33.9          275
+native l 6                                      -34.6         115          -27.3          175
+native l 6, resistor 150 k                      -34.0         82           -32.3          113
+==============================================  ============  ===========  =============  ============
+
+Two trends hold. A longer native device, with its lower current, straightens
+the slow corners, whose lap carries the larger fixed part, and bends ff_cold
+up. A larger resistor straightens ff_cold, where the native's square law
+shows, and costs span everywhere. Stronger pull-ups act little. The slow
+corners bend down mainly because the native leaves saturation at the top
+of the range: it needs its drain above vhold - Vt, and a ring node falling
+towards mid-rail on a 1.62 V supply is below 1.3 V for most of its edge
+(design review, finding E3). The kit's resistor corner moves the wrong way
+for a fix by degeneration, high at ss where less degeneration is wanted.
+
+Attempt 6 is built. Its worst corner is ss_hot at -31.2 dBc, with ff_cold
+at -31.4, so the -36 dBc target is not met at the slow corners or at
+ff_cold, and the code at 1.3 V at tt is 264, under the 280 to 320 target.
+The longer natives and larger resistors that straighten further take the
+ss_hot span under the 96-code row (attempt 7, and the last row of the
+sweep). The sndr row is judged by the model, which is not built yet, and
+stays pending; these runs are its recorded attempts on the element.
 
 3. Phase latches
 ================
@@ -265,25 +335,26 @@ not been checked against the rows.
 6.1 Lap period against input
 ----------------------------
 
-The loop with its latches and wire loads ran freely (sample, run and track
-held high) at 9 inputs, by ``scripts/loop_curve.py``. The code is 34 times
-500 ns over the lap period. A degree-5 fit through the points was driven by
-a -1 dBFS sine, with no quantisation. Lap periods and codes are given in the
-following table.
+The drawn loop's extraction with its latches and phase-line wire ran
+freely (sample, run and track held high) at 9 inputs, by
+``scripts/loop_curve.py --extracted`` (``make loop-curve``). The code is 34
+times 500 ns over the lap period. A degree-5 fit through the points was
+driven by a -1 dBFS sine, with no quantisation. Lap periods and codes are
+given in the following table.
 
 =====  ========  =======  =========  =======  ========  =======  =========  =======
 Input  tt lap    tt code  ss_cold    ss_cold  ss_hot    ss_hot   ff_cold    ff_cold
 (V)    (ns)               lap (ns)   code     lap (ns)  code     lap (ns)   code
 =====  ========  =======  =========  =======  ========  =======  =========  =======
-0.5    137.0     124.1    247.4      68.7     189.9     89.5     92.8       183.2
-0.6    116.4     146.0    195.1      87.1     159.1     106.9    80.4       211.3
-0.7    100.2     169.7    158.5      107.3    136.6     124.4    69.9       243.3
-0.8    87.5      194.3    133.2      127.6    120.5     141.1    61.1       278.2
-0.9    77.8      218.5    115.9      146.7    108.7     156.4    54.0       314.6
-1.0    70.6      240.9    103.9      163.7    99.9      170.1    48.5       350.9
-1.1    65.1      261.3    95.0       178.9    93.2      182.5    44.1       385.2
-1.2    60.8      279.8    88.2       192.8    87.7      193.8    40.8       416.6
-1.3    57.3      296.7    82.7       205.5    83.3      204.1    38.2       445.2
+0.5    174.6     97.4     293.5      57.9     235.7     72.1     120.2      141.4
+0.6    145.5     116.9    226.7      75.0     189.1     89.9     104.4      162.8
+0.7    123.8     137.4    183.0      92.9     157.2     108.1    91.7       185.3
+0.8    107.2     158.6    152.3      111.6    134.7     126.2    81.3       209.1
+0.9    94.3      180.3    129.8      131.0    118.1     143.9    72.7       233.9
+1.0    84.2      201.9    112.9      150.6    105.6     161.0    65.5       259.5
+1.1    76.1      223.3    99.9       170.1    95.9      177.3    59.5       285.5
+1.2    69.6      244.2    89.9       189.2    88.1      192.9    54.5       311.8
+1.3    64.3      264.4    82.0       207.3    81.9      207.7    50.3       337.9
 =====  ========  =======  =========  =======  ========  =======  =========  =======
 
 The harmonics of the sine passed through each curve, and the largest
@@ -294,16 +365,15 @@ table.
 Corner    Gain         2nd (dBc)    3rd (dBc)    THD (dBc)  Largest deviation
           (codes/V)
 ========  ===========  ===========  ===========  =========  ===================
-tt        215.8        -27.1        -35.6        -26.5      +8.9 codes at 1.0 V
-ss_cold   171.0        -23.5        -38.9        -23.3      +9.5 codes at 0.9 V
-ss_hot    143.3        -22.2        -52.9        -22.2      +9.5 codes at 0.9 V
-ff_cold   327.6        -51.7        -32.9        -32.8      -5.6 codes at 0.67 V
+tt        208.8        -50.9        -42.0        -41.5      -1.8 codes at 0.7 V
+ss_cold   186.8        -39.5        -40.9        -37.1      -2.4 codes at 0.7 V
+ss_hot    169.4        -31.3        -45.8        -31.2      +4.1 codes at 1.0 V
+ff_cold   245.6        -31.6        -45.6        -31.4      -6.0 codes at 0.8 V
 ========  ===========  ===========  ===========  =========  ===================
 
-The native device keeps the bottom of the range off threshold at ss_cold
-(68.7 codes at 0.5 V, rising 18 codes for the next 0.1 V), which settles the
-review's first finding. The bow described in section 2.2 is what now limits
-the harmonics.
+The curve bends down at ss_hot and up at ff_cold, and tt and ss_cold lie
+between. The spans are 167 (tt), 149 (ss_cold), 136 (ss_hot) and 197
+(ff_cold) codes.
 
 6.2 Node and hold capacitance
 -----------------------------
@@ -458,6 +528,67 @@ bench keeps the bounded step, whose reason is known; Gear integration with
 trtol=1 counted wrongly with the kit's cell netlists and has no such
 reason.
 
+6.5 Bench run times
+-------------------
+
+Each bench was run before and after its shortening on the same netlists:
+the delay element of attempt 2 (section 2.3) with the estimated ring wire
+loads, and the models of the first mismatch sample at tt, with the nominal
+ff_cold models for the ramp at ff_cold. The runs were made with
+``signoff sim signoff/miyrin.toml BENCH --corner tt`` and with the benches'
+own decks, on a machine shared with other simulations, so the CPU times
+carry some load and the iteration counts do not.
+
+In a deck that runs the controller in Icarus, the d_cosim devices make
+ngspice lower trtol from 7 to 1 for the whole run. The 500 ns window took
+63 percent of the time points of a mid run and 59 percent of a convert
+run. A mid run spent a further 18 percent between reset and the first
+frame, and convert spent 23 percent in the idle time after each window. In
+a gates deck the window, whose step is bounded under 80 ps (section 6.4),
+took 85 percent of the time points and about 930 of 1120 s of CPU.
+
+The code depends on the step control. At tt, mid sample 1 read 246.0 with
+trtol 7, 238.6 with trtol 1 and 236.4 with trtol 0.3. The benches without
+the controller therefore keep trtol at 1. At that setting, runs that
+differ only in their breakpoints move a single sample by up to 3 codes,
+which is as large as the mismatch.
+
+mid and ramp now drive sample, run and track from timed sources through
+kit buffers, and decode the code from the tap lines and the latched phases
+as the controller does. Each mid run starts 100 ns before the sample edge
+from a hold at 0.5 V, and stops 60 ns after the freeze. The ramp places
+its conversions in 5 us frames, runs one deck at a time, and takes 5 even
+inputs and every boundary straddle. convert and gates let the step grow to
+100 ns between clock edges, and the gates window is unchanged. The time of
+each bench before and after is given in the following table.
+
+====================  ==============  ==============  ==========================
+Bench                 Before CPU (s)  After CPU (s)   Iterations before, after
+====================  ==============  ==============  ==========================
+mid, one run          25.6            16.1            17737, 13313
+convert, tt           138.6           132.1           83752, 79258
+ramp, tt              1151            566             686143, 355655
+ramp, ff_cold         1428            855             1067860, 609566
+gates, three decks    3439            3300            157265, 153854
+====================  ==============  ==============  ==========================
+
+The figures of the same runs are given in the following table. The
+changes of one to three codes come from the step control of the ring.
+mid_sigma read 0.63 with the old bench and 0.85 with the new one over the
+same 30 seeds, at means of 238.47 and 238.49.
+
+==============================  ===================  ===================
+Figure                          Before               After
+==============================  ===================  ===================
+ramp tt span, top, min step     173, 324, 0          172, 322, 1
+ramp ff_cold span, top, step    214, 442, 0          213, 442, 1
+gates codes                     150, 236, 320        150, 236, 320
+gates power (uW)                6.1523               6.1512
+==============================  ===================  ===================
+
+The gates bench, whose three decks run side by side, takes about 19
+minutes on its own and sets the length of the whole run.
+
 7. Design failures
 ==================
 
@@ -502,3 +633,62 @@ Each failure met so far is listed with its cause and fix.
   take about 120 fF. Fix: two units, 3.64 pF.
 * Injection dummy of half the switch could not be drawn at minimum width.
   Fix: switch width doubled to 0.84 um, which settling allows.
+* Loop curve straight only in the model. The element with one 20 um floor
+  device met -36 dBc at every corner on the schematic (attempts 2 and 3
+  of section 2.3). Cause: the kit's quasi-static model moved that long
+  channel's charge onto the ring node at once on every edge. Fix: the
+  floor is four 5 um devices in series in the schematic and the layout,
+  and the element was sized again on it.
+* Repeat at 0.5 V off by two codes at ss_cold (74 and 76) in the convert
+  bench, with the single 20 um floor and the schematic loop. The first
+  conversion started from the operating point and the second after a
+  conversion at 0.9 V. The cause was not isolated. With the segmented
+  floor and the extracted loop the two conversions gave 56 and 56.
+* Start gate tile failed DRC once the pull-ups were widened to 1.68 um.
+  Cause: the pfet row and the start switch no longer fitted the tile.
+  Fix: the tile width follows the pfet row, and the start switch moved
+  down with its implant joined to the switches above it.
+
+8. Layout of the delay loop
+===========================
+
+The delay loop is drawn by ``layout/delay_loop.py`` with klayout.db
+shapes, because the kit's KLayout PCell library lacks its Python modules
+here. ``make layout`` writes ``build/gds/delay_loop.gds``, which is not
+committed. The layout is shown below.
+
+.. image:: plots/delay_loop.png
+
+The cell is 86.6 by 67.4 um. It holds two rows of eleven tiles of 7.87 by
+33.2 um. The bottom row is two dummies, elements 1 to 8 and a dummy; the
+top row is mirrored left to right and holds a dummy, the start gate,
+elements 16 to 9 and a dummy. Every transistor conducts vertically, so the
+mirror keeps every native device in one orientation, source above drain.
+A hop from an element's output strap to the next input strap is a 1 um
+metal 2 jumper at the top of the tiles, and at the right end a 1 um wire
+across the gap between the rows. The start gate's output n0 runs the full
+height of its tile and across the gap to element 1, so n0 is the one node
+with a longer hop. The dummies have every terminal shorted, and LVS drops
+them. The resistor is three straight 25 um pieces joined by local
+interconnect, which LVS merges into one of 75 um. The delay loop's
+configuration, ``signoff/miyrin_loop.toml``, checks DRC (the kit's KLayout
+deck and Magic's full rules), LVS by Magic and netgen, and the loop_span
+row on the extraction.
+
+The capacitance of two ring nodes at tt, from AC runs of the loop in the
+converter core with the loop static (``scripts/loop_curve.py --node-cap``,
+1 to 10 MHz), is given in the following table. The schematic figure has no
+ring wiring, and the earlier estimate added 3 fF to each node.
+
+=========  =========  ===============  =========  =================
+Node       Schematic  Schematic and    Extracted  Extracted less
+           (fF)       estimate (fF)    (fF)       schematic (fF)
+=========  =========  ===============  =========  =================
+n8 high    17.29      20.29            23.91      6.62
+n7 low     30.90      33.90            37.10      6.20
+=========  =========  ===============  =========  =================
+
+The drawn wiring adds about 6.4 fF a node, twice the estimate. Most of it
+is each node's metal 2 input strap, which runs the full 33 um height of a
+tile beside the supply rails and the vctrl line. The extra load lowered the codes of attempt 5 by a quarter to a third
+against its schematic run without wiring.

@@ -52,9 +52,10 @@ run that covers it. Status gives what that run has shown so far.
      - A weak plain pull-down made long on the ring node and a long starving
        nfet load the node and the hold capacitor far beyond the plan.
      - serious
-     - The floor device is long thick-oxide with its gate on vdd, below a
-       short switch, so the ring node sees a small gate. The hold capacitor
-       is two kit MIM units.
+     - The floor device is long thick-oxide with its gate on vdd, behind a
+       short switch, so the ring node sees a small gate. It is now four
+       5 um segments above the switch (section 3, finding E1). The hold
+       capacitor is two kit MIM units.
      - Node capacitance and hold ratio from the netlist, in the design notes.
    * - 5
      - The regular-threshold transmission gate is off between 0.85 and
@@ -69,7 +70,10 @@ run that covers it. Status gives what that run has shown so far.
        of the nodes.
      - minor
      - Mirrored second row, equal hops, matched dummies.
-     - Layout not drawn yet. Pending.
+     - Drawn by layout/delay_loop.py. DRC and LVS clean in
+       signoff/miyrin_loop.toml. Every hop is 1 um except n0's, which
+       crosses a full tile height to close the loop (design notes,
+       section 8).
    * - 7
      - Kickback from the starving gates moves the hold node by up to 0.5
        LSB.
@@ -86,8 +90,8 @@ run that covers it. Status gives what that run has shown so far.
      - An input at the supply could wrap 5-bit counters with overflow low.
      - minor
      - Counters stop at 16 laps and set overflow.
-     - Controller testbench case. The conversion at the supply at ff_cold
-       has not been run yet.
+     - Controller testbench case. On transistors the input at the supply
+       gives 494 at ff_cold, under the clamp (finding R5).
    * - 10
      - With one clock on clk the loop-clocked counters go untimed.
      - minor
@@ -129,3 +133,159 @@ run that covers it. Status gives what that run has shown so far.
        of the routed controller. The routed netlist with its clock buffers is
        not used yet.
      - gates bench power row, 4.54 uW. The routed netlist is pending.
+
+2. Review of the first converter
+================================
+
+The first converter, with every block as a schematic, was reviewed once it
+converted at all four corners. Its findings are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - R1
+     - The loop curve gave THD of -22.2 dBc at ss_hot, -23.3 at ss_cold and
+       -26.5 at tt, so the sndr row (30 dB at the worst corner) could not be
+       met. The lap is a fixed part plus a part set by the starved current,
+       and the fixed part was about a third of the lap at 1.3 V.
+     - serious
+     - The element's inside was redesigned (design notes, section 2):
+       switch at the bottom of the starved leg, degeneration resistor, lvt
+       pull-ups, and a segmented floor.
+     - Loop curve on the extracted loop at the four corners, design notes
+       section 2.3. Worst corner ss_hot at -31.2
+       dBc against a -36 dBc design target, so R1 is open. The sndr row
+       is judged by the model, which is not built, and stays pending.
+   * - R2
+     - A clean-clone CI run under load took 60 minutes and failed, with
+       ramp and gates past their time-outs. Idle it took about 45 minutes.
+     - serious
+     - The benches were shortened without cutting rows or samples (design
+       notes, section 6.5).
+     - CI_STATUS
+   * - R3
+     - The gates bench read 22 for 124 at 0.5 V. Bits 0 and 1 of counter B
+       fell with no clock edge during a step of about 1 ns that followed a
+       longer one.
+     - serious
+     - The step is bounded under 80 ps inside the window by an unconnected
+       sine pair, and left free elsewhere (design notes, section 6.4).
+     - gates bench at tt. Two step controls give the same counters in every
+       conversion and codes one state apart at 0.5 V.
+   * - R4
+     - scripts/loop_curve.py kept its own corner table without the resistor
+       corners, so a kit resistor in the element ran at nominal resistance
+       at ss and ff.
+     - minor
+     - The script reads its corners, with their resistor and capacitor
+       corners, from signoff/miyrin.limits.toml and swaps in the kit's
+       passive corner files as the sign-off tool does.
+     - tests/test_loop_curve.py (corners read, passive files swapped, bad
+       files fail). The loop curves of section 2.3 ran this way.
+   * - R5
+     - An input at the supply had never been converted on transistors.
+     - minor
+     - None needed in the circuit. The counters stop at 16 laps and set
+       overflow.
+     - benches/rails.sp (``make rails``), run once outside CI on the
+       extracted loop. At ff_cold the input at the supply (1.98 V) gave
+       494 and 0 V gave 93, with 233 at 0.9 V after each. At ss_hot they
+       gave 248 and 27, with 142 and 143 at 0.9 V. The count stays under
+       511 at the supply, so overflow never rose, and the clamp at 511 is
+       exercised only by the controller testbench.
+
+3. Review of the new delay element
+==================================
+
+The changed element was reviewed by simulation before it was built into
+the blocks, with the specification and the changed plan as the only
+inputs. The cases worked were range and headroom at the worst corner with
+real loads, start-up of the ring at ss_cold at 0.5 V, kickback on the hold
+node, leakage of the lvt pull-ups, the overshoot of the ring nodes, and
+mismatch. The findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - E1
+     - The floor was one nfet_g5v0d10v5 of l = 20 um above its switch, so
+       its source swings by about a volt on every edge. The kit's model is
+       quasi-static and hands 40 percent of the new channel charge to the
+       ring node at once, which a 20 um channel cannot do in a 3 to 15 ns
+       edge. With the floor as four 5 um segments, the ss_hot codes moved
+       from 103.5 / 175.0 / 242.1 to 97.5 / 199.3 / 282.0 and the bow at
+       0.9 V from +1.6 to +5.2 percent of span.
+     - serious
+     - The floor is four 5 um devices in series in the schematic and in
+       the layout. The element was sized again on that floor.
+     - Loop curves of section 2.3 of the design notes, on the extracted
+       loop. Met in the circuit; its THD is given there.
+   * - E2
+     - Every ring node rose above vdd on each falling edge, by up to 0.33
+       V at ff_cold (2.31 V on a 1.98 V supply) and 0.40 V on the first
+       fall at ss_cold. The cause is the floor charge of E1.
+     - minor
+     - Segmented floor (E1). With it the steady overshoot at ss_hot fell
+       from 133 to 165 mV to 12 to 34 mV. The rest is Miller coupling
+       through the pull-ups.
+     - Single-element and ring runs of the review. The remaining overshoot
+       has not been checked against the devices' ratings.
+   * - E3
+     - The native leaves saturation at the top of the range at low supply:
+       0.16 V into triode at ss_hot and 0.20 V at ss_cold at 1.3 V, when
+       the next stage starts to rise. Saturation needs the drain above
+       vhold - Vt, which a ring node near mid-rail cannot hold at 1.3 V.
+     - minor
+     - None in the topology. The curve includes it, and it is the main
+       source of the concave bend at the slow corners.
+     - Loop curves at ss_hot and ss_cold, design notes section 2.3.
+   * - E4
+     - The lvt pull-ups leak when the ring is stopped: 6.76 uA of core idle
+       current at ff, 1.98 V, 85 C (13.4 uW) and 5.49 uA at ff, 1.62 V,
+       85 C. At tt the idle current is 54 nA.
+     - minor
+     - None. The power row is specified at tt. The fast-hot idle power is
+       recorded in the datasheet.
+     - Static runs of the review, at ff and 85 C.
+   * - E5
+     - The tt code at 1.3 V was 320.0, on the edge of the 280 to 320
+       target.
+     - note
+     - The element was resized (section 2.3).
+     - Loop curve at tt, design notes section 2.3.
+   * - E6
+     - The first lap after the static state is 11 to 18 percent slower,
+       because a stopped element's source node sits near vhold, so the
+       count from start is 1 to 2.3 states below the loop-curve code.
+     - note
+     - The model must take its offset from a run that starts from the
+       static state.
+     - Model bench, not built yet.
+   * - E7
+     - Capacitance on the resistor's end nodes compresses the top of the
+       range: 1.4 fF more at each end moved ss_hot by -0.8 codes at 0.5 V
+       and -7.7 codes at 1.3 V.
+     - note
+     - Short wiring on those nodes. The curve is taken on the extracted
+       loop.
+     - Loop curves on the extracted loop, design notes section 2.3.
+
+No fault was found in range and span (every span at least 138 codes and
+436 codes at 1.3 V at ff_cold, schematic), in start-up at ss_cold at 0.5 V
+(n0 falls 3.8 ns after run, the lap is steady from the first), in kickback
+(at most 0.34 LSB at ff_cold, smooth in the input within 0.03 mV), or in
+mismatch (sigma 0.68 codes over 8 seeds at tt and 0.9 V, ring only). These
+figures were taken on the element before the floor was segmented.

@@ -12,6 +12,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass
 
 import numpy as np
@@ -35,26 +36,86 @@ ANALOG_FILES = ["delay_element.spice", "delay_loop.spice", "phase_latches.spice"
                 "sample_hold.spice", "miyrin_core.spice"]
 
 
+LIMITS_FILE = os.path.join("signoff", "miyrin.limits.toml")
+LIBRARY = os.path.join("sky130A", "libs.tech", "combined", "sky130.lib.spice")
+
+
 @dataclass(frozen=True)
 class Corner:
-    models: str
+    process: str
     vdd: float
     temperature: float
-    capacitance: str
+    resistor: str
+    capacitor: str
 
 
-CORNERS = {
-    "tt":      Corner("tt", 1.80,  27, "nom"),
-    "ss_cold": Corner("ss", 1.62, -40, "high"),
-    "ss_hot":  Corner("ss", 1.62,  85, "high"),
-    "ff_cold": Corner("ff", 1.98, -40, "low"),
-}
+def read_corners(path):
+    """Corners of the specification, with their passive corners, from its limits file."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LoopCurveError(f"cannot read corners from {path}: {error}")
+    corners = {}
+    for entry in table.get("corner", []):
+        try:
+            corners[entry["name"]] = Corner(entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                            entry.get("res", "nom"), entry.get("cap", "nom"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise LoopCurveError(f"{path}: corner {entry.get('name', '?')} is incomplete: {error}")
+    if not corners:
+        raise LoopCurveError(f"{path}: no corners")
+    return corners
+
+
+def library_section(path, name):
+    """The cards of one section of the kit's model library, with the sections it calls written out."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise LoopCurveError(f"cannot read {path}: {error.strerror}")
+    found = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not found:
+        raise LoopCurveError(f"{path} has no section {name}")
+    folder = os.path.dirname(path)
+    lines = []
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            lines += library_section(os.path.join(folder, words[1]), words[2])
+        elif line.startswith(".include "):
+            lines.append(f".include {os.path.join(folder, words[1])}")
+        elif line.startswith("."):
+            lines.append(line)
+    return lines
+
+
+def model_lines(setting, pdk):
+    """The kit's transistor section with the corner's resistor and capacitor corner put in."""
+    lines = library_section(os.path.join(pdk, LIBRARY), setting.process)
+    for part, chosen in (("res", setting.resistor), ("cap", setting.capacitor)):
+        if chosen == "nom":
+            continue
+        wanted = f"parameters_{part}_nom.spice"
+        if sum(wanted in line for line in lines) != 1:
+            raise LoopCurveError(f"section {setting.process} does not include {wanted} once")
+        lines = [line.replace(wanted, f"parameters_{part}_{chosen}.spice") for line in lines]
+    if (setting.resistor, setting.capacitor) != ("nom", "nom"):
+        # The kit pairs its passive corners with typical transistors only, so
+        # the resistor and capacitor corner files of the section are swapped.
+        named = f"res_{setting.resistor}__cap_{setting.capacitor}".replace("nom", "typical")
+        lines = [line.replace("res_typical__cap_typical", named) for line in lines]
+    return lines
+
+
+CORNERS = read_corners(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), LIMITS_FILE))
 
 # First guess of the lap period at tt, from earlier runs of this script, and
 # how much slower each corner is. A run too short for the laps needed is
 # repeated with a stop time taken from the laps it did show.
-TT_LAP_GUESS = ([0.5, 0.9, 1.3], [140e-9, 80e-9, 59e-9])
-CORNER_SLOWDOWN = {"tt": 1.0, "ss_cold": 1.85, "ss_hot": 1.6, "ff_cold": 0.85}
+TT_LAP_GUESS = ([0.5, 0.9, 1.3], [175e-9, 94e-9, 64e-9])
+CORNER_SLOWDOWN = {"tt": 1.0, "ss_cold": 1.7, "ss_hot": 1.35, "ff_cold": 0.69}
 
 # -----------------------------------------------------------------------------
 # Simulation settings
@@ -285,18 +346,27 @@ def edit(text, pattern, replacement, expected=1):
     return result
 
 
+# The drawn loop's extraction, when given, stands in for the element and
+# loop schematics. It is flat, so edits inside the loop cannot apply to it.
+extracted_loop = None
+
+
+def read_text(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return handle.read()
+    except OSError as error:
+        raise LoopCurveError(f"cannot read {path}: {error.strerror}")
+
+
 def write_netlists(root, folder, edits=()):
     """Copies of the analog netlists, edited, in a run folder."""
     target = os.path.join(folder, "analog")
     os.makedirs(target, exist_ok=True)
-    texts = {}
-    for name in ANALOG_FILES:
-        path = os.path.join(root, "analog", name)
-        try:
-            with open(path, encoding="utf-8") as handle:
-                texts[name] = handle.read()
-        except OSError as error:
-            raise LoopCurveError(f"cannot read {path}: {error.strerror}")
+    texts = {name: read_text(os.path.join(root, "analog", name)) for name in ANALOG_FILES}
+    if extracted_loop:
+        texts["delay_loop.spice"] = read_text(extracted_loop)
+        texts["delay_element.spice"] = "* delay_element is flattened into the extracted loop\n"
     for name, pattern, replacement, expected in edits:
         texts[name] = edit(texts[name], pattern, replacement, expected)
     for name, text in texts.items():
@@ -331,11 +401,8 @@ REMOVE_LOOP = ("miyrin_core.spice", r"^(xloop\s+start\s+)vhold\b", r"\g<1>vin", 
 
 def deck(title, corner, netlists, vin, run, body, control):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    combined = f"{pdk}/sky130A/libs.tech/combined"
     setting = CORNERS[corner]
-    lines = [title, f".lib {combined}/sky130.lib.spice {setting.models}"]
-    if setting.capacitance != "nom":
-        lines.append(f".include {combined}/continuous/parameters_cap_{setting.capacitance}.spice")
+    lines = [title, *model_lines(setting, pdk)]
     lines += [f".include {path}" for path in netlists]
     phases = " ".join(f"phase{node}" for node in range(RING_NODES))
     if run:
@@ -436,7 +503,7 @@ def parallel(tasks, jobs):
 
 
 def lap_guess(corner, vin):
-    return float(np.interp(vin, *TT_LAP_GUESS)) * CORNER_SLOWDOWN[corner]
+    return float(np.interp(vin, *TT_LAP_GUESS)) * CORNER_SLOWDOWN.get(corner, 1.0)
 
 
 def stop_for(laps, lap):
@@ -522,13 +589,13 @@ def node_capacitance(run_folder, corner, root, jobs):
     vin = (LOW + HIGH) / 2
     cases = {}
     for node in (8, 7):
-        pieces = {
-            "full": [],
-            "no_gates": [remove_gates(node)],
-            "no_latch": [remove_latch(node)],
-            "no_wire": [remove_wire(f"n{node}")],
-            "own_only": [remove_gates(node), remove_latch(node), remove_wire(f"n{node}")],
-        }
+        pieces = {"full": []}
+        if not extracted_loop:
+            pieces.update({
+                "no_gates": [remove_gates(node)],
+                "no_latch": [remove_latch(node)],
+                "own_only": [remove_gates(node), remove_latch(node)],
+            })
         for name, edits in pieces.items():
             cases[(node, name)] = edits
 
@@ -541,19 +608,25 @@ def node_capacitance(run_folder, corner, root, jobs):
     keys = list(cases)
     results = dict(zip(keys, parallel([lambda key=key: task(key) for key in keys], jobs)))
 
-    print(f"Ring node capacitance (fF), {corner}, loop static, vin {vin:.1f} V, {band_text()}")
-    print(f"  {'node':<7}  {'total':>7}  {'gates':>7}  {'latch':>7}  {'wire':>7}  {'own':>7}  {'rest':>7}"
-          f"  {'5-20 GHz':>8}  {'spread':>6}")
+    source = "extracted loop" if extracted_loop else "schematic"
+    print(f"Ring node capacitance (fF), {corner}, {source}, loop static, vin {vin:.1f} V, {band_text()}")
+    if extracted_loop:
+        print(f"  {'node':<7}  {'total':>7}  {'5-20 GHz':>8}  {'spread':>6}")
+    else:
+        print(f"  {'node':<7}  {'total':>7}  {'gates':>7}  {'latch':>7}  {'own':>7}  {'rest':>7}"
+              f"  {'5-20 GHz':>8}  {'spread':>6}")
     for node in (8, 7):
         full = results[(node, "full")]
         total = full["low"]
-        gates = total - results[(node, "no_gates")]["low"]
-        latch = total - results[(node, "no_latch")]["low"]
-        wire = total - results[(node, "no_wire")]["low"]
-        own = results[(node, "own_only")]["low"]
-        rest = total - gates - latch - wire - own
         state = "high" if node % 2 == 0 else "low"
-        values = "  ".join(f"{value * 1e15:7.2f}" for value in (total, gates, latch, wire, own, rest))
+        if extracted_loop:
+            values = f"{total * 1e15:7.2f}"
+        else:
+            gates = total - results[(node, "no_gates")]["low"]
+            latch = total - results[(node, "no_latch")]["low"]
+            own = results[(node, "own_only")]["low"]
+            rest = total - gates - latch - own
+            values = "  ".join(f"{value * 1e15:7.2f}" for value in (total, gates, latch, own, rest))
         print(f"  n{node} {state:<4}  {values}  {full['high'] * 1e15:8.2f}  {full['high_spread']:6.1%}")
     print()
 
@@ -675,10 +748,14 @@ def main(arguments=None):
     parser.add_argument("--hold-ratio", action="store_true",
                         help="capacitance on vhold without the hold units, and the hold ratio")
     parser.add_argument("--all", action="store_true", help="lap curve, node capacitance and hold ratio")
+    parser.add_argument("--extracted", metavar="NETLIST",
+                        help="extracted delay_loop netlist to run in place of the schematic")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1),
                         help=f"ngspice processes at once, at most {MAX_JOBS}")
     options = parser.parse_args(arguments)
 
+    global extracted_loop
+    extracted_loop = os.path.abspath(options.extracted) if options.extracted else None
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     run_folder = os.path.abspath(options.run_folder)
     os.makedirs(run_folder, exist_ok=True)

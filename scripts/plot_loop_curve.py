@@ -31,7 +31,7 @@ def main(source, target):
         axes.plot(inputs, codes, marker="o", markersize=3, label=corner)
     axes.set_xlabel("Input (V)")
     axes.set_ylabel("Code (500 ns window)")
-    axes.set_title("Code against input, schematic")
+    axes.set_title("Code against input, extracted loop")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -84,6 +84,14 @@ def test_gates_deck_has_the_standard_cell_controller():
         converter_deck.controller_lines("nokit", "/root")
 
 
+def test_gates_step_limit_is_set_only_where_asked():
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    limited = converter_deck.deck("title", [0.9], environment, "/root", "gates", gates.STOP, max_step=gates.MAX_STEP)
+    free = converter_deck.deck("title", [0.9], environment, "/root", "gates", gates.STOP)
+    assert f"tran 20n {gates.STOP:.9e} 0 1.000000000e-07\n" in limited
+    assert f"tran 20n {gates.STOP:.9e}\n" in free
+
+
 # -----------------------------------------------------------------------------
 # Frame power
 # -----------------------------------------------------------------------------

@@ -216,3 +216,97 @@ def test_netlist_edit_must_match():
         loop_curve.edit("xelement9  n8  n9  vctrl vdd vss delay_element\n", r"^(xelement10\s+)n9\b", r"\1vss")
     edited = loop_curve.edit("xelement9  n8  n9  vctrl vdd vss delay_element\n", r"^(xelement9\s+)n8\b", r"\1vdd")
     assert edited.startswith("xelement9  vdd  n9")
+
+
+# -----------------------------------------------------------------------------
+# Corners from the limits file
+# -----------------------------------------------------------------------------
+
+LIMITS = """
+kind = "models"
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 1.62
+temp = 85
+res = "high"
+cap = "high"
+[[corner]]
+name = "fast"
+process = "ff"
+vdd = 1.98
+temp = -40
+res = "low"
+cap = "low"
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.8
+temp = 27
+"""
+
+
+def test_corners_read_with_passives(tmp_path):
+    corners = loop_curve.read_corners(write(tmp_path / "limits.toml", LIMITS))
+    assert corners["slow"] == loop_curve.Corner("ss", 1.62, 85.0, "high", "high")
+    assert corners["fast"] == loop_curve.Corner("ff", 1.98, -40.0, "low", "low")
+    assert corners["typical"].resistor == "nom" and corners["typical"].capacitor == "nom"
+
+
+@pytest.mark.parametrize("text", ["", "[[corner]]\nname = \"slow\"\nvdd = 1.62\n", "[[corner]\n"])
+def test_bad_corners_raise(tmp_path, text):
+    with pytest.raises(loop_curve.LoopCurveError):
+        loop_curve.read_corners(write(tmp_path / "limits.toml", text))
+
+
+def test_missing_limits_raise(tmp_path):
+    with pytest.raises(loop_curve.LoopCurveError):
+        loop_curve.read_corners(tmp_path / "none.toml")
+
+
+KIT_LIBRARY = """* kit library
+.lib ss
+.param corner_factor=1
+.include continuous/parameters_fet_ss.spice
+.include continuous/parameters_res_nom.spice
+.include continuous/parameters_cap_nom.spice
+.lib shared.spice common
+.include rescap/res_typical__cap_typical.spice
+.endl
+"""
+
+SHARED_LIBRARY = """.lib common
+.include continuous/models_fet.spice
+.endl
+"""
+
+
+def kit(tmp_path):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    folder.mkdir(parents=True)
+    write(folder / "sky130.lib.spice", KIT_LIBRARY)
+    write(folder / "shared.spice", SHARED_LIBRARY)
+    return folder
+
+
+def test_passive_corner_swapped_in(tmp_path):
+    folder = kit(tmp_path)
+    lines = loop_curve.model_lines(loop_curve.Corner("ss", 1.62, 85, "high", "low"), str(tmp_path))
+    assert f".include {folder}/continuous/parameters_res_high.spice" in lines
+    assert f".include {folder}/continuous/parameters_cap_low.spice" in lines
+    assert f".include {folder}/rescap/res_high__cap_low.spice" in lines
+    assert f".include {folder}/continuous/models_fet.spice" in lines
+    assert not any("_nom" in line or "typical" in line for line in lines)
+
+
+def test_nominal_passives_kept(tmp_path):
+    folder = kit(tmp_path)
+    lines = loop_curve.model_lines(loop_curve.Corner("ss", 1.62, 85, "nom", "nom"), str(tmp_path))
+    assert f".include {folder}/continuous/parameters_res_nom.spice" in lines
+    assert f".include {folder}/rescap/res_typical__cap_typical.spice" in lines
+
+
+def test_missing_section_raises(tmp_path):
+    kit(tmp_path)
+    with pytest.raises(loop_curve.LoopCurveError):
+        loop_curve.model_lines(loop_curve.Corner("nokit", 1.8, 27, "nom", "nom"), str(tmp_path))

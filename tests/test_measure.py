@@ -318,3 +318,28 @@ def test_ramp_boundaries_interpolate():
 def test_ramp_without_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert ramp.main() == 2
+
+
+# -----------------------------------------------------------------------------
+# Rails report
+# -----------------------------------------------------------------------------
+
+def test_rails_report_prints_codes_and_overflow(monkeypatch, capsys):
+    table = synthetic_table([34 * 15 + 1, 233, 93, 234], [1.8, 0.9, 0.0, 0.9])
+    table["overflow"] = [VDD if when < 10e-6 else 0.0 for when in table["time"]]
+    monkeypatch.setattr(measure, "read_table", lambda path: table)
+    measure.report_rails("rails.dat")
+    printed = capsys.readouterr().out
+    for line in ("code_1 = 511", "overflow_1 = 1", "code_2 = 233", "code_3 = 93", "overflow_3 = 0", "code_4 = 234"):
+        assert line in printed
+
+
+def test_rails_report_needs_four_conversions(monkeypatch):
+    table = synthetic_table([300, 233, 93], [1.8, 0.9, 0.0])
+    monkeypatch.setattr(measure, "read_table", lambda path: table)
+    with pytest.raises(measure.MeasureError):
+        measure.report_rails("rails.dat")
+
+
+def test_rails_main_fails_on_missing_file(tmp_path, capsys):
+    assert measure.main(["rails", str(tmp_path / "none.dat")]) == 1
