@@ -44,11 +44,17 @@ test: setup build
 	$(MAKE) --no-print-directory logic-sim
 	$(MAKE) --no-print-directory signoff
 
+# The configurations run side by side, each into its own log, which is
+# printed once all have finished.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; echo; done; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # -----------------------------------------------------------------------------
 # Design runs recorded in the design notes (not part of CI)

@@ -17,7 +17,7 @@
 .subckt delay_element in out vctrl vdd vss
 
 * plain inverter
-xplain_p   out    in     vdd    vdd sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ lvt and wide: a fast rise keeps the fixed part of the lap small at ss
+xplain_p   out    in     vdd    vdd sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: a fast rise keeps the fixed part of the lap small at ss
 xfloor1    out    vdd    floor1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 1 uA floor from four segments, above their switch
 xfloor2    floor1 vdd    floor2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfloor3    floor2 vdd    floor3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,8 +25,8 @@ xfloor4    floor3 vdd    fmid   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    a
 xplain_n   fmid   in     vss    vss sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch of the floor leg
 
 * current-starved inverter
-xstarve_p  out    in     vdd    vdd sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as the plain pull-up
-xstarve    out    vctrl  src    vss sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=3.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ native, sets the current from the held input; l=3.0 sets the code range, about 264 at 1.3 V and tt
+xstarve_p  out    in     vdd    vdd sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the plain pull-up
+xstarve    out    vctrl  src    vss sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=3.8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ native, sets the current from the held input; l=3.8 sets the code range, about 247 at 1.3 V and tt
 xdegen     src    sw     vss        sky130_fd_pr__res_high_po    w=0.35 l=75                                        $ about 76 k: source degeneration straightens the native's square law
 xstarve_n  sw     in     vss    vss sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch at the bottom, its drain the lowest node of the leg
 

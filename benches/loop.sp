@@ -77,7 +77,7 @@ chighstop high_stop 0 4f
 
 .control
 save v(l8) v(h8)
-tran 100p 1u
+tran 100p 1.1u
 
 * second lap of node 8, as ring states in 500 ns
 meas tran low_first  when v(l8)=$&half rise=2

@@ -76,11 +76,11 @@ and the reason for its size are given in the following table.
 =========  ==================  ===========  ===========================================
 Device     Type                W / L (um)   Reason
 =========  ==================  ===========  ===========================================
-xplain_p   pfet_01v8_lvt       1.68 / 0.35  fast rise, so the fixed part of the lap stays small at ss
-xstarve_p  pfet_01v8_lvt       1.68 / 0.35  as xplain_p
+xplain_p   pfet_01v8_lvt       0.84 / 0.35  fast rise, so the fixed part of the lap stays small at ss
+xstarve_p  pfet_01v8_lvt       0.84 / 0.35  as xplain_p
 xfloor1-4  nfet_g5v0d10v5      0.42 / 5     about 1 uA floor with its gate on vdd, four segments in series
 xplain_n   nfet_01v8           0.42 / 0.5   switch of the floor leg, below the floor
-xstarve    nfet_05v0_nvt       0.42 / 3.0  native, 0.4 V or more above threshold at 0.5 V
+xstarve    nfet_05v0_nvt       0.42 / 3.8  native, 0.4 V or more above threshold at 0.5 V
 xdegen     res_high_po         0.35 / 75    source degeneration of the native
 xstarve_n  nfet_01v8           0.42 / 0.5   switch at the bottom of the starved leg
 =========  ==================  ===========  ===========================================
@@ -130,7 +130,7 @@ under the sndr row, with a span of at least 110 codes at every corner,
 280 to 320 codes at 1.3 V at tt and at most 470 at ff_cold. The attempts
 are given in the following table as codes at 0.5 / 0.9 / 1.3 V and THD in
 dBc. Attempts 1 to 4 ran on the schematic with an estimate of 3 fF of
-wire on every ring node, and 5 to 7 on the extracted loop.
+wire on every ring node, and 5 to 8 on the extracted loop.
 
 ===  ==============================  ===================  ===================  ===================  ===================
 No.  Element                         tt                   ss_hot               ss_cold              ff_cold
@@ -148,8 +148,9 @@ No.  Element                         tt                   ss_hot               s
      segments
 5    As 4, pull-ups 1.68/0.35,       92/166/244, -38.0    67/131/191, -33.3    54/121/192, -34.5    136/220/316, -30.3
      native l 3.6
-6    As 5, native l 3.0 (built)      97/180/264, -41.5    72/144/208, -31.2    58/131/207, -37.1    141/234/338, -31.4
+6    As 5, native l 3.0              97/180/264, -41.5    72/144/208, -31.2    58/131/207, -37.1    141/234/338, -31.4
 7    As 5, native l 2.4, 150 k       not run              60/109/152, -30.1    not run              123/182/243, -44.2
+8    As 4, native l 3.8 (built)      94/169/247, -39.4    68/133/191, -31.3    57/126/198, -35.8    139/225/322, -30.6
 ===  ==============================  ===================  ===================  ===================  ===================
 
 Attempts 2 and 3 met the target, but only because the kit's quasi-static
@@ -182,13 +183,17 @@ towards mid-rail on a 1.62 V supply is below 1.3 V for most of its edge
 (design review, finding E3). The kit's resistor corner moves the wrong way
 for a fix by degeneration, high at ss where less degeneration is wanted.
 
-Attempt 6 is built. Its worst corner is ss_hot at -31.2 dBc, with ff_cold
-at -31.4, so the -36 dBc target is not met at the slow corners or at
-ff_cold, and the code at 1.3 V at tt is 264, under the 280 to 320 target.
-The longer natives and larger resistors that straighten further take the
-ss_hot span under the 96-code row (attempt 7, and the last row of the
-sweep). The sndr row is judged by the model, which is not built yet, and
-stays pending; these runs are its recorded attempts on the element.
+Attempt 8 is built. Attempt 6 was straighter at ss_hot, but its wider
+pull-ups load every node and took the power row to 6.16 uW at tt (gates
+bench), over the 6 uW limit. Attempt 8 takes 5.73 uW. Its worst corner is
+ff_cold at -30.6 dBc, with ss_hot at -31.3, so the -36 dBc target is not
+met at ss_hot or ff_cold. Its code at 1.3 V at tt is 247, under the 280 to
+320 target, and its core takes 2.31 uW at 1.3 V and tt, over the 2.0 uW
+budget of the loop and latches. The longer natives and larger resistors
+that straighten further take the ss_hot span under the 96-code row
+(attempt 7, and the last row of the sweep). The sndr row is judged by the
+model, which is not built yet, and stays pending; these runs are its
+recorded attempts on the element.
 
 3. Phase latches
 ================
@@ -346,15 +351,15 @@ given in the following table.
 Input  tt lap    tt code  ss_cold    ss_cold  ss_hot    ss_hot   ff_cold    ff_cold
 (V)    (ns)               lap (ns)   code     lap (ns)  code     lap (ns)   code
 =====  ========  =======  =========  =======  ========  =======  =========  =======
-0.5    174.6     97.4     293.5      57.9     235.7     72.1     120.2      141.4
-0.6    145.5     116.9    226.7      75.0     189.1     89.9     104.4      162.8
-0.7    123.8     137.4    183.0      92.9     157.2     108.1    91.7       185.3
-0.8    107.2     158.6    152.3      111.6    134.7     126.2    81.3       209.1
-0.9    94.3      180.3    129.8      131.0    118.1     143.9    72.7       233.9
-1.0    84.2      201.9    112.9      150.6    105.6     161.0    65.5       259.5
-1.1    76.1      223.3    99.9       170.1    95.9      177.3    59.5       285.5
-1.2    69.6      244.2    89.9       189.2    88.1      192.9    54.5       311.8
-1.3    64.3      264.4    82.0       207.3    81.9      207.7    50.3       337.9
+0.5    181.6     93.6     298.0      57.0     250.9     67.8     122.0      139.3
+0.6    152.9     111.2    233.3      72.9     203.1     83.7     107.1      158.8
+0.7    130.9     129.8    189.5      89.7     169.7     100.2    94.7       179.5
+0.8    113.9     149.3    158.2      107.4    145.6     116.7    84.3       201.5
+0.9    100.5     169.2    135.1      125.9    127.8     133.0    75.7       224.6
+1.0    89.8      189.2    117.5      144.6    114.3     148.7    68.4       248.4
+1.1    81.3      209.1    104.2      163.2    103.8     163.8    62.3       272.7
+1.2    74.4      228.4    93.9       181.1    95.5      178.0    57.2       297.1
+1.3    68.8      247.1    85.9       197.9    88.9      191.1    52.9       321.6
 =====  ========  =======  =========  =======  ========  =======  =========  =======
 
 The harmonics of the sine passed through each curve, and the largest
@@ -365,36 +370,38 @@ table.
 Corner    Gain         2nd (dBc)    3rd (dBc)    THD (dBc)  Largest deviation
           (codes/V)
 ========  ===========  ===========  ===========  =========  ===================
-tt        208.8        -50.9        -42.0        -41.5      -1.8 codes at 0.7 V
-ss_cold   186.8        -39.5        -40.9        -37.1      -2.4 codes at 0.7 V
-ss_hot    169.4        -31.3        -45.8        -31.2      +4.1 codes at 1.0 V
-ff_cold   245.6        -31.6        -45.6        -31.4      -6.0 codes at 0.8 V
+tt        191.8        -44.0        -41.2        -39.4      -2.2 codes at 0.7 V
+ss_cold   176.0        -39.2        -38.5        -35.8      -2.5 codes at 0.7 V
+ss_hot    154.2        -31.7        -42.4        -31.3      +3.8 codes at 1.0 V
+ff_cold   227.8        -30.8        -44.6        -30.6      -6.1 codes at 0.8 V
 ========  ===========  ===========  ===========  =========  ===================
 
 The curve bends down at ss_hot and up at ff_cold, and tt and ss_cold lie
-between. The spans are 167 (tt), 149 (ss_cold), 136 (ss_hot) and 197
+between. The spans are 153 (tt), 141 (ss_cold), 123 (ss_hot) and 182
 (ff_cold) codes.
 
 6.2 Node and hold capacitance
 -----------------------------
 
-The capacitance of ring node n8 at tt was taken from an AC run of
-miyrin_core with the loop static, in the flat band from 1 to 10 MHz. Above
-5 GHz part of each load hides behind the resistance of a switch, so the
-figure there is 14 to 33 percent lower. The split was made by AC runs with
-one load removed at a time, and is given in the following table (fF).
+The capacitance of ring nodes n8 and n7 at tt was taken from AC runs of
+miyrin_core with the loop static, in the flat band from 1 to 10 MHz
+(``scripts/loop_curve.py --node-cap``). Above 5 GHz part of each load
+hides behind the resistance of a switch, so the figure there is lower.
+The split of the schematic figure was made by AC runs with one load
+removed at a time, and is given in the following table (fF), with the
+total of the extracted loop beside it.
 
-========  =====  ==========  =====  ==============  ===========
-Node      Total  Next gates  Latch  Wire estimate   Own drains
-========  =====  ==========  =====  ==============  ===========
-n8 high   13.9   4.8         3.3    3.0             2.8
-n7 low    31.4   4.7         3.3    3.0             20.4
-========  =====  ==========  =====  ==============  ===========
+========  =========  ==========  =====  ===========  =========
+Node      Schematic  Next gates  Latch  Own drains   Extracted
+          total                                      total
+========  =========  ==========  =====  ===========  =========
+n8 high   12.25      4.90        3.31   4.04         18.47
+n7 low    25.72      6.22        3.28   16.22        31.45
+========  =========  ==========  =====  ===========  =========
 
-A low node reaches the element's tail and floor nodes through its open
-switches, and those sit at ground before every falling edge, so the high
-figure (13.9 fF) is the one that sets the edge. It is inside the 20 fF
-budget.
+A low node reaches the element's floor and starved legs through its open
+switches, so it carries their inner nodes too. The high figure (18.5 fF
+extracted) is the one that sets the falling edge, inside the 20 fF budget.
 
 The capacitance on vhold without the hold units, and its ratio to the hold
 capacitor, are given in the following table (tt, loop static; with the
@@ -659,8 +666,8 @@ committed. The layout is shown below.
 
 .. image:: plots/delay_loop.png
 
-The cell is 86.6 by 67.4 um. It holds two rows of eleven tiles of 7.87 by
-33.2 um. The bottom row is two dummies, elements 1 to 8 and a dummy; the
+The cell is 72.5 by 67.8 um. It holds two rows of eleven tiles of 6.59 by
+33.39 um. The bottom row is two dummies, elements 1 to 8 and a dummy; the
 top row is mirrored left to right and holds a dummy, the start gate,
 elements 16 to 9 and a dummy. Every transistor conducts vertically, so the
 mirror keeps every native device in one orientation, source above drain.
@@ -684,11 +691,11 @@ ring wiring, and the earlier estimate added 3 fF to each node.
 Node       Schematic  Schematic and    Extracted  Extracted less
            (fF)       estimate (fF)    (fF)       schematic (fF)
 =========  =========  ===============  =========  =================
-n8 high    17.29      20.29            23.91      6.62
-n7 low     30.90      33.90            37.10      6.20
+n8 high    12.25      15.25            18.47      6.22
+n7 low     25.72      28.72            31.45      5.73
 =========  =========  ===============  =========  =================
 
-The drawn wiring adds about 6.4 fF a node, twice the estimate. Most of it
+The drawn wiring adds about 6 fF a node, twice the estimate. Most of it
 is each node's metal 2 input strap, which runs the full 33 um height of a
 tile beside the supply rails and the vctrl line. The extra load lowered the codes of attempt 5 by a quarter to a third
 against its schematic run without wiring.

@@ -12,22 +12,24 @@
 # gap between the rows; the start gate's output crosses a full tile height
 # to close the loop.
 
+import math
 import sys
 from collections import defaultdict
 
 import klayout.db as db
 
 # Device sizes in um, from analog/delay_element.spice and analog/delay_loop.spice
-PLAIN_P_W, PLAIN_P_L = 1.68, 0.35    # xplain_p   pfet_01v8_lvt
-STARVE_P_W, STARVE_P_L = 1.68, 0.35  # xstarve_p  pfet_01v8_lvt
+PLAIN_P_W, PLAIN_P_L = 0.84, 0.35    # xplain_p   pfet_01v8_lvt
+STARVE_P_W, STARVE_P_L = 0.84, 0.35  # xstarve_p  pfet_01v8_lvt
 FLOOR_W, FLOOR_L = 0.42, 5.0         # xfloor1..4 nfet_g5v0d10v5, in series
 FLOOR_SEGMENTS = 4
 PLAIN_N_W, PLAIN_N_L = 0.42, 0.5     # xplain_n   nfet_01v8
-STARVE_W, STARVE_L = 0.42, 3.0       # xstarve    nfet_05v0_nvt (native)
+STARVE_W, STARVE_L = 0.42, 3.8       # xstarve    nfet_05v0_nvt (native)
 DEGEN_W, DEGEN_L = 0.35, 75.0        # xdegen     res_high_po
 STARVE_N_W, STARVE_N_L = 0.42, 0.5   # xstarve_n  nfet_01v8
 HOLD_P_W, HOLD_P_L = 0.42, 0.15      # start gate xhold_p  pfet_01v8
 START_N_W, START_N_L = 0.84, 0.15    # start gate xstart_n nfet_01v8
+START_N_Y = 1.15                     # bottom of the start switch's diffusion
 DEGEN_PIECES = 3                     # straight res_high_po pieces in series (odd: src on top, sw below)
 
 LAYER = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), li=(67, 20),
@@ -180,7 +182,12 @@ def rails(t, width, height):
 
 def tile_size():
     body = DEGEN_L / DEGEN_PIECES
-    height = snap(1.2 + 2 * HEAD + body + 2.85)
+    floor_span = FLOOR_SEGMENTS * FLOOR_L + (FLOOR_SEGMENTS - 1) * ROW
+    thick = 2 * ROW + NATIVE_ROW + floor_span + STARVE_L
+    thin = 3 * ROW + STARVE_N_L + PLAIN_N_L
+    start = 2 * ROW + START_N_L
+    column = 2.9 + thick + 0.735 + thin + 0.3 + start + START_N_Y  # the start tile's transistors, top to bottom
+    height = math.ceil(max(1.2 + 2 * HEAD + body + 2.85, column) * 100) / 100  # H / 2 stays on the grid
     resistors = RES_X + (DEGEN_PIECES - 1) * RES_PITCH + DEGEN_W + 0.2
     pull_ups = X_F + PLAIN_P_W + 0.4 + STARVE_P_W + 0.9 + HOLD_P_W  # the start tile's pfet row
     width = snap(max(resistors, pull_ups) + 0.4 + A + STRAP / 2)
@@ -306,7 +313,7 @@ def element(layout, role):
 
     if role == "start":
         # start_n below the switches: drain n0 down to the out strap, source stack up to the thick drains
-        sn_y = 1.15
+        sn_y = START_N_Y
         rows_s, pads_s = strip(t, X_F, sn_y, [gate(START_N_W, START_N_L, "L")], "n")
         n0, stack = rows_s
         t.up(X_F + 0.3, n0)
