@@ -55,11 +55,14 @@ def boundary_inputs(records):
     known = [record["code"] for record in records if record["code"] is not None]
     if not known:
         return []
+    # A boundary that falls on a converted point is not converted again, so
+    # no two conversions share an input.
+    done = {round(record["input"], 6) for record in records}
     found = []
     for lap in range(min(known) // measure.STATES, max(known) // measure.STATES + 1):
         for offset in BOUNDARIES:
             level = interpolate_input(records, lap * measure.STATES + offset)
-            if level is not None and LOW < level < HIGH:
+            if level is not None and LOW < level < HIGH and round(level, 6) not in done:
                 found.append(round(level, 6))
     return sorted(set(found))
 
@@ -69,6 +72,9 @@ def figures(records):
     ordered = sorted(records, key=lambda record: record["input"])
     invalid = [record for record in ordered if not record["valid"]]
     codes = [record["code"] for record in ordered]
+    inputs = [record["input"] for record in ordered]
+    if len(set(inputs)) != len(inputs):
+        raise measure.MeasureError("two conversions share an input")
     steps = [later - earlier for earlier, later in zip(codes, codes[1:])] if None not in codes else []
     at_low = [record["code"] for record in ordered if record["input"] == LOW]
     at_high = [record["code"] for record in ordered if record["input"] == HIGH]

@@ -27,13 +27,14 @@ are given in the following table.
    * - Plain inverter in parallel with a current-starved inverter whose
        starving device takes the input (Section III)
      - Same topology. The starving nfet is a native thick-oxide device
-       (nfet_05v0_nvt, l = 6 um)
+       (nfet_05v0_nvt, l = 3.8 um) over a 75 um poly resistor and its
+       switch
      - A regular nfet sits near threshold at the bottom of the range at
        ss_cold, which the review showed as harmonics of -16 to -29 dBc. The
        native device keeps 0.3 V or more of overdrive at 0.5 V
    * - Plain inverter of ordinary size
-     - The plain inverter's pull-down is a short switch over a 20 um
-       thick-oxide nfet whose gate is tied to vdd
+     - The plain inverter's pull-down is four 5 um thick-oxide nfets in
+       series, gates tied to vdd, over a short switch
      - The floor current must be about 1 uA. A device that weak with its
        gate on the ring node would load the node with tens of fF
    * - Loop started by a start pulse
@@ -404,17 +405,22 @@ switches, so it carries their inner nodes too. The high figure (18.5 fF
 extracted) is the one that sets the falling edge, inside the 20 fF budget.
 
 The capacitance on vhold without the hold units, and its ratio to the hold
-capacitor, are given in the following table (tt, loop static; with the
-loop running the figure is within 3 percent).
+capacitor, are given in the following table (tt, extracted loop, loop
+static, ``scripts/loop_curve.py --hold-ratio``). With the loop running, a
+lock-in at 0.2 GHz gives the same total within 2 percent.
 
 =====  ========  ===============  =====  ===================  ============
 vin    Total     Starving gates   Wire   Switch and dummies   Hold / total
-(V)    (fF)      (fF)             (fF)   (fF)
+(V)    (fF)      and vctrl line   (fF)   (fF)
+                 (fF)
 =====  ========  ===============  =====  ===================  ============
-0.5    118.1     95.8             20.0   2.2                  30.8
-0.9    141.3     118.2            20.0   3.2                  25.7
-1.3    144.9     121.8            20.0   3.1                  25.1
+0.5    98.3      76.0             20.0   2.2                  37.0
+0.9    105.9     82.8             20.0   3.2                  34.3
+1.3    106.7     83.6             20.0   3.1                  34.1
 =====  ========  ===============  =====  ===================  ============
+
+The shorter native device takes about 40 fF less than the first build's,
+so the two MIM units now hold more than thirty times the load.
 
 6.3 Converter at the typical corner
 -----------------------------------

@@ -343,3 +343,17 @@ def test_rails_report_needs_four_conversions(monkeypatch):
 
 def test_rails_main_fails_on_missing_file(tmp_path, capsys):
     assert measure.main(["rails", str(tmp_path / "none.dat")]) == 1
+
+
+def test_ramp_boundary_on_a_converted_point_is_not_repeated():
+    # code 169 is 4 laps and 33 states, a boundary, and falls on the point at 0.9 V
+    records = [ramp_record(0.5, 100), ramp_record(0.9, 169), ramp_record(1.3, 240)]
+    levels = ramp.boundary_inputs(records)
+    assert 0.9 not in levels
+    assert levels and all(0.5 < level < 1.3 for level in levels)
+
+
+def test_ramp_shared_input_fails():
+    records = [ramp_record(0.5, 100), ramp_record(0.9, 150), ramp_record(0.9, 149), ramp_record(1.3, 180)]
+    with pytest.raises(measure.MeasureError):
+        ramp.figures(records)

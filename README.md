@@ -19,27 +19,21 @@ The input is sampled by a transmission gate onto a MIM hold capacitor. The held 
 
 ## Results
 
-The table below gives the figures of the CI run of `signoff run signoff/miyrin.toml` on the commit that carries it. Every figure comes from the schematic, with estimated wire loads: no block is drawn yet. The controller's standard cells are simulated from the kit's own layouts, extracted by Magic with their junction areas. The model rows, the logic and flow rows and the delay loop's layout are not built, and stand in `signoff/pending`.
+The table below gives the figures of the CI run of `signoff run` on the commit that carries it. The delay loop is drawn (`layout/delay_loop.py`), and every figure of the table comes from its extraction (capacitance only), with the other analog blocks as schematics with estimated wire loads. The controller's standard cells are simulated from the kit's own layouts, extracted by Magic. The model rows and the logic and flow rows are not built, and stand in `signoff/pending`.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| function (convert.valid) | 1 | 1 | 1 | 1 | 1 | met |
-| monotonic (ramp.min_step) | at least 0 codes | 0 | 0 | 1 | 0 | met |
-| span (ramp.span) | at least 96 codes | 171 | 113 | 136 | 261 | met |
-| no_saturation (ramp.top_code) | at most 510 codes | 295 | 203 | 205 | 443 | met |
-| mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.67 | 0.42 | 0.56 | 0.79 | met |
-| function_gates (gates.valid) | 1 | 1 | | | | met |
-| power (gates.power_uw) | at most 6 uW | 4.54 | | | | met |
-| sndr, sndr_stretch, model_agreement | 30 dB, 34 dB, 2 LSB | | | | | model not built |
-| logic_bench, logic_reset, flow rows | | | | | | not built as sign-off benches |
+RESULTS_TABLE
 
-The curve of code against input is shown below (free-running loop, schematic, `make loop-curve`). Its bow above the straight line gives a second harmonic of -22 to -27 dBc at tt and the slow corners, which is the open design problem of the SNDR row (Miyrin design notes, section 2.2).
+The curve of code against input is shown below (free-running extracted loop, `make loop-curve`). It bends down at ss_hot and up at ff_cold. A -1 dBFS sine through it gives THD of -39.4 dBc at tt, -35.8 at ss_cold, -31.3 at ss_hot and -30.6 at ff_cold, short of the -36 dBc design target at the two extremes (Miyrin design notes, section 2.3).
 
 ![Code against input](doc/plots/code_vs_input.png)
 
+The drawn delay loop is shown below (72.5 by 67.8 um, DRC and LVS clean in `signoff/miyrin_loop.toml`).
+
+![Delay loop layout](doc/plots/delay_loop.png)
+
 ## Getting started
 
-The project needs the `signoff` command (the sign-off tool of this design flow), ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic and the SKY130 PDK under `$PDK_ROOT`. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which is printed at the end of every test run.
+The project needs the `signoff` command (the sign-off tool of this design flow), ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, Netgen, the klayout Python module and the SKY130 PDK under `$PDK_ROOT`. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which is printed at the end of every test run.
 
 Two commands do all set-up on a fresh machine:
 
@@ -48,7 +42,7 @@ make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V a
 make test       # builds everything, runs the unit tests, the controller testbench and signoff on every configuration
 ```
 
-`.ci/run` calls `make test`, which took 46 minutes on 8 cores in its last run, most of it in the ramp, the 120 mismatch runs of the mid bench and the three decks of the gates bench. `make loop-curve` repeats the loop curve and capacitance runs of the design notes, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot (it needs matplotlib, which the tests do not).
+`.ci/run` calls `make test`, which took CI_MINUTES minutes on 8 cores in its last run, most of it in the three decks of the gates bench. `make loop-curve` repeats the loop curve and capacitance runs of the design notes on the extracted loop, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot (it needs matplotlib, which the tests do not). `make rails` and `make crossings` repeat the runs made once outside CI (design notes, section 6.6), and `make layout-plot` redraws the layout's picture with the klayout binary.
 
 ## Layout of the repository
 
@@ -57,9 +51,10 @@ The blocks and their files are listed in the following table.
 | Path | Contents |
 |---|---|
 | analog/ | hand-written SPICE blocks: delay_element, delay_loop, phase_latches, sample_hold, miyrin_core |
+| layout/ | the delay loop drawn with klayout.db |
 | rtl/ | miyrin_ctrl.sv, its d_cosim wrapper and its testbench |
-| benches/ | ngspice decks, the ramp command and the measurement script |
+| benches/ | ngspice decks, the ramp and gates commands, the measurement script, and the configuration of the runs outside CI (benches/outside_ci/) |
 | scripts/ | synthesis and the netlist writer for the controller, loop curve runs |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| signoff/ | the signoff configurations (the converter, and the drawn delay loop alone), the locked limits and the pending list |
 | doc/ | datasheet, design notes and design review |
-| tests/ | unit tests of the measurement scripts |
+| tests/ | unit tests of the measurement and layout scripts, and the planted faults (tests/faults/) |
