@@ -81,7 +81,7 @@ xplain_p   pfet_01v8_lvt       0.84 / 0.35  fast rise, so the fixed part of the 
 xstarve_p  pfet_01v8_lvt       0.84 / 0.35  as xplain_p
 xfloor1-4  nfet_g5v0d10v5      0.42 / 5     about 1 uA floor with its gate on vdd, four segments in series
 xplain_n   nfet_01v8           0.42 / 0.5   switch of the floor leg, below the floor
-xstarve    nfet_05v0_nvt       0.42 / 3.8  native, 0.4 V or more above threshold at 0.5 V
+xstarve    nfet_05v0_nvt       0.42 / 3.8   native, 0.4 V or more above threshold at 0.5 V
 xdegen     res_high_po         0.35 / 75    source degeneration of the native
 xstarve_n  nfet_01v8           0.42 / 0.5   switch at the bottom of the starved leg
 =========  ==================  ===========  ===========================================
@@ -281,7 +281,7 @@ A bound on kickback was taken by stepping all 17 starving drains from 0 to
 0.3 V together, which moved a single 1.82 pF unit by up to 8.8 mV at 1.3 V
 and tt. In the running converter only a few drains move at once, and the
 convert bench measures the drift of the hold node over the window at under
-2.3 mV (section 6.3).
+1.6 mV (section 6.3).
 
 5. Controller
 =============
@@ -422,53 +422,64 @@ vin    Total     Starving gates   Wire   Switch and dummies   Hold / total
 The shorter native device takes about 40 fF less than the first build's,
 so the two MIM units now hold more than thirty times the load.
 
-6.3 Converter at the typical corner
------------------------------------
+6.3 Converter at the four corners
+---------------------------------
 
 The whole converter runs in the benches of ``signoff/miyrin.toml`` with
-every analog block as transistors. convert, ramp and mid drive the
-controller RTL in Icarus through d_cosim, whose frame outputs reach the
-core through kit buffers. gates uses the controller's standard-cell
-netlist. The figures of the CI run are given in the following table.
+the delay loop as its extraction and the other analog blocks as
+schematics. convert drives the controller RTL in Icarus through d_cosim,
+whose frame outputs reach the core through kit buffers. mid and ramp drive
+the frame signals from timed sources through kit buffers and decode the
+code as the controller does (section 6.5). gates uses the controller's
+standard-cell netlist. The figures of the CI run on a clean clone are
+given in the following table.
 
 =========================  ======  ======  =======  =======
 Figure                     tt      ss_hot  ss_cold  ff_cold
 =========================  ======  ======  =======  =======
-convert codes at 0.5 V     124     90      69       182
-convert codes at 1.3 V     295     203     205      443
-convert codes at 0.9 V     217     155     147      312
-ramp span (codes)          171     113     136      261
-ramp smallest step         0       0       1        0
-ramp conversions           38      30      33       48
-mid sigma (LSB, 30 runs)   0.67    0.42    0.56     0.79
-mid hold drift, max (mV)   0.80    0.71    0.39     0.85
+convert code at 0.5 V      90, 91  65, 65  54, 56   136, 137
+convert code at 1.3 V      248     192     200      322
+convert code at 0.9 V      169     132     126      224
+ramp span (codes)          158     128     146      186
+ramp smallest step         0       1       2        0
+ramp conversions           23      20      22       27
+mid sigma (LSB, 30 runs)   0.61    0.59    0.41     0.66
+convert hold drift (mV)    1.57    0.80    0.70     0.96
 =========================  ======  ======  =======  =======
 
-Every conversion of convert and ramp at every corner ended with one pair
-of equal neighbours and with counters that agree. The gates bench at tt,
-with the controller as its netlist of extracted standard cells, converted
-0.5, 0.9 and 1.3 V to 125, 219 and 297 (the RTL gives 124, 217 and
-295) and took 4.54 uW at worst over the three frames (core 1.29 uW at
-worst, controller 3.09 uW on average). The whole CI run took 46 minutes
-on 8 cores, against the 25 minutes aimed at. Each bench's wall time in that run is given in the following table,
-with all benches sharing the machine.
+The two codes at 0.5 V are the first conversion after reset, which starts
+from the operating point, and the fourth. At ss_cold they differ by two,
+which fails the function row there, and one of the 120 mid runs (ss_cold,
+sample 21) was refused by its own check for the same reason (section 7).
+The mid sigma at ss_cold is over the other 29 runs. Every other conversion
+of convert and ramp ended with one pair of equal neighbours, or a one-bit
+bubble, and counters that agree.
 
-==========================  ==============  ===========================
+The gates bench at tt, with the controller as its netlist of extracted
+standard cells, converted 0.5, 0.9 and 1.3 V to 90, 169 and 246 (the RTL
+gives 90, 169 and 248) and took 5.73 uW at worst over the three frames
+(core 2.31 uW at worst, controller 2.86 uW on average). The whole CI run
+took 31.6 minutes on an idle 8-core machine, against the 25 minutes aimed
+at. Each bench's wall time in that run is given in the following table.
+
+==========================  ==============  ===================
 Bench                       Wall time       Time-out (minutes)
-==========================  ==============  ===========================
-convert, each corner        7 to 15 min     30
-mid, each of 120 runs       1.5 min         30
-ramp, tt and slow corners   17 to 23 min    80
-ramp, ff_cold               35 min          80
-gates, three decks at tt    45 min          100
-==========================  ==============  ===========================
+==========================  ==============  ===================
+convert, each corner        5.1 to 9.3 min  20
+mid, each of 120 runs       0.4 to 1.2 min  6
+ramp, tt and slow corners   13 to 19 min    50
+ramp, ff_cold               24 min          50
+gates, three decks at tt    28 min          60
+loop (drawn loop alone)     12 min for all  30
+                            four corners
+==========================  ==============  ===================
 
-The three gates decks took 2583 to 2695 s of analysis each, of which most
-is the bounded step in the window (section 6.4). The ramp's command runs
-four decks at once while holding one of the run's cores, so the machine
-carries 15 to 20 simulations at the start of the run. The time-outs of
-ramp and gates were raised to at least twice these times. Shortening the benches
-is still open.
+Each gates deck took about 1540 s of analysis in the whole run, against
+about 1120 s alone, because the run carries up to ten simulations on the
+eight cores for its first twenty minutes. The planted fault of the
+converter's configuration reruns convert at every corner after the rows,
+which adds about 2.5 minutes. The time-outs are at least twice these
+times.
 
 6.4 Step control of the gates bench
 -----------------------------------
@@ -602,6 +613,42 @@ gates power (uW)                6.1523               6.1512
 The gates bench, whose three decks run side by side, takes about 19
 minutes on its own and sets the length of the whole run.
 
+6.6 Runs outside CI
+-------------------
+
+These runs were made once on the built element with the extracted loop,
+by ``make rails`` and ``make crossings`` (``benches/outside_ci/crossings.toml``).
+Conversions at the ends of the supply (``benches/rails.sp``) are given in
+the following table.
+
+========  ==========  =======  ==========  =======
+Corner    At supply   0.9 V    At 0 V      0.9 V
+========  ==========  =======  ==========  =======
+ff_cold   465         224      96          224
+ss_hot    226         132      28          132
+========  ==========  =======  ==========  =======
+
+The code at the supply stays under 511 at ff_cold, so overflow never rose,
+and every conversion after a rail was right.
+
+Each block's shortest bench ran at the crossings of the specification's
+ranges: the loop bench for the delay loop, and the mid bench for the
+sample switch, the latches and the converter as a whole. The figures are
+given in the following table.
+
+========================================  ==========  ========  ==========
+Crossing                                  Loop span   Mid code  Mid settle
+                                          (codes)               (mV)
+========================================  ==========  ========  ==========
+ss, 1.62 V, -40 C, typical passives       150.6       132       0.069
+ff, 1.62 V, 85 C                          172.4       211       0.156
+ss, 1.62 V, 85 C, low passives            138.5       144       0.088
+ff, 1.98 V, -40 C, high passives          151.7       206       0.163
+========================================  ==========  ========  ==========
+
+No block stopped working or missed a row at the crossings, so none was
+added as a row.
+
 7. Design failures
 ==================
 
@@ -661,6 +708,20 @@ Each failure met so far is listed with its cause and fix.
   Cause: the pfet row and the start switch no longer fitted the tile.
   Fix: the tile width follows the pfet row, and the start switch moved
   down with its implant joined to the switches above it.
+* Codes that step by two at ss_cold, not mended yet. The lvt pull-ups
+  make a node rise within about a nanosecond of its input starting a
+  falling edge of 5 to 10 ns, so a falling and a rising state often pass
+  the freeze together. Where they straddle it, the latches read both or
+  neither, and a small change of timing moves the code by two. One mid
+  run at ss_cold shows it on its waveforms: n7 fell through half supply
+  0.6 ns and n8 rose 0.15 ns before the freeze, and the latches caught
+  neither, two states under the ring's count. The first and fourth
+  conversions at 0.5 V at ss_cold in the CI run read 54 and 56, which fits
+  the same cause but was not traced on waveforms.
+  A slower rise, from longer or regular-threshold pull-ups, would spread
+  the states more evenly at a cost in the curve's fixed part and in span;
+  it has not been tried. The function and mid_sigma rows stand in
+  signoff/pending until then.
 
 8. Layout of the delay loop
 ===========================

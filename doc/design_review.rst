@@ -91,7 +91,7 @@ run that covers it. Status gives what that run has shown so far.
      - minor
      - Counters stop at 16 laps and set overflow.
      - Controller testbench case. On transistors the input at the supply
-       gives 494 at ff_cold, under the clamp (finding R5).
+       gives 465 at ff_cold, under the clamp (finding R5).
    * - 10
      - With one clock on clk the loop-clocked counters go untimed.
      - minor
@@ -169,7 +169,11 @@ table.
      - serious
      - The benches were shortened without cutting rows or samples (design
        notes, section 6.5).
-     - CI_STATUS
+     - The CI run on a clean clone took 31.6 minutes on an idle 8-core
+       machine, down from about 45 but over the 25 aimed at, so R2 is
+       open. The gates bench sets it: 28 minutes in the run, of which the
+       bounded step in the window is about 85 percent (design notes,
+       sections 6.3 and 6.5).
    * - R3
      - The gates bench read 22 for 124 at 0.5 V. Bits 0 and 1 of counter B
        fell with no clock edge during a step of about 1 ns that followed a
@@ -196,8 +200,8 @@ table.
        overflow.
      - benches/rails.sp (``make rails``), run once outside CI on the
        extracted loop. At ff_cold the input at the supply (1.98 V) gave
-       494 and 0 V gave 93, with 233 at 0.9 V after each. At ss_hot they
-       gave 248 and 27, with 142 and 143 at 0.9 V. The count stays under
+       465 and 0 V gave 96, with 224 at 0.9 V after each. At ss_hot they
+       gave 226 and 28, with 132 at 0.9 V after each. The count stays under
        511 at the supply, so overflow never rose, and the clamp at 511 is
        exercised only by the controller testbench.
 
