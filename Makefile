@@ -45,13 +45,16 @@ test: setup build
 	$(MAKE) --no-print-directory signoff
 
 # The configurations run side by side, each into its own log, which is
-# printed once all have finished.
+# printed once all have finished. The converter's configuration gets six
+# cores, because its gates bench runs three decks as one job, and the
+# delay loop's gets the other two.
+cores = $(if $(filter signoff/miyrin.toml,$(1)),6,2)
+
 signoff:
 	@mkdir -p build
 	@status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
-	done; \
+	$(foreach config,$(CONFIGS),$(SIGNOFF) run -j $(call cores,$(config)) $(config) \
+	    > build/$(basename $(notdir $(config))).signoff.log 2>&1 & pids="$$pids $$!"; ) \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; echo; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
@@ -64,7 +67,7 @@ loop-curve: setup $(LAYOUT_GDS)
 	$(SIGNOFF) extract signoff/miyrin_loop.toml delay_loop
 	for corner in tt ss_cold ss_hot ff_cold; do \
 	    $(PYTHON) scripts/loop_curve.py build/loop_curve --corner $$corner \
-	        --extracted build/extracted/delay_loop.spice || exit 1; \
+	        --extracted build/extracted/delay_loop.spice --table doc/plots/loop_curve.csv || exit 1; \
 	done
 	$(PYTHON) scripts/loop_curve.py build/loop_curve --node-cap
 	$(PYTHON) scripts/loop_curve.py build/loop_curve --node-cap --extracted build/extracted/delay_loop.spice

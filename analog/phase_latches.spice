@@ -16,10 +16,15 @@ XINP  d          clk_b      s        vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.
 * The storage inverter and the keeper are clocked off while tracking, so slow
 * ring edges on s draw no crowbar current. q_b and fb then float, and every gate
 * they drive is clocked off too, so their leakage drift draws no current.
+
+* The storage inverter trips near a third of the supply, not at half. A node
+* rises as soon as its input has fallen to about 0.55 to 0.7 vdd, so at a
+* mid-rail trip a falling state and the rising state after it were read
+* almost together. Reading the fall later spaces the two.
 * storage inverter
-XSDN  sn         s          vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on s, trip near mid-rail
+XSDN  sn         s          vss      vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ strong low-threshold pull-down, trip near 0.36 vdd
 XSCN  q_b        clk_b      sn       vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
-XSDP  sp         s          vdd      vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on s, trip near mid-rail
+XSDP  sp         s          vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak high-threshold pull-up, trip near 0.36 vdd
 XSCP  q_b        clk        sp       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
 
 * keeper
@@ -65,8 +70,8 @@ XINN  d          clk        s        vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.
 XINP  d          clk_b      s        vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
 
 * storage inverter
-XSN   q_b        s          vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same trip as the held latches
-XSP   q_b        s          vdd      vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same trip as the held latches
+XSN   q_b        s          vss      vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ same trip as the held latches
+XSP   q_b        s          vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same trip as the held latches
 
 * keeper
 XKN   fb         q_b        vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

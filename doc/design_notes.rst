@@ -193,8 +193,12 @@ met at ss_hot or ff_cold. Its code at 1.3 V at tt is 247, under the 280 to
 budget of the loop and latches. The longer natives and larger resistors
 that straighten further take the ss_hot span under the 96-code row
 (attempt 7, and the last row of the sweep). The sndr row is judged by the
-model, which is not built yet, and stays pending; these runs are its
+model, which is not built yet, and stays pending. These runs are its
 recorded attempts on the element.
+
+With the phase latches of section 3, attempt 8 reads 90/161/235, -38.1
+(tt), 65/126/183, -32.6 (ss_hot), 55/120/190, -35.2 (ss_cold) and
+134/214/306, -30.6 (ff_cold), on the extracted loop (section 6.1).
 
 3. Phase latches
 ================
@@ -210,12 +214,42 @@ slave stage passes the frozen level to the phase line once track has
 fallen. The two tap latches (nodes 1 and 9) follow the ring and drive their
 phase lines directly.
 
-One latch loads its ring node by 3.3 fF (section 6.2). clk and clk_b are a
+One latch loads its ring node by 3.9 to 4.5 fF (section 6.2). clk and clk_b are a
 NOR3 and a NAND3 of track with the keeper and slave gate lines, so at track
 rise no latch opens before the keeper and slave gates have shut. stop_n is
 taken from the far end of the clock line through four inverters, two of
 them long, so the start gate can stop the ring only after every latch has
 closed.
+
+The storage inverters trip near a third of the supply (a low-threshold
+nfet of 1.26 um against a minimum high-threshold pfet). A ring node has
+risen through half supply by the time its input has fallen to 0.44 to
+0.68 of the supply, because the lvt pull-ups turn on early and the
+starved pull-down they fight is weak. At a mid-rail trip the falling state and the rising state
+after it were therefore read almost together, and at ss_cold the shorter
+of the two states of a hop pair was 0.04 of a mean state, so the code
+stepped by two. A lower trip reads the fall later and spaces the pair.
+The trip was chosen from the DC transfer of the storage inverter at each
+corner and from the crossing times of every node of the free-running
+extracted loop with the earlier latches (20 ps steps), read at that trip.
+The trips and the shortest state are given in the following table, as a
+fraction of the supply and of a mean state.
+
+===========================  =====  ======  =======  =======
+Figure                       tt     ss_hot  ss_cold  ff_cold
+===========================  =====  ======  =======  =======
+Trip, mid-rail latch         0.459  0.492   0.461    0.431
+Trip, built latch            0.361  0.378   0.373    0.333
+Shortest state, mid-rail     0.61   0.30    0.04     0.73
+Shortest state, built        0.51   0.65    0.34     0.41
+===========================  =====  ======  =======  =======
+
+The shortest state is the worst of 0.5, 0.9 and 1.3 V. It lies at 0.5 V
+for tt and ff_cold and at 1.3 V for ss_hot and ss_cold with the built
+latch. No single trip does better than about 0.36 at every corner,
+because at ss_cold the pull-ups turn on nearer mid-rail than elsewhere.
+The wider storage nfet adds about 1 fF to each ring node, and the codes
+of the loop curve fell by 4 to 5 percent (section 6.1).
 
 The figures below come from scratch runs of the block alone, its ring
 nodes driven from sources through 5 kohm onto 12 fF (0.5 ns rising and
@@ -352,15 +386,15 @@ given in the following table.
 Input  tt lap    tt code  ss_cold    ss_cold  ss_hot    ss_hot   ff_cold    ff_cold
 (V)    (ns)               lap (ns)   code     lap (ns)  code     lap (ns)   code
 =====  ========  =======  =========  =======  ========  =======  =========  =======
-0.5    181.6     93.6     298.0      57.0     250.9     67.8     122.0      139.3
-0.6    152.9     111.2    233.3      72.9     203.1     83.7     107.1      158.8
-0.7    130.9     129.8    189.5      89.7     169.7     100.2    94.7       179.5
-0.8    113.9     149.3    158.2      107.4    145.6     116.7    84.3       201.5
-0.9    100.5     169.2    135.1      125.9    127.8     133.0    75.7       224.6
-1.0    89.8      189.2    117.5      144.6    114.3     148.7    68.4       248.4
-1.1    81.3      209.1    104.2      163.2    103.8     163.8    62.3       272.7
-1.2    74.4      228.4    93.9       181.1    95.5      178.0    57.2       297.1
-1.3    68.8      247.1    85.9       197.9    88.9      191.1    52.9       321.6
+0.5    189.7     89.6     311.3      54.6     262.8     64.7     127.2      133.6
+0.6    160.1     106.2    243.7      69.8     213.3     79.7     111.8      152.0
+0.7    137.4     123.7    198.1      85.8     178.5     95.2     99.0       171.6
+0.8    119.7     142.0    165.4      102.8    153.2     110.9    88.4       192.4
+0.9    105.7     160.8    141.2      120.4    134.4     126.5    79.4       214.1
+1.0    94.5      179.8    122.8      138.4    120.1     141.5    71.9       236.5
+1.1    85.6      198.7    108.7      156.3    109.0     156.0    65.5       259.4
+1.2    78.3      217.2    97.9       173.7    100.2     169.7    60.2       282.6
+1.3    72.3      235.1    89.5       189.9    93.1      182.5    55.6       305.8
 =====  ========  =======  =========  =======  ========  =======  =========  =======
 
 The harmonics of the sine passed through each curve, and the largest
@@ -371,15 +405,19 @@ table.
 Corner    Gain         2nd (dBc)    3rd (dBc)    THD (dBc)  Largest deviation
           (codes/V)
 ========  ===========  ===========  ===========  =========  ===================
-tt        191.8        -44.0        -41.2        -39.4      -2.2 codes at 0.7 V
-ss_cold   176.0        -39.2        -38.5        -35.8      -2.5 codes at 0.7 V
-ss_hot    154.2        -31.7        -42.4        -31.3      +3.8 codes at 1.0 V
-ff_cold   227.8        -30.8        -44.6        -30.6      -6.1 codes at 0.8 V
+tt        181.8        -40.7        -41.6        -38.1      -2.3 codes at 0.7 V
+ss_cold   169.2        -37.5        -39.0        -35.2      -2.6 codes at 0.7 V
+ss_hot    147.3        -33.2        -41.9        -32.6      +3.2 codes at 1.0 V
+ff_cold   215.2        -30.7        -45.6        -30.6      -5.8 codes at 0.8 V
 ========  ===========  ===========  ===========  =========  ===================
 
 The curve bends down at ss_hot and up at ff_cold, and tt and ss_cold lie
-between. The spans are 153 (tt), 141 (ss_cold), 123 (ss_hot) and 182
-(ff_cold) codes.
+between. The spans are 145 (tt), 135 (ss_cold), 118 (ss_hot) and 172
+(ff_cold) codes. These runs have the phase latches of section 3, whose
+wider storage nfet lowered every code by 4 to 5 percent against the
+earlier latches (tt 93.6 / 169.2 / 247.1 at 0.5 / 0.9 / 1.3 V) and moved
+the THD by at most 1.3 dB (tt -39.4, ss_cold -35.8, ss_hot -31.3 and
+ff_cold -30.6 dBc before).
 
 6.2 Node and hold capacitance
 -----------------------------
@@ -396,13 +434,14 @@ total of the extracted loop beside it.
 Node      Schematic  Next gates  Latch  Own drains   Extracted
           total                                      total
 ========  =========  ==========  =====  ===========  =========
-n8 high   12.25      4.90        3.31   4.04         18.47
-n7 low    25.72      6.22        3.28   16.22        31.45
+n8 high   13.42      4.90        4.49   4.04         19.65
+n7 low    26.30      6.22        3.85   16.22        32.03
 ========  =========  ==========  =====  ===========  =========
 
 A low node reaches the element's floor and starved legs through its open
-switches, so it carries their inner nodes too. The high figure (18.5 fF
-extracted) is the one that sets the falling edge, inside the 20 fF budget.
+switches, so it carries their inner nodes too. The high figure (19.7 fF
+extracted) is the one that sets the falling edge, just inside the 20 fF
+budget.
 
 The capacitance on vhold without the hold units, and its ratio to the hold
 capacitor, are given in the following table (tt, extracted loop, loop
@@ -708,20 +747,17 @@ Each failure met so far is listed with its cause and fix.
   Cause: the pfet row and the start switch no longer fitted the tile.
   Fix: the tile width follows the pfet row, and the start switch moved
   down with its implant joined to the switches above it.
-* Codes that step by two at ss_cold, not mended yet. The lvt pull-ups
-  make a node rise within about a nanosecond of its input starting a
-  falling edge of 5 to 10 ns, so a falling and a rising state often pass
-  the freeze together. Where they straddle it, the latches read both or
-  neither, and a small change of timing moves the code by two. One mid
-  run at ss_cold shows it on its waveforms: n7 fell through half supply
-  0.6 ns and n8 rose 0.15 ns before the freeze, and the latches caught
-  neither, two states under the ring's count. The first and fourth
-  conversions at 0.5 V at ss_cold in the CI run read 54 and 56, which fits
-  the same cause but was not traced on waveforms.
-  A slower rise, from longer or regular-threshold pull-ups, would spread
-  the states more evenly at a cost in the curve's fixed part and in span;
-  it has not been tried. The function and mid_sigma rows stand in
-  signoff/pending until then.
+* Codes that stepped by two at ss_cold. The lvt pull-ups make a node rise
+  through half supply while its input is still at 0.44 to 0.54 of the
+  supply at ss_cold, so with latches that tripped at mid-rail a falling state and the next
+  rising state were read within a fraction of a nanosecond of each other.
+  The two conversions at 0.5 V in the convert bench read 54 and 56, and
+  one mid run at ss_cold (sample 21) was refused because the latched code
+  was two states under the ring's count: n7 had fallen through half supply
+  0.6 ns and n8 had risen 0.15 ns before the freeze, and the latches read
+  neither. Fix: the storage inverters of every latch trip near a third of
+  the supply (section 3). The convert bench then read 52 and 53 at
+  ss_cold, and the 30 mid runs at ss_cold gave no refusal.
 
 8. Layout of the delay loop
 ===========================
@@ -758,8 +794,8 @@ ring wiring, and the earlier estimate added 3 fF to each node.
 Node       Schematic  Schematic and    Extracted  Extracted less
            (fF)       estimate (fF)    (fF)       schematic (fF)
 =========  =========  ===============  =========  =================
-n8 high    12.25      15.25            18.47      6.22
-n7 low     25.72      28.72            31.45      5.73
+n8 high    13.42      16.42            19.65      6.23
+n7 low     26.30      29.30            32.03      5.73
 =========  =========  ===============  =========  =================
 
 The drawn wiring adds about 6 fF a node, twice the estimate. Most of it

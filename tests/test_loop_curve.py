@@ -310,3 +310,44 @@ def test_missing_section_raises(tmp_path):
     kit(tmp_path)
     with pytest.raises(loop_curve.LoopCurveError):
         loop_curve.model_lines(loop_curve.Corner("nokit", 1.8, 27, "nom", "nom"), str(tmp_path))
+
+
+# -----------------------------------------------------------------------------
+# Curve table
+# -----------------------------------------------------------------------------
+
+def test_table_keeps_other_corners_in_either_order(tmp_path):
+    low = [50.0 + index for index in range(len(INPUTS))]
+    high = [100.0 + 2 * index for index in range(len(INPUTS))]
+    for order in ((("tt", low), ("ff_cold", high)), (("ff_cold", high), ("tt", low))):
+        path = tmp_path / f"curve_{order[0][0]}.csv"
+        for corner, codes in order:
+            loop_curve.write_curve_column(path, corner, codes, "schematic delay loop")
+        table = loop_curve.read_curve_table(path)
+        assert table["tt"] == low
+        assert table["ff_cold"] == high
+        assert path.read_text().splitlines()[1] == "input_v,tt,ff_cold"
+
+
+def test_table_column_is_replaced(tmp_path):
+    path = tmp_path / "curve.csv"
+    loop_curve.write_curve_column(path, "tt", [1.0] * len(INPUTS), "schematic delay loop")
+    loop_curve.write_curve_column(path, "tt", [2.0] * len(INPUTS), "schematic delay loop")
+    assert loop_curve.read_curve_table(path) == {"tt": [2.0] * len(INPUTS)}
+
+
+def test_table_needs_a_code_for_every_input(tmp_path):
+    with pytest.raises(loop_curve.LoopCurveError):
+        loop_curve.write_curve_column(tmp_path / "curve.csv", "tt", [1.0, 2.0], "schematic delay loop")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "input,tt\n0.5,1\n",
+    "input_v,tt\n0.5,1,2\n",
+    "input_v,tt\n0.5,x\n",
+    "input_v,tt\n0.5,1\n0.6,2\n",
+])
+def test_garbled_curve_table_raises(tmp_path, text):
+    with pytest.raises(loop_curve.LoopCurveError):
+        loop_curve.read_curve_table(write(tmp_path / "curve.csv", text))
