@@ -45,16 +45,13 @@ test: setup build
 	$(MAKE) --no-print-directory signoff
 
 # The configurations run side by side, each into its own log, which is
-# printed once all have finished. The converter's configuration gets six
-# cores, because its gates bench runs three decks as one job, and the
-# delay loop's gets the other two.
-cores = $(if $(filter signoff/miyrin.toml,$(1)),6,2)
-
+# printed once all have finished.
 signoff:
 	@mkdir -p build
 	@status=0; pids=""; \
-	$(foreach config,$(CONFIGS),$(SIGNOFF) run -j $(call cores,$(config)) $(config) \
-	    > build/$(basename $(notdir $(config))).signoff.log 2>&1 & pids="$$pids $$!"; ) \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; echo; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status

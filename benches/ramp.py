@@ -4,6 +4,8 @@
 # Input ramp through the converter core, one corner
 # =============================================================================
 
+import concurrent.futures
+import math
 import os
 import sys
 
@@ -17,6 +19,11 @@ EVEN_POINTS = 5
 # Codes, within a lap, between which the decoder hands over between
 # counters, and the lap boundary itself (between states 33 and 0)
 BOUNDARIES = (5.5, 15.5, 22.5, 33.0)
+
+# The straddles run as decks of at most this many conversions side by
+# side, because one deck of all of them set the length of the whole CI run
+# at ff_cold.
+STRADDLE_DECK = 6
 
 
 # -----------------------------------------------------------------------------
@@ -35,6 +42,24 @@ def convert_all(inputs, stage, environment, root):
             raise measure.MeasureError(f"{folder}: held {record['vin']:.4f} V for an input of {level} V")
         record["input"] = level
     return records
+
+
+def deck_groups(levels, size):
+    """Levels in order, cut into the fewest runs of at most size, of near-equal length."""
+    if size < 1:
+        raise ValueError("a deck holds at least one conversion")
+    count = math.ceil(len(levels) / size)
+    cuts = [round(index * len(levels) / count) for index in range(count + 1)]
+    return [levels[start:stop] for start, stop in zip(cuts, cuts[1:])]
+
+
+def convert_groups(levels, stage, environment, root):
+    """Conversions of a stage as decks that run side by side, one folder each."""
+    groups = deck_groups(levels, STRADDLE_DECK)
+    with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
+        parts = pool.map(lambda item: convert_all(item[1], f"{stage}{item[0]}", environment, root),
+                         enumerate(groups, start=1))
+        return [record for part in parts for record in part]
 
 
 # -----------------------------------------------------------------------------
@@ -99,7 +124,7 @@ def main():
         records = convert_all(even, "even", environment, root)
         straddle = boundary_inputs(records)
         if straddle:
-            records += convert_all(straddle, "straddle", environment, root)
+            records += convert_groups(straddle, "straddle", environment, root)
         for record in sorted(records, key=lambda record: record["input"]):
             print(f"input {record['input']:.6f} V  " + measure.describe(record))
         result = figures(records)

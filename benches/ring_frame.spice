@@ -45,3 +45,8 @@ xload16    phase16 0 0 vdd_bench vdd_bench load16 sky130_fd_sc_hd__inv_1
 * Step control as under the Icarus controller, whose XSPICE devices hold
 * trtol at 1. At the default of 7 the mid-scale code at tt reads 8 higher.
 .option trtol=1
+
+* KLU takes a fifth less time than the default sparse solver on these
+* decks. Four mid runs moved by 0.02 to 0.25 of a state with it, less than
+* a tighter trtol and reltol move them.
+.option klu

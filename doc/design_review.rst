@@ -160,8 +160,8 @@ table.
        switch at the bottom of the starved leg, degeneration resistor, lvt
        pull-ups, and a segmented floor.
      - Loop curve on the extracted loop at the four corners, design notes
-       section 2.3. Worst corner ff_cold at -30.6
-       dBc (ss_hot -31.3) against a -36 dBc design target, so R1 is open. The sndr row
+       sections 2.3 and 6.1. Worst corner ff_cold at -30.6 dBc (ss_hot
+       -32.6) against a -36 dBc design target, so R1 is open. The sndr row
        is judged by the model, which is not built, and stays pending.
    * - R2
      - A clean-clone CI run under load took 60 minutes and failed, with
@@ -268,8 +268,9 @@ mismatch. The findings are given in the following table.
      - The tt code at 1.3 V was 320.0, on the edge of the 280 to 320
        target.
      - note
-     - The element was resized, and its code at 1.3 V is now 247 (design
-       notes, section 2.3), under the target for the power row's sake.
+     - The element was resized, and its code at 1.3 V is now 235 with the
+       latches of design notes section 3 (sections 2.3 and 6.1), under the
+       target for the power row's sake.
      - Loop curve at tt, design notes section 2.3.
    * - E6
      - The first lap after the static state is 11 to 18 percent slower,

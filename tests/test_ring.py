@@ -256,3 +256,18 @@ def test_ramp_even_points_place_straddles_next_to_boundaries():
     for level in levels:
         within = bowed_code(level) % measure.STATES
         assert min(measure.ring_distance(within, offset) for offset in ramp.BOUNDARIES) < 1
+
+
+def test_straddle_decks_keep_every_level_once_in_order():
+    for count in (1, 5, 6, 7, 12, 20, 23):
+        levels = [0.5 + index / 100 for index in range(count)]
+        groups = ramp.deck_groups(levels, ramp.STRADDLE_DECK)
+        assert [level for group in groups for level in group] == levels
+        assert all(len(group) <= ramp.STRADDLE_DECK for group in groups)
+        assert len(groups) == -(-count // ramp.STRADDLE_DECK)
+        assert max(map(len, groups)) - min(map(len, groups)) <= 1
+
+
+def test_straddle_decks_need_a_size():
+    with pytest.raises(ValueError):
+        ramp.deck_groups([0.5, 0.6], 0)
