@@ -5,7 +5,6 @@
 # =============================================================================
 
 import concurrent.futures
-import math
 import os
 import sys
 
@@ -20,10 +19,10 @@ EVEN_POINTS = 5
 # counters, and the lap boundary itself (between states 33 and 0)
 BOUNDARIES = (5.5, 15.5, 22.5, 33.0)
 
-# The straddles run as decks of at most this many conversions side by
-# side, because one deck of all of them set the length of the whole CI run
-# at ff_cold.
-STRADDLE_DECK = 6
+# The straddles run as two decks side by side. One deck of all of them set
+# the length of the whole CI run at ff_cold, and more decks starve the
+# gates bench of cores.
+STRADDLE_DECKS = 2
 
 
 # -----------------------------------------------------------------------------
@@ -44,18 +43,18 @@ def convert_all(inputs, stage, environment, root):
     return records
 
 
-def deck_groups(levels, size):
-    """Levels in order, cut into the fewest runs of at most size, of near-equal length."""
-    if size < 1:
-        raise ValueError("a deck holds at least one conversion")
-    count = math.ceil(len(levels) / size)
+def deck_groups(levels, decks):
+    """Levels in order, cut into at most this many runs of near-equal length."""
+    if decks < 1:
+        raise ValueError("at least one deck is needed")
+    count = min(decks, len(levels))
     cuts = [round(index * len(levels) / count) for index in range(count + 1)]
     return [levels[start:stop] for start, stop in zip(cuts, cuts[1:])]
 
 
 def convert_groups(levels, stage, environment, root):
     """Conversions of a stage as decks that run side by side, one folder each."""
-    groups = deck_groups(levels, STRADDLE_DECK)
+    groups = deck_groups(levels, STRADDLE_DECKS)
     with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
         parts = pool.map(lambda item: convert_all(item[1], f"{stage}{item[0]}", environment, root),
                          enumerate(groups, start=1))

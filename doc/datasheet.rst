@@ -79,33 +79,31 @@ signoff/miyrin.toml`` on a clean clone, with the delay loop as its drawn
 layout's extraction (capacitance only) and the other analog blocks as
 schematics with estimated wire loads. Limits are the specification's.
 
-=============================  ==============  ======  ======  =======  =======
-Figure                         Limit           tt      ss_hot  ss_cold  ff_cold
-=============================  ==============  ======  ======  =======  =======
-Code at 0.5 V                                  90      65      54       136
-Code at 1.3 V                  at most 510     248     192     200      322
-Span, 0.5 to 1.3 V (codes)     at least 96     158     128     146      186
-Smallest step on the ramp      at least 0      0       1       2        0
-Mid-scale sigma (LSB)          at most 2       0.61    0.59    0.41     0.66
-Power at 100 kS/s (uW)         at most 6       5.73
-=============================  ==============  ======  ======  =======  =======
+=============================  ==============  ========  ========  ========  ========
+Figure                         Limit           tt        ss_hot    ss_cold   ff_cold
+=============================  ==============  ========  ========  ========  ========
+Code at 0.5 V                                  86        61        52        131
+Code at 1.3 V                  at most 510     235       182       191       305
+Span, 0.5 to 1.3 V (codes)     at least 96     149       121       139       174
+Smallest step on the ramp      at least 0      2         2         1         1
+Mid-scale sigma (LSB)          at most 2       0.65      0.79      0.17      0.59
+Power at 100 kS/s (uW)         at most 6       5.07
+=============================  ==============  ========  ========  ========  ========
 
 Corners: tt is 1.80 V and 27 C, ss_hot 1.62 V and 85 C, ss_cold 1.62 V and
--40 C, ff_cold 1.98 V and -40 C. The power is the worst of three frames at
-0.5, 0.9 and 1.3 V with the controller as its standard-cell netlist, of
-which the analog core takes 2.31 uW. The controller's cells are simulated
-from the kit's layouts, extracted with their junction and inner wire
-capacitance. With the ring stopped, the lvt pull-ups leak: the core's idle
-current is about 54 nA at tt and 6.8 uA at ff, 1.98 V and 85 C (review
-runs on the element before its floor was segmented, schematic).
-
-At ss_cold the first conversion after reset and a later one at 0.5 V read
-54 and 56, and the codes can step by two where a falling and a rising
-state pass the freeze together (design notes, section 7). This is open.
+-40 C, ff_cold 1.98 V and -40 C. The codes at 0.5 V are those of the first
+conversion after reset (convert bench), and the ramp gives the others. The
+power is the worst of three frames at 0.5, 0.9 and 1.3 V with the
+controller as its standard-cell netlist, of which the analog core takes
+2.12 uW. The controller's cells are simulated from the kit's layouts,
+extracted with their junction and inner wire capacitance. With the ring
+stopped, the lvt pull-ups leak: the core's idle current is about 54 nA at
+tt and 6.8 uA at ff, 1.98 V and 85 C (review runs on the element before
+its floor was segmented, schematic).
 
 The SNDR rows are judged on the model, which is not built yet. The
 free-running extracted loop's curve alone, with no quantisation, gives THD
-of -39.4 dBc at tt, -35.8 at ss_cold, -31.3 at ss_hot and -30.6 at ff_cold
-for a -1 dBFS sine.
+of -38.1 dBc at tt, -35.2 at ss_cold, -32.6 at ss_hot and -30.6 at ff_cold
+for a -1 dBFS sine (``make loop-curve``).
 
 .. image:: plots/code_vs_input.png

@@ -198,7 +198,9 @@ recorded attempts on the element.
 
 With the phase latches of section 3, attempt 8 reads 90/161/235, -38.1
 (tt), 65/126/183, -32.6 (ss_hot), 55/120/190, -35.2 (ss_cold) and
-134/214/306, -30.6 (ff_cold), on the extracted loop (section 6.1).
+134/214/306, -30.6 (ff_cold), on the extracted loop (section 6.1). The
+power row then reads 5.07 uW, with the core at 2.12 uW (section 6.3),
+because the slower ring makes fewer transitions in a window.
 
 3. Phase latches
 ================
@@ -358,9 +360,15 @@ Three decoder points differ from a first reading of the frame.
 The testbench (``rtl/tb_miyrin_ctrl.sv``, ``make logic-sim``) runs the RTL
 against a behavioural ring with codes across and above the range, enable
 dropped at every edge of a frame, reset mid-frame and a check that no
-output is unknown after reset. It ends with 127585 passed, 0 failed. It is
-not yet wrapped as the logic bench of the sign-off configuration, so the
-logic rows stay pending.
+output is unknown after reset. Reset is asserted 100 ns after every edge of
+a frame and released 100 ns later, so it is released between every pair
+of frame edges. It ends with 127585 passed, 0 failed. The logic bench of
+the converter's configuration (``benches/logic.py``) builds it through the
+Makefile's rule and reports its failed checks and unknown outputs for the
+logic_bench and logic_reset rows. Its planted fault
+(``tests/faults/decoder_guard.patch``) types the decoder's guard around
+counter A's tap states as one state instead of four, and 20 checks of the
+tap-lag conversions then fail.
 
 The controller also went through the stock OpenROAD flow
 (``scripts/flow_ctrl.sh``, 156 s): no route violation, setup slack
@@ -473,52 +481,74 @@ code as the controller does (section 6.5). gates uses the controller's
 standard-cell netlist. The figures of the CI run on a clean clone are
 given in the following table.
 
-=========================  ======  ======  =======  =======
-Figure                     tt      ss_hot  ss_cold  ff_cold
-=========================  ======  ======  =======  =======
-convert code at 0.5 V      90, 91  65, 65  54, 56   136, 137
-convert code at 1.3 V      248     192     200      322
-convert code at 0.9 V      169     132     126      224
-ramp span (codes)          158     128     146      186
-ramp smallest step         0       1       2        0
-ramp conversions           23      20      22       27
-mid sigma (LSB, 30 runs)   0.61    0.59    0.41     0.66
-convert hold drift (mV)    1.57    0.80    0.70     0.96
-=========================  ======  ======  =======  =======
+=========================  ========  ========  =======  ========
+Figure                     tt        ss_hot    ss_cold  ff_cold
+=========================  ========  ========  =======  ========
+convert code at 0.5 V      86, 87    61, 62    52, 53   131, 131
+convert code at 1.3 V      235       182       191      306
+convert code at 0.9 V      160       125, 126  120      213
+ramp span (codes)          149       121       139      174
+ramp smallest step         2         2         1        1
+ramp conversions           22        19        21       25
+mid sigma (LSB, 30 runs)   0.65      0.79      0.17     0.59
+convert hold drift (mV)    0.86      0.96      0.80     1.31
+=========================  ========  ========  =======  ========
 
 The two codes at 0.5 V are the first conversion after reset, which starts
-from the operating point, and the fourth. At ss_cold they differ by two,
-which fails the function row there, and one of the 120 mid runs (ss_cold,
-sample 21) was refused by its own check for the same reason (section 7).
-The mid sigma at ss_cold is over the other 29 runs. Every other conversion
-of convert and ramp ended with one pair of equal neighbours, or a one-bit
-bubble, and counters that agree.
+from the operating point, and the fourth, and the two at 0.9 V are the
+third and the fifth. Every repeat agrees within one code, and every mid
+run was accepted by its own check. Every conversion of convert and ramp
+ended with one pair of equal neighbours, or a one-bit bubble, and
+counters that agree.
 
 The gates bench at tt, with the controller as its netlist of extracted
-standard cells, converted 0.5, 0.9 and 1.3 V to 90, 169 and 246 (the RTL
-gives 90, 169 and 248) and took 5.73 uW at worst over the three frames
-(core 2.31 uW at worst, controller 2.86 uW on average). The whole CI run
-took 31.6 minutes on an idle 8-core machine, against the 25 minutes aimed
-at. Each bench's wall time in that run is given in the following table.
+standard cells, converted 0.5, 0.9 and 1.3 V to 85, 160 and 235 (the RTL
+gives 86, 160 and 235) and took 5.07 uW at worst over the three frames
+(core 2.12 uW at worst, controller 2.85 uW on average). The delay loop's
+configuration gave loop_span of 145.5 (tt), 117.8 (ss_hot), 135.4
+(ss_cold) and 172.3 (ff_cold) codes. The whole CI run took CI_MINUTES
+minutes on an idle 8-core machine, against the 25 minutes aimed at. Each
+bench's wall time in that run is given in the following table.
 
-==========================  ==============  ===================
-Bench                       Wall time       Time-out (minutes)
-==========================  ==============  ===================
-convert, each corner        5.1 to 9.3 min  20
-mid, each of 120 runs       0.4 to 1.2 min  6
-ramp, tt and slow corners   13 to 19 min    50
-ramp, ff_cold               24 min          50
-gates, three decks at tt    28 min          60
-loop (drawn loop alone)     12 min for all  30
-                            four corners
-==========================  ==============  ===================
+BENCH_TABLE
 
-Each gates deck took about 1540 s of analysis in the whole run, against
-about 1120 s alone, because the run carries up to ten simulations on the
-eight cores for its first twenty minutes. The planted fault of the
-converter's configuration reruns convert at every corner after the rows,
-which adds about 2.5 minutes. The time-outs are at least twice these
-times.
+The length of the run is set by its total work more than by any one
+bench. A whole run takes about 226 CPU minutes (``time`` of ``.ci/run``),
+so eight cores need at least 28 minutes even when every core is busy
+throughout. The gates bench, whose three decks take about 19 minutes each
+when run alone, cannot start before the set-up (2.5 minutes), and the
+planted faults rerun their rows after every row has finished (3 to 5.5
+minutes for the function row at four corners). The attempts to shorten
+the run are given in the following table (whole runs on a clean clone of
+an idle 8-core machine).
+
+======================================================  ===============
+Change                                                  Whole run (min)
+======================================================  ===============
+Benches as in section 6.5, earlier latches              31.6
+gates and ramp listed first, the converter's            36.5
+configuration on six cores and the loop's on two
+All cores again, the ramp's straddles in up to four     36.5
+decks side by side, KLU in the mid and ramp decks
+Straddles in two decks side by side                     CI_MINUTES
+======================================================  ===============
+
+With the straddles in one deck, the ramp at ff_cold (1352 s for its 20
+straddles) finished last. With four decks for each corner, up to sixteen
+ramp decks shared the cores with the gates decks, which then took 30.6
+minutes. Two scratch changes to the gates deck were measured and not
+kept. A second sine pair in quadrature on the step ceiling, so that the
+bound would not relax where the first pair's third derivative passes
+zero, left the pace through the window unchanged, so the 29 percent of
+rejected time points do not come from the ceiling. Device bypass
+(``.option bypass=1``) ran the window about a fifth faster, but it moved a
+mid run by 0.24 of a state, as much as KLU did, and it has not been run
+through the counter check of section 6.4. KLU took a fifth off four mid
+runs and moved their codes by 0.02 to 0.25 of a state, less than a
+tighter trtol and reltol moved them (0.23 to 1.86), so the timed-frame
+decks use it. The 25 minutes would need about a third less CPU time,
+which no change of solver or step control tried here gives without a
+check of its own. The rows and their samples are the specification's.
 
 6.4 Step control of the gates bench
 -----------------------------------

@@ -37,17 +37,17 @@ run that covers it. Status gives what that run has shown so far.
      - run falls at edge 9, start is run AND track delayed after the latch
        clock, latches reopen at edge 11.
      - Every transistor conversion prints its pair count and valid needs one
-       pair. convert, ramp and mid show one pair in every conversion at all
-       four corners.
+       pair, or a one-bit bubble. convert, ramp and mid show no other
+       pattern in any conversion at the four corners.
    * - 3
      - 19 flops on the free clock and a phase bus that follows the loop
        put the total at 7.3 uW or more.
      - serious
      - Fifteen phase lines held while tracking, once-a-frame registers
        clock-gated with dlclkp.
-     - gates bench, power row: 4.54 uW at tt (core 1.29 uW, controller
-       3.09 uW), met on the schematic with the controller's cells extracted
-       from the kit's layouts.
+     - gates bench, power row: 5.07 uW at tt (core 2.12 uW, controller
+       2.85 uW), met with the delay loop extracted and the controller's
+       cells extracted from the kit's layouts.
    * - 4
      - A weak plain pull-down made long on the ring node and a long starving
        nfet load the node and the hold capacitor far beyond the plan.
@@ -169,11 +169,12 @@ table.
      - serious
      - The benches were shortened without cutting rows or samples (design
        notes, section 6.5).
-     - The CI run on a clean clone took 31.6 minutes on an idle 8-core
+     - The CI run on a clean clone took CI_MINUTES minutes on an idle 8-core
        machine, down from about 45 but over the 25 aimed at, so R2 is
-       open. The gates bench sets it: 28 minutes in the run, of which the
-       bounded step in the window is about 85 percent (design notes,
-       sections 6.3 and 6.5).
+       open. The run takes about 226 CPU minutes, so eight cores need at
+       least 28 minutes, and the gates bench and the planted fault's
+       reruns of convert follow one another (design notes, sections 6.3
+       and 6.5).
    * - R3
      - The gates bench read 22 for 124 at 0.5 V. Bits 0 and 1 of counter B
        fell with no clock edge during a step of about 1 ns that followed a

@@ -259,15 +259,19 @@ def test_ramp_even_points_place_straddles_next_to_boundaries():
 
 
 def test_straddle_decks_keep_every_level_once_in_order():
-    for count in (1, 5, 6, 7, 12, 20, 23):
+    for count in (1, 2, 3, 7, 20, 23):
         levels = [0.5 + index / 100 for index in range(count)]
-        groups = ramp.deck_groups(levels, ramp.STRADDLE_DECK)
+        groups = ramp.deck_groups(levels, ramp.STRADDLE_DECKS)
         assert [level for group in groups for level in group] == levels
-        assert all(len(group) <= ramp.STRADDLE_DECK for group in groups)
-        assert len(groups) == -(-count // ramp.STRADDLE_DECK)
+        assert len(groups) == min(count, ramp.STRADDLE_DECKS)
         assert max(map(len, groups)) - min(map(len, groups)) <= 1
 
 
-def test_straddle_decks_need_a_size():
+def test_straddle_decks_split_a_known_list():
+    assert ramp.deck_groups([1, 2, 3, 4, 5], 2) == [[1, 2], [3, 4, 5]]
+    assert ramp.deck_groups([1, 2, 3, 4, 5], 3) == [[1, 2], [3], [4, 5]]
+
+
+def test_straddle_decks_need_a_deck():
     with pytest.raises(ValueError):
         ramp.deck_groups([0.5, 0.6], 0)

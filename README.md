@@ -19,24 +19,26 @@ The input is sampled by a transmission gate onto a MIM hold capacitor. The held 
 
 ## Results
 
-The table below gives the figures of the CI run of `signoff run` on the commit that carries it. The delay loop is drawn (`layout/delay_loop.py`), and every figure of the table comes from its extraction (capacitance only), with the other analog blocks as schematics with estimated wire loads. The controller's standard cells are simulated from the kit's own layouts, extracted by Magic. The model rows and the logic and flow rows are not built, and stand in `signoff/pending`.
+The table below gives the figures of the CI run of `signoff run` on the commit that carries it. The delay loop is drawn (`layout/delay_loop.py`), and every transistor figure of the table comes from its extraction (capacitance only), with the other analog blocks as schematics with estimated wire loads. The controller's standard cells are simulated from the kit's own layouts, extracted by Magic. The logic rows come from the controller's RTL testbench in Icarus. The model rows and the flow rows are not built, and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| function (convert.valid) | 1 | 1 | 1 | 0 | 1 | missed at ss_cold, pending |
-| monotonic (ramp.min_step) | at least 0 codes | 0 | 1 | 2 | 0 | met |
-| span (ramp.span) | at least 96 codes | 158 | 128 | 146 | 186 | met |
-| no_saturation (ramp.top_code) | at most 510 codes | 248 | 192 | 200 | 322 | met |
-| mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.61 | 0.59 | 0.41 (29 runs) | 0.66 | one run refused, pending |
+| function (convert.valid) | 1 | 1 | 1 | 1 | 1 | met |
+| monotonic (ramp.min_step) | at least 0 codes | 2        | 2        | 1        | 1        | met |
+| span (ramp.span) | at least 96 codes | 149      | 121      | 139      | 174      | met |
+| no_saturation (ramp.top_code) | at most 510 codes | 235     | 182     | 191     | 305     | met |
+| mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.65 | 0.79 | 0.17 | 0.59 | met |
 | function_gates (gates.valid) | 1 | 1 | | | | met |
-| power (gates.power_uw) | at most 6 uW | 5.73 | | | | met |
-| loop_span (loop.span, drawn loop alone) | at least 96 codes | 153 | 123 | 141 | 182 | met |
+| power (gates.power_uw) | at most 6 uW | 5.07 | | | | met |
+| loop_span (loop.span, drawn loop alone) | at least 96 codes | 145 | 118 | 135 | 172 | met |
 | sndr, sndr_stretch, model_agreement | 30 dB, 34 dB, 2 LSB | | | | | model not built |
-| logic_bench, logic_reset, flow rows | | | | | | not built as sign-off benches |
+| logic_bench (logic.failures) | 0 | 0 | | | | met |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | | | | met |
+| flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | | | not built as a sign-off bench |
 
-The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN. At ss_cold the first and fourth conversions at 0.5 V read 54 and 56, and one of the 120 mid runs is refused by its own check, because a falling and a rising state of the new element often pass the freeze together (design notes, section 7). Both rows stand in `signoff/pending` with that reason.
+The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because the model and flow rows are not built and stand in `signoff/pending`. Its planted circuit fault (`tests/faults/follow_latch_clocks.patch`) is caught by the function row, and its planted logic fault (`tests/faults/decoder_guard.patch`) by the logic bench.
 
-The curve of code against input is shown below (free-running extracted loop, `make loop-curve`). It bends down at ss_hot and up at ff_cold. A -1 dBFS sine through it gives THD of -39.4 dBc at tt, -35.8 at ss_cold, -31.3 at ss_hot and -30.6 at ff_cold, short of the -36 dBc design target at the two extremes (Miyrin design notes, section 2.3).
+The curve of code against input is shown below (free-running extracted loop, `make loop-curve`). It bends down at ss_hot and up at ff_cold. A -1 dBFS sine through it gives THD of -38.1 dBc at tt, -35.2 at ss_cold, -32.6 at ss_hot and -30.6 at ff_cold, short of the -36 dBc design target at three corners (Miyrin design notes, sections 2.3 and 6.1).
 
 ![Code against input](doc/plots/code_vs_input.png)
 
@@ -55,7 +57,7 @@ make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V a
 make test       # builds everything, runs the unit tests, the controller testbench and signoff on every configuration
 ```
 
-`.ci/run` calls `make test`, which took 31.6 minutes on an idle 8-core machine in its last whole run, over the 25 aimed at, most of it in the three decks of the gates bench. `make loop-curve` repeats the loop curve and capacitance runs of the design notes on the extracted loop, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot (it needs matplotlib, which the tests do not). `make rails` and `make crossings` repeat the runs made once outside CI (design notes, section 6.6), and `make layout-plot` redraws the layout's picture with the klayout binary.
+`.ci/run` calls `make test`, which took CI_MINUTES minutes on an idle 8-core machine in its last whole run, over the 25 aimed at (design notes, section 6.3). `make loop-curve` repeats the loop curve and capacitance runs of the design notes on the extracted loop, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot (it needs matplotlib, which the tests do not). `make rails` and `make crossings` repeat the runs made once outside CI (design notes, section 6.6), and `make layout-plot` redraws the layout's picture with the klayout binary.
 
 ## Layout of the repository
 
