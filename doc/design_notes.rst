@@ -370,12 +370,19 @@ logic_bench and logic_reset rows. Its planted fault
 counter A's tap states as one state instead of four, and 20 checks of the
 tap-lag conversions then fail.
 
-The controller also went through the stock OpenROAD flow
-(``scripts/flow_ctrl.sh``, 156 s): no route violation, setup slack
-+18.55 ns and hold slack +0.51 ns. Clock-tree synthesis did not finish on
-the tap clocks, so only clk gets a tree. That run is not yet the flow bench
-of the configuration, and its corner settings and 5 percent derate have
-not been checked against the rows.
+The flow bench (``scripts/flow_ctrl.sh``) takes the controller through
+the kit's stock OpenROAD flow with the slow corner (ss, 1.60 V, 100 C) and
+the fast corner (ff, 1.95 V, -40 C) loaded, a 5 percent derate on early
+and late paths in the SDC, and clk and the two tap clocks in their own
+asynchronous groups. The tap clocks are timed at a 20 ns period, under the
+fastest lap (55.6 ns at ff_cold). Its run alone gave no route violation,
+a worst setup slack of +16.76 ns and a worst hold slack of +0.29 ns over
+both corners, with 666 cells. Clock-tree synthesis did not finish on the
+tap clocks, which also feed the decoder, so only clk gets a tree. The tap
+lines stay as the phase latches drive them, and their skew on the routed
+block, with the SPEF loaded and the slow corner, reads 0.00 ns (clk
+0.50 ns). The bench also writes the routed netlist with its extracted
+loads, which the gates bench does not use yet.
 
 6. Recorded runs
 ================
@@ -506,19 +513,35 @@ standard cells, converted 0.5, 0.9 and 1.3 V to 85, 160 and 235 (the RTL
 gives 86, 160 and 235) and took 5.07 uW at worst over the three frames
 (core 2.12 uW at worst, controller 2.85 uW on average). The delay loop's
 configuration gave loop_span of 145.5 (tt), 117.8 (ss_hot), 135.4
-(ss_cold) and 172.3 (ff_cold) codes. The whole CI run took CI_MINUTES
-minutes on an idle 8-core machine, against the 25 minutes aimed at. Each
-bench's wall time in that run is given in the following table.
+(ss_cold) and 172.3 (ff_cold) codes. The whole CI run took 31.1 minutes
+on an 8-core machine that was idle but for one flow run at the lowest
+priority, against the 25 minutes aimed at. Each bench's wall time in that
+run is given in the following table.
 
-BENCH_TABLE
+==========================  ================  ===================
+Bench                       Wall time         Time-out (minutes)
+==========================  ================  ===================
+gates, three decks at tt    27.1 min          60
+ramp, tt and slow corners   8.8 to 11.9 min   50
+ramp, ff_cold               16.7 min          50
+convert, each corner        5.7 to 12.9 min   30
+mid, each of 120 runs       0.3 to 1.2 min    6
+logic                       0.2 min           2
+loop, each corner           11.5 to 12.8 min  30
+==========================  ================  ===================
+
+The planted faults rerun their rows after every row has finished, which
+took 3.7 minutes. The flow bench was added after this run. Run alone
+(``signoff sim signoff/miyrin.toml flow``) it took 3.2 minutes on one
+core.
 
 The length of the run is set by its total work more than by any one
-bench. A whole run takes about 226 CPU minutes (``time`` of ``.ci/run``),
-so eight cores need at least 28 minutes even when every core is busy
-throughout. The gates bench, whose three decks take about 19 minutes each
-when run alone, cannot start before the set-up (2.5 minutes), and the
-planted faults rerun their rows after every row has finished (3 to 5.5
-minutes for the function row at four corners). The attempts to shorten
+bench. A whole run took 226 CPU minutes (``time`` of ``.ci/run``) before
+KLU and 193 after it, so eight cores need at least 24 minutes even when
+every core is busy throughout. The gates bench, whose three decks take
+about 19 minutes each when run alone, cannot start before the set-up
+(2.5 minutes), and the planted faults rerun their rows after every row
+has finished (3 to 5.5 minutes for the function row at four corners). The attempts to shorten
 the run are given in the following table (whole runs on a clean clone of
 an idle 8-core machine).
 
@@ -530,7 +553,8 @@ gates and ramp listed first, the converter's            36.5
 configuration on six cores and the loop's on two
 All cores again, the ramp's straddles in up to four     36.5
 decks side by side, KLU in the mid and ramp decks
-Straddles in two decks side by side                     CI_MINUTES
+Straddles in two decks side by side                     31.1
+The flow bench added                                    CI4_MINUTES
 ======================================================  ===============
 
 With the straddles in one deck, the ramp at ff_cold (1352 s for its 20
@@ -546,9 +570,11 @@ mid run by 0.24 of a state, as much as KLU did, and it has not been run
 through the counter check of section 6.4. KLU took a fifth off four mid
 runs and moved their codes by 0.02 to 0.25 of a state, less than a
 tighter trtol and reltol moved them (0.23 to 1.86), so the timed-frame
-decks use it. The 25 minutes would need about a third less CPU time,
-which no change of solver or step control tried here gives without a
-check of its own. The rows and their samples are the specification's.
+decks use it. A run of 25 minutes would need the rows done within
+about 19 minutes, that is about a quarter less CPU time and gates decks
+that no other deck slows down. No change of solver or step control tried
+here gives that without a check of its own, and the rows and their
+samples are the specification's.
 
 6.4 Step control of the gates bench
 -----------------------------------

@@ -169,11 +169,11 @@ table.
      - serious
      - The benches were shortened without cutting rows or samples (design
        notes, section 6.5).
-     - The CI run on a clean clone took CI_MINUTES minutes on an idle 8-core
+     - The CI run on a clean clone took CI4_MINUTES minutes on an idle 8-core
        machine, down from about 45 but over the 25 aimed at, so R2 is
-       open. The run takes about 226 CPU minutes, so eight cores need at
-       least 28 minutes, and the gates bench and the planted fault's
-       reruns of convert follow one another (design notes, sections 6.3
+       open. The run takes about 193 CPU minutes, so eight cores need at
+       least 24 minutes, and the gates bench and the planted faults'
+       reruns follow one another (design notes, sections 6.3
        and 6.5).
    * - R3
      - The gates bench read 22 for 124 at 0.5 V. Bits 0 and 1 of counter B

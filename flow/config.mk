@@ -13,6 +13,15 @@ export VERILOG_FILES      = $(MIYRIN_ROOT)/rtl/miyrin_ctrl.sv
 export SDC_FILE           = $(MIYRIN_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The flow times and repairs the slow and the fast corner of the supply and
+# temperature range. No slow hd view lies at 1.62 V, so the slow corner is
+# the 1.60 V one.
+HD_LIB                    := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+
 export CORE_UTILIZATION   = 40
 export PLACE_DENSITY      = 0.60
 export TNS_END_PERCENT    = 100

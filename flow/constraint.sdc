@@ -26,3 +26,10 @@ set_clock_groups -asynchronous -group clk -group tap_a -group tap_b
 set_input_delay  50.0 -clock clk [all_inputs -no_clocks]
 set_input_delay  50.0 -clock clk [get_ports {phase[1] phase[9]}]
 set_output_delay 50.0 -clock clk [all_outputs]
+
+# ----------------------------------------------------------------------------
+# Derate
+# ----------------------------------------------------------------------------
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05

@@ -19,7 +19,7 @@ The input is sampled by a transmission gate onto a MIM hold capacitor. The held 
 
 ## Results
 
-The table below gives the figures of the CI run of `signoff run` on the commit that carries it. The delay loop is drawn (`layout/delay_loop.py`), and every transistor figure of the table comes from its extraction (capacitance only), with the other analog blocks as schematics with estimated wire loads. The controller's standard cells are simulated from the kit's own layouts, extracted by Magic. The logic rows come from the controller's RTL testbench in Icarus. The model rows and the flow rows are not built, and stand in `signoff/pending`.
+The table below gives the figures of the CI run of `signoff run` on the commit that carries it. The delay loop is drawn (`layout/delay_loop.py`), and every transistor figure of the table comes from its extraction (capacitance only), with the other analog blocks as schematics with estimated wire loads. The controller's standard cells are simulated from the kit's own layouts, extracted by Magic. The logic rows come from the controller's RTL testbench in Icarus, and the flow rows from the kit's stock OpenROAD flow at its slow and fast corners. The model rows are not built, and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -34,9 +34,11 @@ The table below gives the figures of the CI run of `signoff run` on the commit t
 | sndr, sndr_stretch, model_agreement | 30 dB, 34 dB, 2 LSB | | | | | model not built |
 | logic_bench (logic.failures) | 0 | 0 | | | | met |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | | | | met |
-| flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | | | not built as a sign-off bench |
+| flow_routed (flow.route_violations) | 0 | 0 | | | | met |
+| flow_setup (flow.setup_slack_ns, slow and fast) | at least 0 ns | +16.76 | | | | met |
+| flow_hold (flow.hold_slack_ns, slow and fast) | at least 0 ns | +0.29 | | | | met |
 
-The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because the model and flow rows are not built and stand in `signoff/pending`. Its planted circuit fault (`tests/faults/follow_latch_clocks.patch`) is caught by the function row, and its planted logic fault (`tests/faults/decoder_guard.patch`) by the logic bench.
+The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because the model rows are not built and stand in `signoff/pending`. Its planted circuit fault (`tests/faults/follow_latch_clocks.patch`) is caught by the function row, and its planted logic fault (`tests/faults/decoder_guard.patch`) by the logic bench.
 
 The curve of code against input is shown below (free-running extracted loop, `make loop-curve`). It bends down at ss_hot and up at ff_cold. A -1 dBFS sine through it gives THD of -38.1 dBc at tt, -35.2 at ss_cold, -32.6 at ss_hot and -30.6 at ff_cold, short of the -36 dBc design target at three corners (Miyrin design notes, sections 2.3 and 6.1).
 
@@ -57,7 +59,7 @@ make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V a
 make test       # builds everything, runs the unit tests, the controller testbench and signoff on every configuration
 ```
 
-`.ci/run` calls `make test`, which took CI_MINUTES minutes on an idle 8-core machine in its last whole run, over the 25 aimed at (design notes, section 6.3). `make loop-curve` repeats the loop curve and capacitance runs of the design notes on the extracted loop, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot (it needs matplotlib, which the tests do not). `make rails` and `make crossings` repeat the runs made once outside CI (design notes, section 6.6), and `make layout-plot` redraws the layout's picture with the klayout binary.
+`.ci/run` calls `make test`, which took CI4_MINUTES minutes on an idle 8-core machine in its last whole run, over the 25 aimed at (design notes, section 6.3). `make loop-curve` repeats the loop curve and capacitance runs of the design notes on the extracted loop, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot (it needs matplotlib, which the tests do not). `make rails` and `make crossings` repeat the runs made once outside CI (design notes, section 6.6), and `make layout-plot` redraws the layout's picture with the klayout binary.
 
 ## Layout of the repository
 
@@ -68,8 +70,9 @@ The blocks and their files are listed in the following table.
 | analog/ | hand-written SPICE blocks: delay_element, delay_loop, phase_latches, sample_hold, miyrin_core |
 | layout/ | the delay loop drawn with klayout.db |
 | rtl/ | miyrin_ctrl.sv, its d_cosim wrapper and its testbench |
-| benches/ | ngspice decks, the ramp and gates commands, the measurement script, and the configuration of the runs outside CI (benches/outside_ci/) |
-| scripts/ | synthesis and the netlist writer for the controller, loop curve runs |
+| benches/ | ngspice decks, the ramp, gates and logic commands, the measurement script, and the configuration of the runs outside CI (benches/outside_ci/) |
+| scripts/ | synthesis, the flow script and the netlist writer for the controller, loop curve runs |
 | signoff/ | the signoff configurations (the converter, and the drawn delay loop alone), the locked limits and the pending list |
+| flow/ | OpenROAD flow settings and timing constraints of the controller |
 | doc/ | datasheet, design notes and design review |
 | tests/ | unit tests of the measurement and layout scripts, and the planted faults (tests/faults/) |
