@@ -533,7 +533,8 @@ loop, each corner           11.5 to 12.8 min  30
 The planted faults rerun their rows after every row has finished, which
 took 3.7 minutes. The flow bench was added after this run. Run alone
 (``signoff sim signoff/miyrin.toml flow``) it took 3.2 minutes on one
-core.
+core, and 3.5 minutes in the next whole run, which took 32.1 minutes and
+gave the same figures for every other row.
 
 The length of the run is set by its total work more than by any one
 bench. A whole run took 226 CPU minutes (``time`` of ``.ci/run``) before
@@ -554,7 +555,7 @@ configuration on six cores and the loop's on two
 All cores again, the ramp's straddles in up to four     36.5
 decks side by side, KLU in the mid and ramp decks
 Straddles in two decks side by side                     31.1
-The flow bench added                                    CI4_MINUTES
+The flow bench added                                    32.1
 ======================================================  ===============
 
 With the straddles in one deck, the ramp at ff_cold (1352 s for its 20

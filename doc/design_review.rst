@@ -169,7 +169,7 @@ table.
      - serious
      - The benches were shortened without cutting rows or samples (design
        notes, section 6.5).
-     - The CI run on a clean clone took CI4_MINUTES minutes on an idle 8-core
+     - The CI run on a clean clone took 32.1 minutes on an idle 8-core
        machine, down from about 45 but over the 25 aimed at, so R2 is
        open. The run takes about 193 CPU minutes, so eight cores need at
        least 24 minutes, and the gates bench and the planted faults'
