@@ -41,7 +41,6 @@ convert: setup build
 
 test: setup build
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory logic-sim
 	$(MAKE) --no-print-directory signoff
 
 # The configurations run side by side, each into its own log, which is

@@ -8,7 +8,9 @@ set -euo pipefail
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 flow_home="${FLOW_HOME:-/opt/orfs/flow}"
-work="$(mkdir -p "${1:-${SIGNOFF_DIR:-$root/build/flow}}" && cd "${1:-${SIGNOFF_DIR:-$root/build/flow}}" && pwd)"
+work="${1:-${SIGNOFF_DIR:-$root/build/flow}}"
+mkdir -p "$work"
+work="$(cd "$work" && pwd)"
 results="$work/results/sky130hd/miyrin_ctrl/base"
 logs="$work/logs/sky130hd/miyrin_ctrl/base"
 slow_lib="${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib"

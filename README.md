@@ -56,7 +56,7 @@ Two commands do all set-up on a fresh machine:
 
 ```
 make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V at tt, printing the codes
-make test       # builds everything, runs the unit tests, the controller testbench and signoff on every configuration
+make test       # builds everything, runs the unit tests and signoff on every configuration (the controller testbench runs there as the logic bench)
 ```
 
 `.ci/run` calls `make test`, which took 32.1 minutes on an idle 8-core machine in its last whole run, over the 25 aimed at (design notes, section 6.3). `make loop-curve` repeats the loop curve and capacitance runs of the design notes on the extracted loop, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot (it needs matplotlib, which the tests do not). `make rails` and `make crossings` repeat the runs made once outside CI (design notes, section 6.6), and `make layout-plot` redraws the layout's picture with the klayout binary.
