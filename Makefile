@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS   := ngspice iverilog vvp yosys magic $(SIGNOFF)
 
-.PHONY: all setup build test convert signoff loop-curve rails crossings clean
+.PHONY: all setup build test convert signoff loop-curve rails crossings sine clean
 
 all: build
 
@@ -80,6 +80,13 @@ crossings: setup build
 	        $(SIGNOFF) sim benches/outside_ci/crossings.toml $$bench --corner $$corner || exit 1; \
 	    done; \
 	done
+
+# Coherent sine at one corner: make sine CORNER=ff_cold SINE_JOBS=3
+CORNER    ?= ss_hot
+SINE_JOBS ?= 8
+
+sine: setup build
+	SINE_JOBS=$(SINE_JOBS) $(SIGNOFF) sim benches/outside_ci/crossings.toml sine --corner $(CORNER)
 
 clean:
 	rm -rf build spec

@@ -44,6 +44,15 @@ RING_EDGES = {
 }
 RING_EDGE_TIME = 100e-12
 
+# Conversions as in use: a first window from the operating point, the ring
+# stopped from its edge 8 to edge 7 of the next frame, then the measured one
+STOPPED_START = {
+    "first_run": 1.0e-6,
+    "second_edge_zero": 7.5e-6,
+}
+
+NODE_PROBES = [f"v(xcore.n{node})" for node in range(RING_NODES)]
+
 RING_PROBES = (["v(vdd_core)", "v(vin_source)", "v(xcore.vhold)", "v(sample)", "v(run)", "v(track)"]
                + [f"v(phase{node})" for node in range(RING_NODES)])
 
@@ -81,13 +90,20 @@ def ring_start(index):
 
 
 def pulses(name, node, spans, idle):
-    """A source that leaves its idle level over each span, with controller-like edges."""
+    """A source that leaves its idle level over each span, with controller-like edges.
+
+    A span whose stop is None lasts to the end of the run.
+    """
     busy = "0" if idle else "{vdd}"
     rest = "{vdd}" if idle else "0"
     points = [f"0 {rest}"]
     for start, stop in spans:
-        points.append(f"{start:.9e} {rest} {start + RING_EDGE_TIME:.9e} {busy}")
-        points.append(f"{stop:.9e} {busy} {stop + RING_EDGE_TIME:.9e} {rest}")
+        if start <= 0:
+            points = [f"0 {busy}"]
+        else:
+            points.append(f"{start:.9e} {rest} {start + RING_EDGE_TIME:.9e} {busy}")
+        if stop is not None:
+            points.append(f"{stop:.9e} {busy} {stop + RING_EDGE_TIME:.9e} {rest}")
     return f"{name} {node} 0 pwl(" + " ".join(points) + ")"
 
 
@@ -105,6 +121,26 @@ def ring_sources(inputs):
                False),
         pulses("vtrack", "track_source", [(start + RING_EDGES["freeze"], start + RING_EDGES["track"])
                                           for start in frames], True),
+    ]
+
+
+def stopped_start_sources(level):
+    """Two frames at one input, the second started after a frame's stop.
+
+    The first window runs the ring from its operating point and stops it at
+    edge 8, as every conversion does. The second sample, run and freeze
+    follow at the controller's edges, so the ring starts its measured window
+    after 9.5 us stopped, as in use.
+    """
+    first_run, second_edge_zero = STOPPED_START["first_run"], STOPPED_START["second_edge_zero"]
+    sample = [(0.0, first_run - CLOCK_PERIOD), (second_edge_zero, second_edge_zero + 6 * CLOCK_PERIOD)]
+    run = [(first_run, first_run + 2 * CLOCK_PERIOD), (second_edge_zero + 7 * CLOCK_PERIOD, None)]
+    track = [(first_run + CLOCK_PERIOD, first_run + 4 * CLOCK_PERIOD), (second_edge_zero + 8 * CLOCK_PERIOD, None)]
+    return [
+        f"vsource vin_source 0 {level:.6f}",
+        pulses("vsample", "sample_source", sample, False),
+        pulses("vrun", "run_source", run, False),
+        pulses("vtrack", "track_source", track, True),
     ]
 
 
@@ -143,8 +179,12 @@ def controller_lines(kind, root):
     raise ValueError(f"no controller of kind {kind}")
 
 
-def deck(title, inputs, environment, root, controller, stop, extra=(), supply_file=None, max_step=None):
-    """A whole-converter run over the inputs, one a frame, writing converter.dat."""
+def deck(title, inputs, environment, root, controller, stop, extra=(), supply_file=None, max_step=None,
+         source=None):
+    """A whole-converter run over the inputs, one a frame, writing converter.dat.
+
+    A source line, when given, drives vin_source in place of the inputs.
+    """
     limit = f" 0 {max_step:.9e}" if max_step else ""
     lines = [
         title,
@@ -153,7 +193,7 @@ def deck(title, inputs, environment, root, controller, stop, extra=(), supply_fi
         f".include {root}/analog/miyrin_core.spice",
         f".include {root}/benches/frame.spice",
         *controller_lines(controller, root),
-        input_source(inputs),
+        source or input_source(inputs),
         *extra,
         ".control",
         "save " + " ".join(dict.fromkeys(PROBES + (SUPPLY_PROBES if supply_file else []))),
@@ -169,32 +209,50 @@ def deck(title, inputs, environment, root, controller, stop, extra=(), supply_fi
     return "\n".join(lines)
 
 
-def ring_deck(title, inputs, environment, root, previous):
-    """Conversions on timed frame signals, one a frame, writing converter.dat.
-
-    The hold capacitor starts at the previous level, so the first sample
-    phase settles it as the others do.
-    """
-    stop = ring_start(len(inputs) - 1) + RING_EDGES["freeze"] + measure.READ_DELAY + 20e-9
+def core_deck(title, includes, lines, control):
+    """A deck around the converter core: its included files, its own lines and a control block."""
     return "\n".join([
         title,
-        f".include {environment['SIGNOFF_HEADER']}",
-        f".include {environment['SIGNOFF_NETLIST']}",
-        f".include {root}/analog/miyrin_core.spice",
-        f".include {root}/benches/ring_frame.spice",
-        *ring_sources(inputs),
-        f".ic v(xcore.vhold)={previous:.6f}",
+        *(f".include {path}" for path in includes),
+        *lines,
         ".control",
-        "save " + " ".join(RING_PROBES),
-        f"tran 20n {stop:.9e}",
-        "rusage time totiter tranpoints accept rejected trantime",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata converter.dat " + " ".join(RING_PROBES),
+        *control,
         ".endc",
         ".end",
         "",
     ])
+
+
+def timed_deck(title, sources, previous, probes, stop, environment, root):
+    """The converter core on timed frame signals, writing raw time points to converter.dat.
+
+    The hold capacitor starts at the previous level, so the first sample
+    phase settles it as the others do.
+    """
+    includes = [environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                f"{root}/analog/miyrin_core.spice", f"{root}/benches/ring_frame.spice"]
+    control = [
+        "save " + " ".join(probes),
+        f"tran 20n {stop:.9e}",
+        "rusage time totiter tranpoints accept rejected trantime",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata converter.dat " + " ".join(probes),
+    ]
+    return core_deck(title, includes, [*sources, f".ic v(xcore.vhold)={previous:.6f}"], control)
+
+
+def ring_deck(title, inputs, environment, root, previous):
+    """Conversions on timed frame signals, one a frame."""
+    stop = ring_start(len(inputs) - 1) + RING_EDGES["freeze"] + measure.READ_DELAY + 20e-9
+    return timed_deck(title, ring_sources(inputs), previous, RING_PROBES, stop, environment, root)
+
+
+def stopped_start_deck(title, level, environment, root):
+    """One conversion started as in use, with the ring nodes saved for its timing."""
+    stop = STOPPED_START["second_edge_zero"] + 8 * CLOCK_PERIOD + measure.READ_DELAY + 20e-9
+    return timed_deck(title, stopped_start_sources(level), level, RING_PROBES + NODE_PROBES, stop,
+                      environment, root)
 
 
 def simulate(folder, text):

@@ -30,6 +30,10 @@ COUNTER_LIMIT = 16
 # without the controller, well after the slave stages have settled
 READ_DELAY = 40e-9
 
+# After the sample edge, time for the switch to have shut and its charge
+# to have settled on the hold node
+HOLD_SETTLE = 50e-9
+
 
 class MeasureError(Exception):
     pass
@@ -448,6 +452,68 @@ def fine_code(table, vdd=None):
     state_time = (edges[-1] - edges[-1 - STATES]) / STATES
     share = min((freeze - edges[-1]) / state_time, 0.999)
     return len(edges) + share, len(edges)
+
+
+def nth_window(table, window, half):
+    """Run rise and freeze of the window-th conversion of a run, counted from 0."""
+    times = column(table, "time")
+    starts = crossings(times, column(table, "run"), half, rising=True)
+    freezes = crossings(times, column(table, "track"), half, rising=False)
+    if len(starts) <= window or len(freezes) <= window or not starts[window] < freezes[window]:
+        raise MeasureError(f"no run window {window} found")
+    return starts[window], freezes[window]
+
+
+def ring_edges(table, start, level):
+    """Times after start at which any ring node crosses a level, either way."""
+    times = column(table, "time")
+    edges = []
+    for node in range(RING_NODES):
+        values = column(table, f"xcore.n{node}")
+        for rising in (True, False):
+            edges += [when for when in crossings(times, values, level, rising) if when > start]
+    return sorted(edges)
+
+
+def window_timing(table, window=0, share=0.5, vdd=None):
+    """Ring timing of one conversion: transitions by the freeze and the state widths before it.
+
+    States alternate: after an odd transition (a falling node) the next
+    node rises on its fast pull-up, after an even one it falls through its
+    starved leg. The phase counts two per pair of states at the mean pair
+    time, from the last even transition, so it is smooth in the input while
+    the code steps at the unequal state boundaries.
+    """
+    vdd = supply(table, vdd)
+    times = column(table, "time")
+    start, freeze = nth_window(table, window, vdd / 2)
+    edges = ring_edges(table, start, share * vdd)
+    done = [when for when in edges if when <= freeze]
+    count = len(done)
+    if count <= STATES + 1:
+        raise MeasureError(f"only {count} ring transitions in the window")
+    # transition k (from 1) ends state k-1; durations of states count-34 .. count-1
+    widths = {0: [], 1: []}
+    for state in range(count - STATES, count):
+        widths[state % 2].append(done[state] - done[state - 1])
+    even, odd = sum(widths[0]) / len(widths[0]), sum(widths[1]) / len(widths[1])
+    pair = even + odd
+    last_even = count - count % 2
+    phase = last_even + 2 * (freeze - done[last_even - 1]) / pair
+    vhold = column(table, "xcore.vhold")
+    sample_falls = [when for when in crossings(times, column(table, "sample"), vdd / 2, rising=False)
+                    if when < start]
+    if not sample_falls:
+        raise MeasureError("no hold before the window")
+    return {
+        "transitions": count,
+        "phase": phase,
+        "even_state_ns": even * 1e9,
+        "odd_state_ns": odd * 1e9,
+        "first_ns": (done[0] - start) * 1e9,
+        "vhold_mean": mean_between(times, vhold, start, freeze),
+        "vhold_held": value_at(times, vhold, sample_falls[-1] + HOLD_SETTLE),
+    }
 
 
 def report_mid(path):
