@@ -44,11 +44,14 @@ RING_EDGES = {
 }
 RING_EDGE_TIME = 100e-12
 
-# Conversions as in use: a first window from the operating point, the ring
-# stopped from its edge 8 to edge 7 of the next frame, then the measured one
+# Conversions as in use: a short first window from the operating point,
+# long enough for every element's starved leg to have switched, then the
+# ring stopped for as long as a frame stops it (edge 8 to edge 7 of the
+# next frame) before the measured window
 STOPPED_START = {
-    "first_run": 1.0e-6,
-    "second_edge_zero": 7.5e-6,
+    "first_run":    1.0e-6,
+    "first_window": 0.3e-6,
+    "stopped":      9.5e-6,
 }
 
 NODE_PROBES = [f"v(xcore.n{node})" for node in range(RING_NODES)]
@@ -127,21 +130,29 @@ def ring_sources(inputs):
 def stopped_start_sources(level):
     """Two frames at one input, the second started after a frame's stop.
 
-    The first window runs the ring from its operating point and stops it at
-    edge 8, as every conversion does. The second sample, run and freeze
-    follow at the controller's edges, so the ring starts its measured window
-    after 9.5 us stopped, as in use.
+    The first window runs the ring from its operating point and stops it. The
+    second sample, run and freeze follow at the controller's edges, with the
+    ring stopped from the first freeze to the second run as in a frame.
     """
-    first_run, second_edge_zero = STOPPED_START["first_run"], STOPPED_START["second_edge_zero"]
-    sample = [(0.0, first_run - CLOCK_PERIOD), (second_edge_zero, second_edge_zero + 6 * CLOCK_PERIOD)]
-    run = [(first_run, first_run + 2 * CLOCK_PERIOD), (second_edge_zero + 7 * CLOCK_PERIOD, None)]
-    track = [(first_run + CLOCK_PERIOD, first_run + 4 * CLOCK_PERIOD), (second_edge_zero + 8 * CLOCK_PERIOD, None)]
+    first_run = STOPPED_START["first_run"]
+    first_freeze = first_run + STOPPED_START["first_window"]
+    second_run = first_freeze + STOPPED_START["stopped"]
+    edge_zero = second_run - 7 * CLOCK_PERIOD
+    sample = [(0.0, first_run - CLOCK_PERIOD), (edge_zero, edge_zero + 6 * CLOCK_PERIOD)]
+    run = [(first_run, first_freeze + CLOCK_PERIOD), (second_run, None)]
+    track = [(first_freeze, first_freeze + 3 * CLOCK_PERIOD), (second_run + CLOCK_PERIOD, None)]
     return [
         f"vsource vin_source 0 {level:.6f}",
         pulses("vsample", "sample_source", sample, False),
         pulses("vrun", "run_source", run, False),
         pulses("vtrack", "track_source", track, True),
     ]
+
+
+def stopped_start_stop():
+    """End of a stopped-start run: the second freeze and the latches' read delay."""
+    return (STOPPED_START["first_run"] + STOPPED_START["first_window"] + STOPPED_START["stopped"]
+            + CLOCK_PERIOD + measure.READ_DELAY + 20e-9)
 
 
 def step_ceiling(windows, frequency):
@@ -248,11 +259,10 @@ def ring_deck(title, inputs, environment, root, previous):
     return timed_deck(title, ring_sources(inputs), previous, RING_PROBES, stop, environment, root)
 
 
-def stopped_start_deck(title, level, environment, root):
-    """One conversion started as in use, with the ring nodes saved for its timing."""
-    stop = STOPPED_START["second_edge_zero"] + 8 * CLOCK_PERIOD + measure.READ_DELAY + 20e-9
-    return timed_deck(title, stopped_start_sources(level), level, RING_PROBES + NODE_PROBES, stop,
-                      environment, root)
+def stopped_start_deck(title, level, environment, root, probes=()):
+    """One conversion started as in use, with the ring nodes and any further probes saved."""
+    return timed_deck(title, stopped_start_sources(level), level, RING_PROBES + NODE_PROBES + list(probes),
+                      stopped_start_stop(), environment, root)
 
 
 def simulate(folder, text):

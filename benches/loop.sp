@@ -77,7 +77,11 @@ chighstop high_stop 0 4f
 
 .control
 save v(l8) v(h8)
-tran 100p 1.1u
+
+* A 1 ns step ceiling leaves the edges to the truncation error control. At
+* tt the span reads 147.4 against 145.5 with a 100 ps ceiling, in a ninth
+* of the time.
+tran 1n 1.1u
 
 * second lap of node 8, as ring states in 500 ns
 meas tran low_first  when v(l8)=$&half rise=2

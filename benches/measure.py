@@ -7,6 +7,8 @@
 import math
 import sys
 
+import numpy as np
+
 RING_NODES = 17
 STATES = 2 * RING_NODES
 STATIC = [1 if node % 2 == 0 else 0 for node in range(RING_NODES)]
@@ -464,56 +466,66 @@ def nth_window(table, window, half):
     return starts[window], freezes[window]
 
 
-def ring_edges(table, start, level):
-    """Times after start at which any ring node crosses a level, either way."""
-    times = column(table, "time")
-    edges = []
-    for node in range(RING_NODES):
-        values = column(table, f"xcore.n{node}")
-        for rising in (True, False):
-            edges += [when for when in crossings(times, values, level, rising) if when > start]
-    return sorted(edges)
+def node_crossings(times, values, level, after):
+    """Times after a moment at which one waveform crosses a level, either way."""
+    times, values = np.asarray(times), np.asarray(values) - level
+    index = np.nonzero((values[:-1] < 0) != (values[1:] < 0))[0]
+    share = values[index] / (values[index] - values[index + 1])
+    found = times[index] + share * (times[index + 1] - times[index])
+    return found[found > after]
 
 
-def window_timing(table, window=0, share=0.5, vdd=None):
-    """Ring timing of one conversion: transitions by the freeze and the state widths before it.
+def window_edges(table, window, shares, clock, vdd=None):
+    """Ring crossings of one conversion at several levels, and the latches' closing.
 
-    States alternate: after an odd transition (a falling node) the next
-    node rises on its fast pull-up, after an even one it falls through its
-    starved leg. The phase counts two per pair of states at the mean pair
-    time, from the last even transition, so it is smooth in the input while
-    the code steps at the unequal state boundaries.
+    Levels are shares of the supply. The latches shut at the first fall of
+    their clock after the run rises.
     """
     vdd = supply(table, vdd)
     times = column(table, "time")
     start, freeze = nth_window(table, window, vdd / 2)
-    edges = ring_edges(table, start, share * vdd)
-    done = [when for when in edges if when <= freeze]
-    count = len(done)
-    if count <= STATES + 1:
-        raise MeasureError(f"only {count} ring transitions in the window")
-    # transition k (from 1) ends state k-1; durations of states count-34 .. count-1
-    widths = {0: [], 1: []}
-    for state in range(count - STATES, count):
-        widths[state % 2].append(done[state] - done[state - 1])
-    even, odd = sum(widths[0]) / len(widths[0]), sum(widths[1]) / len(widths[1])
-    pair = even + odd
-    last_even = count - count % 2
-    phase = last_even + 2 * (freeze - done[last_even - 1]) / pair
-    vhold = column(table, "xcore.vhold")
+    closes = [when for when in crossings(times, column(table, clock), vdd / 2, rising=False) if when > start]
+    if not closes or closes[0] < freeze:
+        raise MeasureError("the latches do not shut after the freeze")
+    nodes = [column(table, f"xcore.n{node}") for node in range(RING_NODES)]
+    edges = {share: np.sort(np.concatenate([node_crossings(times, values, share * vdd, start)
+                                            for values in nodes]))
+             for share in shares}
     sample_falls = [when for when in crossings(times, column(table, "sample"), vdd / 2, rising=False)
                     if when < start]
     if not sample_falls:
         raise MeasureError("no hold before the window")
+    vhold = column(table, "xcore.vhold")
     return {
-        "transitions": count,
-        "phase": phase,
-        "even_state_ns": even * 1e9,
-        "odd_state_ns": odd * 1e9,
-        "first_ns": (done[0] - start) * 1e9,
-        "vhold_mean": mean_between(times, vhold, start, freeze),
+        "start": start,
+        "close": closes[0],
+        "edges": edges,
+        "vhold_mean": mean_between(times, vhold, start, closes[0]),
         "vhold_held": value_at(times, vhold, sample_falls[-1] + HOLD_SETTLE),
     }
+
+
+def lap_timing(edges, capture):
+    """States passed by a capture time, the lap's state boundaries and a smooth phase.
+
+    Transition k (from 1) is edges[k - 1] and begins state k, whose place
+    in the lap is k mod 34. Boundaries are the starts of the 34 places in
+    lap units, from the last 34 states before the capture. The phase runs
+    at 34 a lap from the start of the lap that holds the capture, so it is
+    smooth in the input while the code steps at the boundaries.
+    """
+    count = int(np.searchsorted(edges, capture, side="right"))
+    if count <= STATES:
+        raise MeasureError(f"only {count} ring transitions by the capture")
+    widths = np.zeros(STATES)
+    for state in range(count - STATES, count):
+        widths[state % STATES] = edges[state] - edges[state - 1]
+    lap = widths.sum()
+    boundaries = STATES * np.concatenate([[0.0], np.cumsum(widths)[:-1]]) / lap
+    first = STATES * (count // STATES)
+    phase = first + boundaries[count - first] + STATES * (capture - edges[count - 1]) / lap
+    return {"transitions": count, "phase": float(phase), "boundaries": boundaries.tolist(),
+            "lap_ns": lap * 1e9}
 
 
 def report_mid(path):

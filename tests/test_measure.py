@@ -279,6 +279,73 @@ def test_fine_code_needs_a_window():
         measure.fine_code(table)
 
 
+def alternating_ring(even, odd, transitions, into, first=2e-9):
+    """Ring whose even and odd states last unequal times, frozen part way into a state.
+
+    Transition k (from 1) ends state k - 1; state 0 runs from the start.
+    """
+    step = 0.1e-9
+    start = 200e-9
+    widths = [first] + [even if state % 2 == 0 else odd for state in range(1, transitions + 12)]
+    edges = [start + sum(widths[:count]) for count in range(1, len(widths))]
+    freeze = edges[transitions - 1] + into
+    count = int((edges[-1] + 5e-9) / step)
+    times = [index * step for index in range(count)]
+    table = {"time": times, "vdd_core": [VDD] * count}
+    table["sample"] = step_wave(times, [10e-9, 100e-9])
+    table["run"] = step_wave(times, [start - 0.5e-9])
+    table["track"] = step_wave(times, [freeze - 0.5e-9], start=1)
+    table["xcore.vhold"] = [0.9 if when < start else 0.902 for when in times]
+    for node in range(measure.RING_NODES):
+        moves = [edge - 0.5e-9 for number, edge in enumerate(edges) if number % measure.RING_NODES == node]
+        table[f"xcore.n{node}"] = step_wave(times, moves, start=measure.STATIC[node])
+    return table
+
+
+def test_window_timing_inside_an_even_state():
+    timing = measure.window_timing(alternating_ring(3e-9, 1.5e-9, 60, 1.5e-9))
+    assert timing["transitions"] == 60
+    assert timing["phase"] == pytest.approx(60 + 2 * 1.5 / 4.5, abs=0.01)
+    assert timing["even_state_ns"] == pytest.approx(3.0, abs=0.01)
+    assert timing["odd_state_ns"] == pytest.approx(1.5, abs=0.01)
+    assert timing["first_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_window_timing_inside_an_odd_state():
+    timing = measure.window_timing(alternating_ring(3e-9, 1.5e-9, 61, 0.5e-9))
+    assert timing["transitions"] == 61
+    assert timing["phase"] == pytest.approx(60 + 2 * 3.5 / 4.5, abs=0.01)
+
+
+def test_window_timing_keeps_even_and_odd_apart():
+    timing = measure.window_timing(alternating_ring(1.5e-9, 3e-9, 60, 0.5e-9))
+    assert timing["even_state_ns"] == pytest.approx(1.5, abs=0.01)
+    assert timing["odd_state_ns"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_window_timing_hold_levels():
+    timing = measure.window_timing(alternating_ring(3e-9, 1.5e-9, 60, 1.5e-9))
+    assert timing["vhold_held"] == pytest.approx(0.9, abs=1e-6)
+    assert timing["vhold_mean"] == pytest.approx(0.902, abs=1e-5)
+
+
+def test_window_timing_needs_every_node():
+    table = alternating_ring(3e-9, 1.5e-9, 60, 1.5e-9)
+    del table["xcore.n7"]
+    with pytest.raises(measure.MeasureError):
+        measure.window_timing(table)
+
+
+def test_window_timing_needs_a_second_window_when_asked():
+    with pytest.raises(measure.MeasureError):
+        measure.window_timing(alternating_ring(3e-9, 1.5e-9, 60, 1.5e-9), window=1)
+
+
+def test_window_timing_needs_a_lap_of_transitions():
+    with pytest.raises(measure.MeasureError):
+        measure.window_timing(alternating_ring(3e-9, 1.5e-9, 20, 1.0e-9))
+
+
 # -----------------------------------------------------------------------------
 # Ramp figures
 # -----------------------------------------------------------------------------
