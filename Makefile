@@ -61,10 +61,6 @@ signoff:
 
 loop-curve: setup $(LAYOUT_GDS)
 	$(SIGNOFF) extract signoff/miyrin_loop.toml delay_loop
-	for corner in tt ss_cold ss_hot ff_cold; do \
-	    $(PYTHON) scripts/loop_curve.py build/loop_curve --corner $$corner \
-	        --extracted build/extracted/delay_loop.spice --table doc/plots/loop_curve.csv || exit 1; \
-	done
 	$(PYTHON) scripts/loop_curve.py build/loop_curve --node-cap
 	$(PYTHON) scripts/loop_curve.py build/loop_curve --node-cap --extracted build/extracted/delay_loop.spice
 	$(PYTHON) scripts/loop_curve.py build/loop_curve --hold-ratio --extracted build/extracted/delay_loop.spice

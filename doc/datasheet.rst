@@ -104,6 +104,6 @@ its floor was segmented, schematic).
 The SNDR rows are judged on the model, which is not built yet. The
 free-running extracted loop's curve alone, with no quantisation, gives THD
 of -38.1 dBc at tt, -35.2 at ss_cold, -32.6 at ss_hot and -30.6 at ff_cold
-for a -1 dBFS sine (``make loop-curve``).
+for a -1 dBFS sine (Miyrin design notes, section 6.1).
 
 .. image:: plots/code_vs_input.png

@@ -123,15 +123,16 @@ drawn loop against the schematic is given in section 8.
 ----------------------
 
 The code is 34 times 500 ns over the lap period of the free-running loop
-with its latches and phase-line wire, at nine inputs from 0.5 to 1.3 V
-(``scripts/loop_curve.py``, ``make loop-curve``). THD is that of a -1 dBFS
-sine through a degree-5 fit of the curve, with no quantisation. A THD of
--36 dBc or better at every corner is the design target that leaves margin
-under the sndr row, with a span of at least 110 codes at every corner,
-280 to 320 codes at 1.3 V at tt and at most 470 at ff_cold. The attempts
-are given in the following table as codes at 0.5 / 0.9 / 1.3 V and THD in
-dBc. Attempts 1 to 4 ran on the schematic with an estimate of 3 fF of
-wire on every ring node, and 5 to 8 on the extracted loop.
+with its latches and phase-line wire, at nine inputs from 0.5 to 1.3 V (an
+earlier version of ``scripts/loop_curve.py``, section 6.1). THD is that of
+a -1 dBFS sine through a degree-5 fit of the curve, with no quantisation.
+A THD of -36 dBc or better at every corner is the design target that
+leaves margin under the sndr row, with a span of at least 110 codes at
+every corner, 280 to 320 codes at 1.3 V at tt and at most 470 at ff_cold.
+The attempts are given in the following table as codes at
+0.5 / 0.9 / 1.3 V and THD in dBc. Attempts 1 to 4 ran on the schematic
+with an estimate of 3 fF of wire on every ring node, and 5 to 8 on the
+extracted loop.
 
 ===  ==============================  ===================  ===================  ===================  ===================
 No.  Element                         tt                   ss_hot               ss_cold              ff_cold
@@ -391,10 +392,18 @@ loads, which the gates bench does not use yet.
 ----------------------------
 
 The drawn loop's extraction with its latches and phase-line wire ran
-freely (sample, run and track held high) at 9 inputs, by
-``scripts/loop_curve.py --extracted`` (``make loop-curve``). The code is 34
-times 500 ns over the lap period. A degree-5 fit through the points was
-driven by a -1 dBFS sine, with no quantisation. Lap periods and codes are
+freely (sample, run and track held high) at 9 inputs. The code is 34 times
+500 ns over the lap period. A degree-5 fit through the points was driven by
+a -1 dBFS sine, with no quantisation.
+
+These curves and their harmonics were made by an earlier version of
+``scripts/loop_curve.py`` (``--extracted --table``, one run a corner, at
+commit 16ceb2f), which the present version no longer makes. A
+free-running lap does not start as a conversion does (design review,
+finding E6), so the converter's own curve, its harmonics and its SNDR are
+the model's. The figures of this section are kept as the record of the
+free-running loop and of the attempts of section 2.3, and the datasheet's
+plot of code against input is drawn from them. Lap periods and codes are
 given in the following table.
 
 =====  ========  =======  =========  =======  ========  =======  =========  =======

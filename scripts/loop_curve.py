@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # =============================================================================
 # loop_curve.py
-# Ring lap curve, node and hold capacitance runs
+# Ring node and hold capacitance runs
 # =============================================================================
 
 import argparse
@@ -17,23 +17,23 @@ from dataclasses import dataclass
 
 import numpy as np
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import converter_deck  # noqa: E402
+
 # -----------------------------------------------------------------------------
 # Converter and corners
 # -----------------------------------------------------------------------------
 
-RING_NODES = 17
-STATES = 2 * RING_NODES
-WINDOW = 500e-9
-
+RING_NODES = converter_deck.RING_NODES
 LOW, HIGH = 0.5, 1.3
-INPUTS = [round(LOW + 0.1 * index, 2) for index in range(9)]
-FIT_DEGREE = 5
-SINE_POINTS = 4096
-SINE_LEVEL_DBFS = -1.0
-HARMONIC_FLOOR_DBC = -300.0
 
 ANALOG_FILES = ["delay_element.spice", "delay_loop.spice", "phase_latches.spice",
                 "sample_hold.spice", "miyrin_core.spice"]
+
+
+class LoopCurveError(Exception):
+    pass
 
 
 LIMITS_FILE = os.path.join("signoff", "miyrin.limits.toml")
@@ -109,11 +109,10 @@ def model_lines(setting, pdk):
     return lines
 
 
-CORNERS = read_corners(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), LIMITS_FILE))
+CORNERS = read_corners(os.path.join(ROOT, LIMITS_FILE))
 
-# First guess of the lap period at tt, from earlier runs of this script, and
-# how much slower each corner is. A run too short for the laps needed is
-# repeated with a stop time taken from the laps it did show.
+# Rough lap period at tt, and how much slower each corner is, to size the
+# running lock-in runs. A run that shows too few laps fails in lock_window.
 TT_LAP_GUESS = ([0.5, 0.9, 1.3], [175e-9, 94e-9, 64e-9])
 CORNER_SLOWDOWN = {"tt": 1.0, "ss_cold": 1.7, "ss_hot": 1.35, "ff_cold": 0.69}
 
@@ -123,12 +122,7 @@ CORNER_SLOWDOWN = {"tt": 1.0, "ss_cold": 1.7, "ss_hot": 1.35, "ff_cold": 0.69}
 
 MAX_JOBS = 4
 LAUNCH = 1e-9
-CURVE_STEP = 100e-12
 SKIPPED_CROSSINGS = 1
-MINIMUM_PERIODS = 3
-TARGET_LAPS = 6.0
-PERIOD_SPREAD = 0.01
-RETRIES = 2
 
 # Part of each node's load sits behind series resistance (the latch pass gate,
 # the conducting switch of a low element, the long starving channel), so
@@ -151,10 +145,6 @@ LOCK_GRID = 2e-12
 HOLD_INPUTS = [0.5, 0.9, 1.3]
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
-
-
-class LoopCurveError(Exception):
-    pass
 
 
 # -----------------------------------------------------------------------------
@@ -207,7 +197,7 @@ def read_echo(path, name):
 
 
 # -----------------------------------------------------------------------------
-# Lap period and code
+# Ring crossings
 # -----------------------------------------------------------------------------
 
 def rising_crossings(times, values, level):
@@ -217,74 +207,6 @@ def rising_crossings(times, values, level):
     index = np.nonzero(below & above)[0]
     fraction = (level - values[index]) / (values[index + 1] - values[index])
     return times[index] + fraction * (times[index + 1] - times[index])
-
-
-def lap_period(times, values, vdd):
-    """Mean lap from n8 rising at vdd/2, with the launch lap left out."""
-    values = np.asarray(values, float)
-    if values.min() > 0.1 * vdd or values.max() < 0.9 * vdd:
-        raise LoopCurveError("ring node does not swing rail to rail")
-    crossings = rising_crossings(times, values, vdd / 2)[SKIPPED_CROSSINGS:]
-    if len(crossings) < MINIMUM_PERIODS + 1:
-        raise LoopCurveError(f"{len(crossings)} rising crossings after the first lap, "
-                             f"{MINIMUM_PERIODS + 1} needed")
-    laps = np.diff(crossings)
-    mean = (crossings[-1] - crossings[0]) / len(laps)
-    if np.max(np.abs(laps - mean)) > PERIOD_SPREAD * mean:
-        raise LoopCurveError(f"laps spread by more than {PERIOD_SPREAD:.0%} of their mean")
-    return mean
-
-
-def code_from_period(period):
-    if not period > 0:
-        raise LoopCurveError(f"lap period {period} is not positive")
-    return STATES * WINDOW / period
-
-
-# -----------------------------------------------------------------------------
-# Curve figures
-# -----------------------------------------------------------------------------
-
-def fit_curve(inputs, codes):
-    if len(inputs) != len(codes) or len(inputs) <= FIT_DEGREE:
-        raise LoopCurveError(f"{len(codes)} points cannot carry a degree {FIT_DEGREE} fit")
-    return np.polynomial.Polynomial.fit(inputs, codes, FIT_DEGREE)
-
-
-def sine_amplitude():
-    return (HIGH - LOW) / 2 * 10 ** (SINE_LEVEL_DBFS / 20)
-
-
-def sine_harmonics(curve, points=SINE_POINTS):
-    """Second and third harmonics and THD in dBc of a sine through the curve."""
-    centre = (LOW + HIGH) / 2
-    phase = 2 * np.pi * np.arange(points) / points
-    codes = curve(centre + sine_amplitude() * np.sin(phase))
-    spectrum = np.abs(np.fft.rfft(codes))
-    fundamental = spectrum[1]
-    if not fundamental > 0:
-        raise LoopCurveError("the curve has no fundamental")
-    relative = spectrum[2:-1] / fundamental
-
-    def dbc(power):
-        return max(10 * math.log10(power) if power > 0 else -math.inf, HARMONIC_FLOOR_DBC)
-
-    return {
-        "second": dbc(relative[0] ** 2),
-        "third": dbc(relative[1] ** 2),
-        "thd": dbc(float(np.sum(relative ** 2))),
-    }
-
-
-def endpoint_deviation(inputs, codes):
-    """Largest signed departure from the line through the end points."""
-    inputs, codes = np.asarray(inputs, float), np.asarray(codes, float)
-    order = np.argsort(inputs)
-    inputs, codes = inputs[order], codes[order]
-    line = codes[0] + (codes[-1] - codes[0]) * (inputs - inputs[0]) / (inputs[-1] - inputs[0])
-    deviation = codes - line
-    worst = int(np.argmax(np.abs(deviation)))
-    return float(deviation[worst]), float(inputs[worst])
 
 
 # -----------------------------------------------------------------------------
@@ -359,10 +281,16 @@ def read_text(path):
         raise LoopCurveError(f"cannot read {path}: {error.strerror}")
 
 
-def write_netlists(root, folder, edits=()):
-    """Copies of the analog netlists, edited, in a run folder."""
+def write_netlists(root, folder, corner, edits=()):
+    """The corner's model cards and copies of the analog netlists, edited, in a run folder."""
     target = os.path.join(folder, "analog")
     os.makedirs(target, exist_ok=True)
+    # The model cards go in a file of their own, so that the shared deck
+    # writer includes them ahead of the netlists as it does a bench's header.
+    models = os.path.join(target, "models.spice")
+    with open(models, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(model_lines(CORNERS[corner], os.environ.get("PDK_ROOT", "/opt/pdk"))) + "\n")
+
     texts = {name: read_text(os.path.join(root, "analog", name)) for name in ANALOG_FILES}
     if extracted_loop:
         texts["delay_loop.spice"] = read_text(extracted_loop)
@@ -372,7 +300,7 @@ def write_netlists(root, folder, edits=()):
     for name, text in texts.items():
         with open(os.path.join(target, name), "w", encoding="utf-8") as handle:
             handle.write(text)
-    return [os.path.join(target, name) for name in ANALOG_FILES]
+    return [models] + [os.path.join(target, name) for name in ANALOG_FILES]
 
 
 def level_net(node):
@@ -399,17 +327,18 @@ REMOVE_LOOP = ("miyrin_core.spice", r"^(xloop\s+start\s+)vhold\b", r"\g<1>vin", 
 # Decks
 # -----------------------------------------------------------------------------
 
-def deck(title, corner, netlists, vin, run, body, control):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+CONTROL_START = ["set num_threads=1", "set rndseed=1"]
+
+
+def core_lines(corner, vin, run, probe):
+    """Supplies, controls and the converter core with a probe, the ring launched when run is set."""
     setting = CORNERS[corner]
-    lines = [title, *model_lines(setting, pdk)]
-    lines += [f".include {path}" for path in netlists]
     phases = " ".join(f"phase{node}" for node in range(RING_NODES))
     if run:
         run_source = f"pwl(0 0 {LAUNCH:.3e} 0 {LAUNCH + 0.1e-9:.3e} {setting.vdd})"
     else:
         run_source = "0"
-    lines += [
+    return [
         f".temp {setting.temperature}",
         "",
         "* supplies and controls",
@@ -421,33 +350,15 @@ def deck(title, corner, netlists, vin, run, body, control):
         "",
         "* converter core",
         f"xcore vin sample run track {phases} vdd 0 miyrin_core",
-        *body,
-        "",
-        ".control",
-        "set num_threads=1",
-        "set rndseed=1",
-        *control,
-        ".endc",
-        ".end",
+        *probe,
         "",
     ]
-    return "\n".join(lines)
 
 
-def curve_deck(corner, netlists, vin, stop):
+def ac_deck(corner, includes, vin, node):
+    probe = ["", "* AC probe", f"iprobe 0 {node} dc 0 ac 1"]
     control = [
-        "save v(xcore.n8)",
-        f"tran {CURVE_STEP:.3e} {stop:.4e} 0 {CURVE_STEP:.3e}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata ring.dat v(xcore.n8)",
-    ]
-    return deck(f"Miyrin free-running ring at {vin} V, {corner}", corner, netlists, vin, True, [], control)
-
-
-def ac_deck(corner, netlists, vin, node):
-    body = ["", "* AC probe", f"iprobe 0 {node} dc 0 ac 1"]
-    control = [
+        *CONTROL_START,
         "op",
         f"let level = v({node})",
         'echo "level $&level"',
@@ -456,13 +367,15 @@ def ac_deck(corner, netlists, vin, node):
         "set wr_vecnames",
         f"wrdata admittance.dat v({node})",
     ]
-    return deck(f"Miyrin admittance of {node}", corner, netlists, vin, False, body, control)
+    return converter_deck.core_deck(f"Miyrin admittance of {node}", includes,
+                                    core_lines(corner, vin, False, probe), control)
 
 
-def lock_deck(corner, netlists, vin, run, sign, stop):
+def lock_deck(corner, includes, vin, run, sign, stop):
     current = sign * LOCK_CURRENT
-    body = ["", "* lock-in probe", f"iprobe 0 xcore.vhold sin(0 {current:.3e} {LOCK_FREQUENCY:.4e})"]
+    probe = ["", "* lock-in probe", f"iprobe 0 xcore.vhold sin(0 {current:.3e} {LOCK_FREQUENCY:.4e})"]
     control = [
+        *CONTROL_START,
         "save v(xcore.vhold) v(xcore.n8)",
         f"tran {LOCK_STEP:.3e} {stop:.4e} 0 {LOCK_STEP:.3e}",
         "set wr_singlescale",
@@ -470,7 +383,8 @@ def lock_deck(corner, netlists, vin, run, sign, stop):
         "wrdata lock.dat v(xcore.vhold) v(xcore.n8)",
     ]
     mode = "running" if run else "static"
-    return deck(f"Miyrin hold node lock-in at {vin} V, {mode}", corner, netlists, vin, run, body, control)
+    return converter_deck.core_deck(f"Miyrin hold node lock-in at {vin} V, {mode}", includes,
+                                    core_lines(corner, vin, run, probe), control)
 
 
 # -----------------------------------------------------------------------------
@@ -511,110 +425,11 @@ def stop_for(laps, lap):
 
 
 # -----------------------------------------------------------------------------
-# Lap curve
-# -----------------------------------------------------------------------------
-
-def measure_lap(folder, corner, netlists, vin):
-    vdd = CORNERS[corner].vdd
-    lap = lap_guess(corner, vin)
-    for attempt in range(RETRIES + 1):
-        stop = stop_for(TARGET_LAPS, lap)
-        path = simulate(folder, curve_deck(corner, netlists, vin, stop), "ring.dat")
-        table = read_table(path, 2)
-        try:
-            return lap_period(table[:, 0], table[:, 1], vdd), stop
-        except LoopCurveError:
-            if attempt == RETRIES:
-                raise
-        crossings = rising_crossings(table[:, 0], table[:, 1], vdd / 2)
-        lap = float(np.mean(np.diff(crossings))) if len(crossings) >= 2 else 2 * lap
-    raise LoopCurveError(f"{folder}: no lap period")
-
-
-TABLE_HEADER = ("# Generated by scripts/loop_curve.py --table (make loop-curve), {source}, "
-                "free-running; code = 34 * 500 ns / lap period")
-
-
-def read_curve_table(path):
-    """Codes by corner from a curve table, empty if the file is not there."""
-    if not os.path.exists(path):
-        return {}
-    with open(path, encoding="utf-8") as handle:
-        rows = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
-    if not rows or rows[0].split(",")[0] != "input_v":
-        raise LoopCurveError(f"{path}: no header row starting with input_v")
-    names = rows[0].split(",")[1:]
-    table = {name: [] for name in names}
-    inputs = []
-    for number, row in enumerate(rows[1:], start=2):
-        words = row.split(",")
-        if len(words) != len(names) + 1:
-            raise LoopCurveError(f"{path}: row {number} has {len(words)} values for {len(names) + 1} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise LoopCurveError(f"{path}: row {number} is not numbers")
-        inputs.append(values[0])
-        for name, value in zip(names, values[1:]):
-            table[name].append(value)
-    if inputs != INPUTS:
-        raise LoopCurveError(f"{path}: inputs {inputs} are not {INPUTS}")
-    return table
-
-
-def write_curve_column(path, corner, codes, source):
-    """Puts one corner's codes into the curve table, keeping the other corners."""
-    if len(codes) != len(INPUTS):
-        raise LoopCurveError(f"{len(codes)} codes for {len(INPUTS)} inputs")
-    table = read_curve_table(path)
-    table[corner] = list(codes)
-    names = [name for name in CORNERS if name in table] + sorted(name for name in table if name not in CORNERS)
-    lines = [TABLE_HEADER.format(source=source), ",".join(["input_v"] + names)]
-    for index, vin in enumerate(INPUTS):
-        lines.append(",".join([f"{vin:g}"] + [f"{table[name][index]:.2f}" for name in names]))
-    with open(path, "w", encoding="utf-8") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
-def lap_curve(run_folder, corner, root, jobs, table=None):
-    base = os.path.join(run_folder, f"curve_{corner}")
-    netlists = write_netlists(root, base)
-    tasks = [lambda vin=vin: measure_lap(os.path.join(base, f"vin_{vin:.2f}"), corner, netlists, vin)
-             for vin in INPUTS]
-    results = parallel(tasks, jobs)
-    periods = [period for period, _ in results]
-    codes = [code_from_period(period) for period in periods]
-
-    print(f"Lap curve, {corner}")
-    print(f"  {'input (V)':>9}  {'lap (ns)':>9}  {'code':>8}  {'fit error':>9}")
-    curve = fit_curve(INPUTS, codes)
-    for vin, period, code in zip(INPUTS, periods, codes):
-        print(f"  {vin:9.2f}  {period * 1e9:9.3f}  {code:8.2f}  {curve(vin) - code:9.3f}")
-
-    if table:
-        source = "extracted delay loop" if extracted_loop else "schematic delay loop"
-        write_curve_column(table, corner, codes, source)
-
-    harmonics = sine_harmonics(curve)
-    deviation, at_input = endpoint_deviation(INPUTS, codes)
-    dense = np.linspace(LOW, HIGH, 801)
-    fit_deviation, fit_input = endpoint_deviation(dense, curve(dense))
-    gain = (codes[-1] - codes[0]) / (HIGH - LOW)
-    print(f"  gain                  {gain:8.2f} codes/V")
-    print(f"  second harmonic       {harmonics['second']:8.2f} dBc")
-    print(f"  third harmonic        {harmonics['third']:8.2f} dBc")
-    print(f"  THD                   {harmonics['thd']:8.2f} dBc")
-    print(f"  end-point deviation   {deviation:8.2f} codes at {at_input:.2f} V (simulated points)")
-    print(f"  end-point deviation   {fit_deviation:8.2f} codes at {fit_input:.3f} V (fitted curve)")
-    print()
-
-
-# -----------------------------------------------------------------------------
 # Node capacitance
 # -----------------------------------------------------------------------------
 
-def measure_admittance(folder, corner, netlists, vin, node, expected_level=None):
-    path = simulate(folder, ac_deck(corner, netlists, vin, node), "admittance.dat")
+def measure_admittance(folder, corner, includes, vin, node, expected_level=None):
+    path = simulate(folder, ac_deck(corner, includes, vin, node), "admittance.dat")
     if expected_level is not None:
         level = read_echo(os.path.join(folder, "deck.log"), "level")
         vdd = CORNERS[corner].vdd
@@ -651,8 +466,8 @@ def node_capacitance(run_folder, corner, root, jobs):
     def task(key):
         node, name = key
         folder = os.path.join(base, f"n{node}_{name}")
-        netlists = write_netlists(root, folder, cases[key])
-        return measure_admittance(folder, corner, netlists, vin, f"xcore.n{node}", 1 - node % 2)
+        includes = write_netlists(root, folder, corner, cases[key])
+        return measure_admittance(folder, corner, includes, vin, f"xcore.n{node}", 1 - node % 2)
 
     keys = list(cases)
     results = dict(zip(keys, parallel([lambda key=key: task(key) for key in keys], jobs)))
@@ -701,8 +516,8 @@ def lock_waves(base, corner, root, vin, run):
     waves = []
     for sign in (1, -1):
         folder = os.path.join(base, f"lock_{vin:.2f}_{mode}_{'plus' if sign > 0 else 'minus'}")
-        netlists = write_netlists(root, folder, [REMOVE_HOLD])
-        waves.append((folder, corner, netlists, vin, run, sign, stop))
+        includes = write_netlists(root, folder, corner, [REMOVE_HOLD])
+        waves.append((folder, corner, includes, vin, run, sign, stop))
     return waves
 
 
@@ -734,8 +549,8 @@ def hold_ratio(run_folder, corner, root, jobs):
     def ac_task(key):
         vin, name = key
         folder = os.path.join(base, f"vin_{vin:.2f}_{name}")
-        netlists = write_netlists(root, folder, pieces[name])
-        return measure_admittance(folder, corner, netlists, vin, "xcore.vhold")
+        includes = write_netlists(root, folder, corner, pieces[name])
+        return measure_admittance(folder, corner, includes, vin, "xcore.vhold")
 
     lock_runs = []
     for vin in HOLD_INPUTS:
@@ -743,8 +558,8 @@ def hold_ratio(run_folder, corner, root, jobs):
             lock_runs.append((vin, run, lock_waves(base, corner, root, vin, run)))
 
     def lock_task(wave):
-        folder, corner_name, netlists, vin, run, sign, stop = wave
-        path = simulate(folder, lock_deck(corner_name, netlists, vin, run, sign, stop), "lock.dat")
+        folder, corner_name, includes, vin, run, sign, stop = wave
+        path = simulate(folder, lock_deck(corner_name, includes, vin, run, sign, stop), "lock.dat")
         return read_table(path, 3)
 
     ac_tasks = [lambda key=key: ac_task(key) for key in keys]
@@ -787,38 +602,32 @@ def hold_ratio(run_folder, corner, root, jobs):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        description="Lap period and code against input through the free-running ring, "
-                    "with the harmonics of a -1 dBFS sine through the fitted curve. "
-                    "--node-cap and --hold-ratio run the AC capacitance measurements "
-                    "instead, and --all runs all three.")
+        description="Capacitance of the ring nodes and of the hold node, from AC and lock-in runs "
+                    "of the converter core.")
     parser.add_argument("run_folder", help="folder for decks, logs and waveforms")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--node-cap", action="store_true", help="capacitance of ring node n8 and n7, and its split")
     parser.add_argument("--hold-ratio", action="store_true",
                         help="capacitance on vhold without the hold units, and the hold ratio")
-    parser.add_argument("--all", action="store_true", help="lap curve, node capacitance and hold ratio")
+    parser.add_argument("--all", action="store_true", help="node capacitance and hold ratio")
     parser.add_argument("--extracted", metavar="NETLIST",
                         help="extracted delay_loop netlist to run in place of the schematic")
-    parser.add_argument("--table", metavar="CSV",
-                        help="curve table to put this corner's codes into, for the datasheet plot")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1),
                         help=f"ngspice processes at once, at most {MAX_JOBS}")
     options = parser.parse_args(arguments)
+    if not (options.all or options.node_cap or options.hold_ratio):
+        parser.error("choose --node-cap, --hold-ratio or --all")
 
     global extracted_loop
     extracted_loop = os.path.abspath(options.extracted) if options.extracted else None
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     run_folder = os.path.abspath(options.run_folder)
     os.makedirs(run_folder, exist_ok=True)
-    curve = options.all or not (options.node_cap or options.hold_ratio)
     started = time.monotonic()
     try:
-        if curve:
-            lap_curve(run_folder, options.corner, root, options.jobs, options.table)
         if options.all or options.node_cap:
-            node_capacitance(run_folder, options.corner, root, options.jobs)
+            node_capacitance(run_folder, options.corner, ROOT, options.jobs)
         if options.all or options.hold_ratio:
-            hold_ratio(run_folder, options.corner, root, options.jobs)
+            hold_ratio(run_folder, options.corner, ROOT, options.jobs)
     except LoopCurveError as error:
         print(f"loop_curve: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,8 @@
 # =============================================================================
 # test_loop_curve.py
-# Known answers for the lap curve and capacitance figures
+# Known answers for the capacitance figures
 # =============================================================================
 
-import math
 import sys
 from pathlib import Path
 
@@ -14,10 +13,6 @@ SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "loop_curve.py"
 sys.path.insert(0, str(SCRIPT.parent))
 
 import loop_curve  # noqa: E402
-
-CENTRE = 0.9
-AMPLITUDE = 0.4 * 10 ** (-1 / 20)
-INPUTS = loop_curve.INPUTS
 
 
 # -----------------------------------------------------------------------------
@@ -37,7 +32,7 @@ def write(path, text):
 
 
 # -----------------------------------------------------------------------------
-# Lap period and code
+# Ring crossings
 # -----------------------------------------------------------------------------
 
 def test_rising_crossings_interpolate():
@@ -46,85 +41,18 @@ def test_rising_crossings_interpolate():
     assert loop_curve.rising_crossings(times, values, 0.5) == pytest.approx([0.5, 2.25])
 
 
-def test_lap_period_of_a_clean_ring():
-    times, values = ring_wave(57.3e-9, 6)
-    assert loop_curve.lap_period(times, values, 1.8) == pytest.approx(57.3e-9, rel=1e-4)
+def test_lock_window_starts_on_the_second_rise():
+    # Rises at 3 + 13 + 52 k ns; two laps of 104 ns hold 20 whole cycles at 0.2 GHz.
+    times, values = ring_wave(52e-9, 4)
+    start, end = loop_curve.lock_window(times, values, 1.8)
+    assert start == pytest.approx(68e-9, abs=0.01e-9)
+    assert end - start == pytest.approx(100e-9, rel=1e-9)
 
 
-def test_code_follows_window_over_lap():
-    assert loop_curve.code_from_period(137e-9) == pytest.approx(34 * 500 / 137)
-    assert loop_curve.code_from_period(57.29e-9) == pytest.approx(296.7, abs=0.1)
-
-
-def test_too_few_laps_raise():
-    times, values = ring_wave(100e-9, 3.5)
+def test_lock_window_needs_two_laps():
+    times, values = ring_wave(52e-9, 2.5)
     with pytest.raises(loop_curve.LoopCurveError):
-        loop_curve.lap_period(times, values, 1.8)
-
-
-def test_stopped_ring_raises():
-    times = np.linspace(0, 1e-6, 1001)
-    with pytest.raises(loop_curve.LoopCurveError):
-        loop_curve.lap_period(times, np.full_like(times, 0.9), 1.8)
-
-
-def test_uneven_laps_raise():
-    times, values = ring_wave(50e-9, 6)
-    stretched = np.where(times > 200e-9, 200e-9 + (times - 200e-9) * 1.1, times)
-    with pytest.raises(loop_curve.LoopCurveError):
-        loop_curve.lap_period(stretched, values, 1.8)
-
-
-def test_zero_period_raises():
-    with pytest.raises(loop_curve.LoopCurveError):
-        loop_curve.code_from_period(0.0)
-
-
-# -----------------------------------------------------------------------------
-# Harmonics and end-point deviation
-# -----------------------------------------------------------------------------
-
-def test_straight_line_has_no_harmonics():
-    codes = [120 + 220 * (vin - 0.5) for vin in INPUTS]
-    result = loop_curve.sine_harmonics(loop_curve.fit_curve(INPUTS, codes))
-    assert result["second"] < -100 and result["third"] < -100 and result["thd"] < -100
-
-
-def test_quadratic_second_harmonic():
-    # With u = A sin(x), c u^2 carries c A^2 / 2 at twice the frequency.
-    slope, curvature = 250.0, -100.0
-    codes = [200 + slope * (vin - CENTRE) + curvature * (vin - CENTRE) ** 2 for vin in INPUTS]
-    result = loop_curve.sine_harmonics(loop_curve.fit_curve(INPUTS, codes))
-    expected = 20 * math.log10(abs(curvature) * AMPLITUDE / (2 * slope))
-    assert result["second"] == pytest.approx(expected, abs=0.01)
-    assert result["thd"] == pytest.approx(expected, abs=0.01)
-    assert result["third"] < -100
-
-
-def test_cubic_third_harmonic():
-    # c u^3 = c A^3 (3 sin x - sin 3x) / 4
-    slope, cubic = 250.0, 300.0
-    codes = [200 + slope * (vin - CENTRE) + cubic * (vin - CENTRE) ** 3 for vin in INPUTS]
-    result = loop_curve.sine_harmonics(loop_curve.fit_curve(INPUTS, codes))
-    fundamental = slope * AMPLITUDE + 3 * cubic * AMPLITUDE ** 3 / 4
-    expected = 20 * math.log10(cubic * AMPLITUDE ** 3 / 4 / fundamental)
-    assert result["third"] == pytest.approx(expected, abs=0.01)
-    assert result["second"] < -100
-
-
-def test_deviation_keeps_its_sign():
-    sagging = [200 + 250 * (vin - CENTRE) - 100 * (vin - CENTRE) ** 2 for vin in INPUTS]
-    deviation, at_input = loop_curve.endpoint_deviation(INPUTS, sagging)
-    assert deviation == pytest.approx(16.0)
-    assert at_input == pytest.approx(CENTRE)
-
-    bowed = [200 + 250 * (vin - CENTRE) + 100 * (vin - CENTRE) ** 2 for vin in INPUTS]
-    assert loop_curve.endpoint_deviation(INPUTS, bowed)[0] == pytest.approx(-16.0)
-
-
-def test_fit_needs_enough_points():
-    with pytest.raises(loop_curve.LoopCurveError):
-        loop_curve.fit_curve([0.5, 0.9, 1.3], [100, 200, 300])
+        loop_curve.lock_window(times, values, 1.8)
 
 
 # -----------------------------------------------------------------------------
@@ -162,6 +90,20 @@ def test_lock_in_of_a_capacitor():
     response = -current / (2 * np.pi * frequency * capacitance) * np.cos(2 * np.pi * frequency * times)
     found = loop_curve.lock_in_capacitance(times, response, frequency, current)
     assert found == pytest.approx(capacitance, rel=1e-4)
+
+
+def test_lock_result_takes_half_the_difference():
+    # The ring's own kick on vhold is the same in both runs and drops out.
+    frequency, current, capacitance = loop_curve.LOCK_FREQUENCY, loop_curve.LOCK_CURRENT, 105e-15
+    times = np.linspace(0, 130e-9, 26001)
+    probe = -current / (2 * np.pi * frequency * capacitance) * np.cos(2 * np.pi * frequency * times)
+    kick = 0.05 * np.sin(2 * np.pi * 37e6 * times) + 0.9
+    ring = np.zeros_like(times)
+    plus = np.column_stack([times, kick + probe, ring])
+    minus = np.column_stack([times, kick - probe, ring])
+    found = loop_curve.lock_result("tt", 0.9, False, [plus, minus])
+    assert found == pytest.approx(capacitance, rel=1e-3)
+    assert loop_curve.lock_result("tt", 0.9, False, [minus, plus]) == pytest.approx(-capacitance, rel=1e-3)
 
 
 def test_lock_in_needs_whole_cycles():
@@ -313,41 +255,48 @@ def test_missing_section_raises(tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Curve table
+# Decks
 # -----------------------------------------------------------------------------
 
-def test_table_keeps_other_corners_in_either_order(tmp_path):
-    low = [50.0 + index for index in range(len(INPUTS))]
-    high = [100.0 + 2 * index for index in range(len(INPUTS))]
-    for order in ((("tt", low), ("ff_cold", high)), (("ff_cold", high), ("tt", low))):
-        path = tmp_path / f"curve_{order[0][0]}.csv"
-        for corner, codes in order:
-            loop_curve.write_curve_column(path, corner, codes, "schematic delay loop")
-        table = loop_curve.read_curve_table(path)
-        assert table["tt"] == low
-        assert table["ff_cold"] == high
-        assert path.read_text().splitlines()[1] == "input_v,tt,ff_cold"
+def test_ac_deck_probes_the_node():
+    lines = loop_curve.ac_deck("tt", ["/run/models.spice", "/run/miyrin_core.spice"], 0.9, "xcore.n8").split("\n")
+    assert lines[0] == "Miyrin admittance of xcore.n8"
+    assert lines[1:3] == [".include /run/models.spice", ".include /run/miyrin_core.spice"]
+    assert "vin     vin    0 0.9" in lines and "vrun    run    0 0" in lines
+    assert "iprobe 0 xcore.n8 dc 0 ac 1" in lines
+    control = lines[lines.index(".control"):]
+    assert control[1:4] == ["set num_threads=1", "set rndseed=1", "op"]
+    assert loop_curve.AC_SWEEP in control
+    assert lines[-3:] == [".endc", ".end", ""]
 
 
-def test_table_column_is_replaced(tmp_path):
-    path = tmp_path / "curve.csv"
-    loop_curve.write_curve_column(path, "tt", [1.0] * len(INPUTS), "schematic delay loop")
-    loop_curve.write_curve_column(path, "tt", [2.0] * len(INPUTS), "schematic delay loop")
-    assert loop_curve.read_curve_table(path) == {"tt": [2.0] * len(INPUTS)}
+def test_lock_deck_sign_and_launch():
+    text = loop_curve.lock_deck("ss_hot", ["/run/models.spice"], 1.3, True, -1, 250e-9)
+    assert "iprobe 0 xcore.vhold sin(0 -2.000e-06 2.0000e+08)" in text
+    assert "vrun    run    0 pwl(0 0 1.000e-09 0 1.100e-09 1.62)" in text
+    assert ".temp 85.0" in text
+    assert "tran 2.500e-11 2.5000e-07 0 2.500e-11" in text
+    static = loop_curve.lock_deck("tt", ["/run/models.spice"], 0.5, False, 1, 120e-9)
+    assert "sin(0 2.000e-06 2.0000e+08)" in static and "vrun    run    0 0\n" in static
 
 
-def test_table_needs_a_code_for_every_input(tmp_path):
+def test_model_cards_are_included_first(tmp_path, monkeypatch):
+    folder = kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    includes = loop_curve.write_netlists(str(loop_curve.ROOT), str(tmp_path / "run"), "ss_hot")
+    assert [Path(path).name for path in includes] == ["models.spice"] + loop_curve.ANALOG_FILES
+    cards = Path(includes[0]).read_text().splitlines()
+    assert f".include {folder}/continuous/parameters_res_high.spice" in cards
+    assert f".include {folder}/rescap/res_high__cap_high.spice" in cards
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(loop_curve.LoopCurveError):
-        loop_curve.write_curve_column(tmp_path / "curve.csv", "tt", [1.0, 2.0], "schematic delay loop")
+        loop_curve.write_netlists(str(loop_curve.ROOT), str(tmp_path / "run"), "tt")
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "input,tt\n0.5,1\n",
-    "input_v,tt\n0.5,1,2\n",
-    "input_v,tt\n0.5,x\n",
-    "input_v,tt\n0.5,1\n0.6,2\n",
-])
-def test_garbled_curve_table_raises(tmp_path, text):
-    with pytest.raises(loop_curve.LoopCurveError):
-        loop_curve.read_curve_table(write(tmp_path / "curve.csv", text))
+def test_a_run_must_be_chosen(tmp_path):
+    with pytest.raises(SystemExit) as stopped:
+        loop_curve.main([str(tmp_path / "run")])
+    assert stopped.value.code != 0

@@ -40,7 +40,7 @@ The table below gives the figures of the CI run of `signoff run` on the commit t
 
 The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because the model rows are not built and stand in `signoff/pending`. Its planted circuit fault (`tests/faults/follow_latch_clocks.patch`) is caught by the function row, and its planted logic fault (`tests/faults/decoder_guard.patch`) by the logic bench.
 
-The curve of code against input is shown below (free-running extracted loop, `make loop-curve`). It bends down at ss_hot and up at ff_cold. A -1 dBFS sine through it gives THD of -38.1 dBc at tt, -35.2 at ss_cold, -32.6 at ss_hot and -30.6 at ff_cold, short of the -36 dBc design target at three corners (Miyrin design notes, sections 2.3 and 6.1).
+The curve of code against input is shown below (free-running extracted loop, recorded by an earlier version of `scripts/loop_curve.py`). It bends down at ss_hot and up at ff_cold. A -1 dBFS sine through it gives THD of -38.1 dBc at tt, -35.2 at ss_cold, -32.6 at ss_hot and -30.6 at ff_cold, short of the -36 dBc design target at three corners (Miyrin design notes, sections 2.3 and 6.1).
 
 ![Code against input](doc/plots/code_vs_input.png)
 
@@ -59,7 +59,7 @@ make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V a
 make test       # builds everything, runs the unit tests and signoff on every configuration (the controller testbench runs there as the logic bench)
 ```
 
-`.ci/run` calls `make test`, which took 32.1 minutes on an idle 8-core machine in its last whole run, over the 25 aimed at (design notes, section 6.3). `make loop-curve` repeats the loop curve and capacitance runs of the design notes on the extracted loop, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot (it needs matplotlib, which the tests do not). `make rails` and `make crossings` repeat the runs made once outside CI (design notes, section 6.6), and `make layout-plot` redraws the layout's picture with the klayout binary.
+`.ci/run` calls `make test`, which took 32.1 minutes on an idle 8-core machine in its last whole run, over the 25 aimed at (design notes, section 6.3). `make loop-curve` repeats the node and hold capacitance runs of the design notes, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot from the recorded curve (it needs matplotlib, which the tests do not). `make rails` and `make crossings` repeat the runs made once outside CI (design notes, section 6.6), and `make layout-plot` redraws the layout's picture with the klayout binary.
 
 ## Layout of the repository
 
