@@ -745,6 +745,82 @@ ff, 1.98 V, -40 C, high passives          151.7       206       0.163
 No block stopped working or missed a row at the crossings, so none was
 added as a row.
 
+6.7 Tap line dip at the latch close
+-----------------------------------
+
+When the freeze lands on a tap's falling edge, the tap latch can pass a
+runt to its counter, which then counts a second rising edge. The decoder
+must then take the other counter, and the latched phase may move by one
+state at most. The latch_dip bench of ``signoff/miyrin.toml``
+(``benches/latch_dip.py``) tests this on the phase latches with a tap node
+that dips and recovers across the latch close.
+
+The delay loop is replaced by ideal sources, each driving its ring node
+through 5 kohm onto 12 fF with 2 ns states, 0.5 ns rising and 3 ns falling
+edges, as in the block runs of section 3. The phase latches and the sample
+switch are schematics, and the controller runs as RTL in Icarus through
+d_cosim, with its frame outputs through kit buffers as in convert. Every
+frame freezes the ring 20 ns before clock edge 8, one lap and 18 states
+from the static state for tap A (node 1) or one lap and 26 states for tap
+B (node 9). The tap node is then high, its falling edge is the next
+transition, and the decoder trusts the other counter. The tap node dips by
+a 3 ns fall to 0 V, 1 ns at 0 V and a 1.5 ns rise, with five starts
+against the fall of the latch clock, which is timed in the run itself:
+recovered 3.5 ns before the close, rising through the latch trip, at 0 V,
+falling through the trip, and starting after the close. Each tap's five
+frames form one deck, and the two decks run side by side.
+
+Each code is compared with the code of the ideal frozen pattern, 52 for
+tap A and 60 for tap B, rather than with a run without the dip. The ring
+is still for 20 ns before the close, so that pattern is the only right
+reading, and a run without the dip would judge the latches against
+themselves. A dip that recovers before the close must give exactly that
+code even though its counter has counted a second edge (row
+latch_dip_clear, which also takes the dip after the close). A dip across
+the close may give the next code, because a latch that reads the tap low
+reads the tap's falling edge as done, which is the next state (row
+latch_dip, at most 1 code).
+
+The codes of tap A and tap B at each corner are given in the following
+table (``signoff sim signoff/miyrin.toml latch_dip --corner C``, schematic
+latches, ideal ring). Each column is one dip start, named by where the dip
+is at the close. For the two trip crossings the level of tap A's node at
+the close is given as a fraction of the supply.
+
+=========  ========  ===============  =======  ================  =======
+Corner     Before    Rising           At 0 V   Falling           After
+=========  ========  ===============  =======  ================  =======
+tt         52, 60    53, 61 (0.36)    53, 61   53, 61 (0.33)     52, 60
+ss_hot     52, 60    53, 61 (0.50)    53, 61   52, 60 (0.30)     52, 60
+ss_cold    52, 60    53, 61 (0.52)    53, 61   53, 61 (0.23)     52, 60
+ff_cold    52, 60    53, 61 (0.25)    53, 61   52, 60 (0.40)     52, 60
+=========  ========  ===============  =======  ================  =======
+
+Every dip that recovered before the close gave its counter a second edge
+and left the code exact, so the guard was exercised at every corner. No
+dip across the close gave a counter a second edge, because the tap latch
+either held its line low or closed before the line moved, and none moved
+the code by more than one state. The latch's storage node lags the ring
+node, so at the slow corners a rising tap node at half supply was still
+read low. The latch clock fell 0.63 ns (ff_cold) to 1.17 ns (ss_cold)
+after the clock source's edge 8, and up to 0.16 ns later in one frame than
+in another at the same corner, so each dip's offset is taken from the
+close of its own frame. The figures of the same runs are given in the
+following table, with the CPU time of the two ngspice runs together.
+
+=========  ============  ==================  ============  ==========
+Corner     Code error    Code error, clear   Second edges  CPU (s)
+=========  ============  ==================  ============  ==========
+tt         1             0                   2             57.4
+ss_hot     1             0                   2             63.4
+ss_cold    1             0                   2             56.2
+ff_cold    1             0                   2             74.9
+=========  ============  ==================  ============  ==========
+
+Only the state before each tap's falling edge was run. The state at its
+rising edge, dips that stop short of 0 V, mismatch samples, the extracted
+loop and the controller's standard-cell netlist were not.
+
 7. Design failures
 ==================
 

@@ -121,8 +121,13 @@ run that covers it. Status gives what that run has shown so far.
      - Taps a quarter lap apart (nodes 1 and 9, rising at states 2 and 10).
        The decoder uses the counter whose rising and falling edges are both
        at least four states from the wavefront.
-     - measure.py tests plant a slip on the counter near its edge. A latch
-       test with a phase line that dips and recovers is not built yet.
+     - measure.py tests plant a slip on the counter near its edge. The
+       latch_dip bench dips tap nodes 1 and 9 across the latch close with
+       an ideal ring and the controller in Icarus. A dip that recovers
+       before the close gives its counter a second edge and the exact code,
+       and one across the close gives the next code at most, at all four
+       corners (latch_dip and latch_dip_clear rows, schematic latches,
+       design notes section 6.7).
    * - 14
      - A power row taken on a synthesis netlist leaves out the clock tree and
        wiring of the controller, about 0.65 uW for each 100 fF on the free
