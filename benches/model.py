@@ -42,6 +42,9 @@ NOISE_CONTROL = 0.9
 NOISE_FREQUENCY = 100e6
 HOLD_FREQUENCY = 1e6
 
+# The native takes the matching constant of the kit's native family.
+MISMATCH_FAMILY = {"sky130_fd_pr__nfet_05v0_nvt": "sky130_fd_pr__nfet_01v8_nat"}
+
 BLOCK_FIGURES = ("trip", "fall_current", "rise_current", "pullup_vth", "hold_capacitance",
                  "fall_noise", "rise_noise")
 
@@ -135,6 +138,7 @@ def blocks_deck(environment, root, vdd):
     flat. ngspice has no periodic noise analysis, so the noise is taken at a
     fixed bias and is an estimate.
     """
+    pullup = device(os.path.join(root, "analog", "delay_element.spice"), "xplain_p")[0]
     lines = [
         f"vsupply  vdd        0 {vdd}",
         f"vctrl    vctrl      0 dc {NOISE_CONTROL} ac 1",
@@ -165,7 +169,7 @@ def blocks_deck(environment, root, vdd):
         "op",
         "let fall_current = -i(vfall)",
         "let rise_current = i(vrise)",
-        "let pullup_vth = abs(@m.xrise.xplain_p.msky130_fd_pr__pfet_01v8_lvt[vth])",
+        f"let pullup_vth = abs(@m.xrise.xplain_p.m{pullup}[vth])",
         "print fall_current rise_current pullup_vth",
         f"ac lin 1 {HOLD_FREQUENCY:.4e} {HOLD_FREQUENCY:.4e}",
         f"let hold_capacitance = 1 / (2 * pi * {HOLD_FREQUENCY:.4e} * mag(v(hold)))",
@@ -239,27 +243,31 @@ def header_parameter(header, name):
     return float(found[0])
 
 
-def device_area(path, instance):
-    """Gate area in um2 of one device of a schematic."""
+def device(path, instance):
+    """Kit model, width and length in um of one device of a schematic."""
     with open(path) as handle:
         for line in handle:
-            if line.split() and line.split()[0] == instance:
+            words = line.split()
+            if len(words) > 5 and words[0] == instance:
                 width = re.search(r"\bw=([0-9.]+)", line)
                 length = re.search(r"\bl=([0-9.]+)", line)
                 if width and length:
-                    return float(width.group(1)) * float(length.group(1))
+                    return words[5], float(width.group(1)), float(length.group(1))
     raise BenchError(f"no sized {instance} in {path}")
 
 
-def threshold_sigmas(header, root):
-    """Threshold spread of the starving native and one pull-up: matching constant over root area."""
+def threshold_sigma(header, path, instance):
+    """Threshold spread of one device: the kit's matching constant over its root area."""
     constants = included_file(header, "models_global.spice")
-    factor = header_parameter(header, "mismatch_factor")
+    model, width, length = device(path, instance)
+    constant = kit_parameter(constants, "sw_mm_vth0_" + MISMATCH_FAMILY.get(model, model))
+    return header_parameter(header, "mismatch_factor") * constant / (width * length) ** 0.5
+
+
+def threshold_sigmas(header, root):
+    """Threshold spread of the starving native and of one pull-up."""
     element = os.path.join(root, "analog", "delay_element.spice")
-    native = kit_parameter(constants, "sw_mm_vth0_sky130_fd_pr__nfet_01v8_nat")
-    pullup = kit_parameter(constants, "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt")
-    return (factor * native / device_area(element, "xstarve") ** 0.5,
-            factor * pullup / device_area(element, "xplain_p") ** 0.5)
+    return threshold_sigma(header, element, "xstarve"), threshold_sigma(header, element, "xplain_p")
 
 
 # -----------------------------------------------------------------------------

@@ -302,48 +302,103 @@ def alternating_ring(even, odd, transitions, into, first=2e-9):
     return table
 
 
-def test_window_timing_inside_an_even_state():
-    timing = measure.window_timing(alternating_ring(3e-9, 1.5e-9, 60, 1.5e-9))
-    assert timing["transitions"] == 60
-    assert timing["phase"] == pytest.approx(60 + 2 * 1.5 / 4.5, abs=0.01)
-    assert timing["even_state_ns"] == pytest.approx(3.0, abs=0.01)
-    assert timing["odd_state_ns"] == pytest.approx(1.5, abs=0.01)
-    assert timing["first_ns"] == pytest.approx(2.0, abs=0.01)
+def with_latch_clock(table, delay):
+    """A latch clock that falls a delay after track."""
+    freeze = measure.crossings(table["time"], table["track"], VDD / 2, rising=False)[0]
+    table["clk"] = step_wave(table["time"], [freeze + delay - 0.5e-9], start=1)
+    return table
 
 
-def test_window_timing_inside_an_odd_state():
-    timing = measure.window_timing(alternating_ring(3e-9, 1.5e-9, 61, 0.5e-9))
-    assert timing["transitions"] == 61
-    assert timing["phase"] == pytest.approx(60 + 2 * 3.5 / 4.5, abs=0.01)
-
-
-def test_window_timing_keeps_even_and_odd_apart():
-    timing = measure.window_timing(alternating_ring(1.5e-9, 3e-9, 60, 0.5e-9))
-    assert timing["even_state_ns"] == pytest.approx(1.5, abs=0.01)
-    assert timing["odd_state_ns"] == pytest.approx(3.0, abs=0.01)
-
-
-def test_window_timing_hold_levels():
-    timing = measure.window_timing(alternating_ring(3e-9, 1.5e-9, 60, 1.5e-9))
-    assert timing["vhold_held"] == pytest.approx(0.9, abs=1e-6)
-    assert timing["vhold_mean"] == pytest.approx(0.902, abs=1e-5)
-
-
-def test_window_timing_needs_every_node():
+def test_window_edges_finds_the_crossings_and_the_close():
     table = alternating_ring(3e-9, 1.5e-9, 60, 1.5e-9)
+    window = measure.window_edges(with_latch_clock(table, 0.4e-9), 0, [0.5], "clk")
+    edges = window["edges"][0.5]
+    assert window["start"] == pytest.approx(200e-9, abs=1e-12)
+    freeze = measure.crossings(table["time"], table["track"], VDD / 2, rising=False)[0]
+    assert window["close"] - freeze == pytest.approx(0.4e-9, abs=1e-12)
+    assert edges[0] - window["start"] == pytest.approx(2e-9, abs=1e-12)
+    assert edges[2] - edges[1] == pytest.approx(3e-9, abs=1e-12)
+    assert edges[3] - edges[2] == pytest.approx(1.5e-9, abs=1e-12)
+
+
+def test_window_edges_hold_levels():
+    table = alternating_ring(3e-9, 1.5e-9, 60, 1.5e-9)
+    window = measure.window_edges(with_latch_clock(table, 0.4e-9), 0, [0.5], "clk")
+    assert window["vhold_held"] == pytest.approx(0.9, abs=1e-6)
+    assert window["vhold_mean"] == pytest.approx(0.902, abs=1e-5)
+
+
+def test_window_edges_need_every_node():
+    table = with_latch_clock(alternating_ring(3e-9, 1.5e-9, 60, 1.5e-9), 0.4e-9)
     del table["xcore.n7"]
     with pytest.raises(measure.MeasureError):
-        measure.window_timing(table)
+        measure.window_edges(table, 0, [0.5], "clk")
 
 
-def test_window_timing_needs_a_second_window_when_asked():
+def test_window_edges_need_the_latches_to_shut():
+    table = alternating_ring(3e-9, 1.5e-9, 60, 1.5e-9)
+    table["clk"] = [VDD] * len(table["time"])
     with pytest.raises(measure.MeasureError):
-        measure.window_timing(alternating_ring(3e-9, 1.5e-9, 60, 1.5e-9), window=1)
+        measure.window_edges(table, 0, [0.5], "clk")
 
 
-def test_window_timing_needs_a_lap_of_transitions():
+def test_window_edges_need_a_second_window_when_asked():
+    table = with_latch_clock(alternating_ring(3e-9, 1.5e-9, 60, 1.5e-9), 0.4e-9)
     with pytest.raises(measure.MeasureError):
-        measure.window_timing(alternating_ring(3e-9, 1.5e-9, 20, 1.0e-9))
+        measure.window_edges(table, 1, [0.5], "clk")
+
+
+def lap_edges(widths, laps):
+    """Crossing times of a ring whose places last the given times, from a start at 0."""
+    times, when = [], 0.0
+    for state in range(1, laps * measure.STATES + 1):
+        when += widths[(state - 1) % measure.STATES]
+        times.append(when)
+    return times
+
+
+def place_widths(even, odd, wide_place=None):
+    widths = [even if place % 2 == 0 else odd for place in range(measure.STATES)]
+    if wide_place is not None:
+        widths[wide_place] *= 2
+    return widths
+
+
+def test_lap_timing_counts_and_places():
+    # state k lasts widths[k mod 34], so edges[k] - edges[k - 1] is the width of place k
+    widths = place_widths(3e-9, 1.5e-9)
+    edges = lap_edges(widths, 4)
+    capture = edges[79] + 1.0e-9     # in state 80, place 12, an even place of 3 ns
+    timing = measure.lap_timing(edges, capture)
+    assert timing["transitions"] == 80
+    assert timing["lap_ns"] == pytest.approx(17 * 4.5, abs=1e-6)
+    assert timing["boundaries"][12] == pytest.approx(12.0, abs=1e-9)
+    assert timing["boundaries"][13] == pytest.approx(12 + 34 * 3 / 76.5, abs=1e-9)
+    assert timing["phase"] == pytest.approx(68 + 12 + 34 * 1.0 / 76.5, abs=1e-9)
+
+
+def test_lap_timing_keeps_a_wide_place_where_it_is():
+    for wide in (6, 7):
+        widths = place_widths(3e-9, 1.5e-9, wide)
+        timing = measure.lap_timing(lap_edges(widths, 3), lap_edges(widths, 3)[90] + 0.1e-9)
+        steps = [later - earlier for earlier, later in zip(timing["boundaries"], timing["boundaries"][1:])]
+        normal = steps[wide - 2]
+        assert steps[wide] / normal == pytest.approx(2.0, rel=1e-6)
+
+
+def test_lap_timing_phase_is_smooth_across_a_boundary():
+    widths = place_widths(3e-9, 1.5e-9)
+    edges = lap_edges(widths, 4)
+    before = measure.lap_timing(edges, edges[80] - 1e-12)
+    after = measure.lap_timing(edges, edges[80] + 1e-12)
+    assert after["transitions"] == before["transitions"] + 1
+    assert after["phase"] - before["phase"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_lap_timing_needs_a_lap_of_transitions():
+    edges = lap_edges(place_widths(3e-9, 1.5e-9), 1)
+    with pytest.raises(measure.MeasureError):
+        measure.lap_timing(edges, edges[20])
 
 
 # -----------------------------------------------------------------------------

@@ -6,6 +6,7 @@
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -39,18 +40,18 @@ def test_garbled_figure_fails():
         model.read_figures("trip = 1.3.7\n", ("trip",))
 
 
-def test_device_area_of_each_device(tmp_path):
+def test_device_of_each_instance(tmp_path):
     path = tmp_path / "element.spice"
     path.write_text(ELEMENT)
-    assert model.device_area(str(path), "xstarve") == pytest.approx(0.42 * 3.8)
-    assert model.device_area(str(path), "xplain_p") == pytest.approx(0.84 * 0.35)
+    assert model.device(str(path), "xstarve") == ("sky130_fd_pr__nfet_05v0_nvt", 0.42, 3.8)
+    assert model.device(str(path), "xplain_p") == ("sky130_fd_pr__pfet_01v8_lvt", 0.84, 0.35)
 
 
-def test_device_area_of_a_missing_device_fails(tmp_path):
+def test_device_of_a_missing_instance_fails(tmp_path):
     path = tmp_path / "element.spice"
     path.write_text(ELEMENT)
     with pytest.raises(model.BenchError):
-        model.device_area(str(path), "xfloor9")
+        model.device(str(path), "xfloor9")
 
 
 def kit(tmp_path, constants):
@@ -67,6 +68,14 @@ def test_kit_parameter_and_header_parameter(tmp_path):
     assert model.kit_parameter(constants, "sw_mm_vth0_sky130_fd_pr__nfet_01v8_nat") == pytest.approx(6.0e-3)
     assert model.kit_parameter(constants, "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt") == pytest.approx(1.089e-2)
     assert model.header_parameter(header, "mismatch_factor") == 1.0
+
+
+def test_regular_pullup_takes_its_own_constant(tmp_path):
+    header = kit(tmp_path, "+ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03\n"
+                           "+ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-2\n")
+    path = tmp_path / "element.spice"
+    path.write_text(ELEMENT.replace("pfet_01v8_lvt", "pfet_01v8"))
+    assert model.threshold_sigma(header, str(path), "xplain_p") == pytest.approx(5.856e-3 / (0.84 * 0.35) ** 0.5)
 
 
 def test_threshold_sigmas_of_the_two_devices(tmp_path):
@@ -93,3 +102,54 @@ def test_header_without_the_constants_fails(tmp_path):
     header.write_text(".param mismatch_factor = 1.0\n")
     with pytest.raises(model.BenchError):
         model.included_file(str(header), "models_global.spice")
+
+
+# -----------------------------------------------------------------------------
+# Latches' decision
+# -----------------------------------------------------------------------------
+
+def decision_runs(fitting_share):
+    """Two runs whose codes agree with one delay window only at one trip level.
+
+    Run A's code 3 needs the capture 0.2 to 1.2 ns after the close, run B's
+    code 5 needs 0.6 to 2.0 ns, so the common window is 0.6 to 1.2 ns. At
+    every other level run B's crossings come 3 ns later and no delay fits.
+    """
+    runs = []
+    for code, (before, after) in ((3, (0.2e-9, 1.2e-9)), (5, (0.6e-9, 2.0e-9))):
+        close = 100e-9
+        edges = {}
+        for share in model.TRIP_SHARES:
+            late = 0.0 if share == fitting_share or code == 3 else 3e-9
+            times = [close - 10e-9 + index * 1e-9 for index in range(code - 1)]
+            times += [close + before + late, close + after + late, close + 10e-9]
+            edges[share] = np.array(sorted(times))
+        runs.append({"input": 0.5 + code / 10, "code": code, "close": close, "edges": edges})
+    return runs
+
+
+def test_latch_decision_finds_the_level_and_the_middle_delay():
+    share, delay, width = model.latch_decision(decision_runs(0.36))
+    assert share == 0.36
+    assert delay == pytest.approx(0.9e-9, abs=1e-12)
+    assert width == pytest.approx(0.6e-9, abs=1e-12)
+
+
+def test_latch_decision_in_either_order():
+    forward = model.latch_decision(decision_runs(0.41))
+    backward = model.latch_decision(list(reversed(decision_runs(0.41))))
+    assert forward == backward and forward[0] == 0.41
+
+
+def test_latch_decision_without_a_common_delay_fails():
+    runs = decision_runs(0.36)
+    runs[1]["edges"][0.36] = runs[1]["edges"][0.36] + 3e-9
+    with pytest.raises(model.BenchError):
+        model.latch_decision(runs)
+
+
+def test_latch_decision_with_a_code_beyond_the_crossings_fails():
+    runs = decision_runs(0.36)
+    runs[0]["code"] = 40
+    with pytest.raises(model.BenchError):
+        model.latch_decision(runs)
