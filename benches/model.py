@@ -84,10 +84,13 @@ def latch_decision(runs):
         low, high = -math.inf, math.inf
         for run in runs:
             edges, code = run["edges"][share], run["code"]
-            if not 1 <= code < len(edges):
-                raise BenchError(f"code {code} at {run['input']} V outside the ring's {len(edges)} crossings")
+            # a level that the ring's count never reaches reads no such code
+            if not 1 <= code <= len(edges):
+                low, high = math.inf, -math.inf
+                break
             low = max(low, edges[code - 1] - run["close"])
-            high = min(high, edges[code] - run["close"])
+            if code < len(edges):
+                high = min(high, edges[code] - run["close"])
         if high > low and (best is None or high - low > best[2]):
             best = (share, (low + high) / 2, high - low)
     if best is None:
