@@ -101,9 +101,25 @@ stopped, the lvt pull-ups leak: the core's idle current is about 54 nA at
 tt and 6.8 uA at ff, 1.98 V and 85 C (review runs on the element before
 its floor was segmented, schematic).
 
-The SNDR rows are judged on the model, which is not built yet. The
-free-running extracted loop's curve alone, with no quantisation, gives THD
-of -38.1 dBc at tt, -35.2 at ss_cold, -32.6 at ss_hot and -30.6 at ff_cold
-for a -1 dBFS sine (Miyrin design notes, section 6.1).
+SNDR for a 1 kHz sine at -1 dBFS and 100 kS/s comes from the model of the
+converter, whose curve and state widths come from block runs of the
+extracted loop at each corner (Miyrin design notes, section 6.8). It is
+given in the following table with the largest DNL and INL of the model's
+noiseless transfer.
+
+=========  =========  ========  =========  =========
+Corner     SNDR (dB)  ENOB      DNL (LSB)  INL (LSB)
+=========  =========  ========  =========  =========
+tt         37.49      5.94      1.06       2.41
+ss_hot     29.88      4.67      0.90       4.19
+ss_cold    34.15      5.38      0.62       3.07
+ff_cold    30.37      4.75      1.33       6.67
+=========  =========  ========  =========  =========
+
+The 30 dB limit is missed at ss_hot. A sine of 64 conversions through the
+whole transistor converter gave 29.81 dB there (design notes, section 6.9).
+The free-running extracted loop's curve, shown below, differs from the
+converter's own, because a conversion starts from a stopped ring (design
+notes, section 6.1).
 
 .. image:: plots/code_vs_input.png

@@ -28,8 +28,9 @@ run that covers it. Status gives what that run has shown so far.
        planned nfet_03v3_nvt, because the latter's model stops at l = 0.9 um
        (design notes, section 2).
      - Lap period against input at tt and ss_cold, with the harmonics of a
-       fitted sine, in the design notes. The model's sndr row is not built
-       yet and is pending.
+       fitted sine, in the design notes. The model's sndr row gives 29.88
+       dB at ss_hot and at least 30.37 dB at the other corners (design
+       notes, section 6.8). It is missed at ss_hot and pending (R6).
    * - 2
      - With run falling at the freeze the NAND forces n0 high before n0's
        latch closes, leaving a second pair of equal neighbours.
@@ -80,7 +81,10 @@ run that covers it. Status gives what that run has shown so far.
      - minor
      - Hold capacitor about twenty times the starving gates. Carried in the
        model.
-     - Hold node drift printed by convert and mid. The model row is pending.
+     - Hold node drift printed by convert and mid. The model bench fits the
+       pedestal and kickback from its block runs: the held voltage sits
+       0.1 to 1.6 mV above the input during the window, at most 0.36 LSB
+       (ff_cold at 1.3 V), and rises smoothly with the input.
    * - 8
      - A tt target of 340 codes reaches 460 to 500 at ff_cold.
      - minor
@@ -285,7 +289,9 @@ mismatch. The findings are given in the following table.
      - note
      - The model must take its offset from a run that starts from the
        static state.
-     - Model bench, not built yet.
+     - Model bench: every block run starts after 9.5 us of stopped ring,
+       as in a frame (design notes, section 6.8). The offset itself is
+       not repaired (R6).
    * - E7
      - Capacitance on the resistor's end nodes compresses the top of the
        range: 1.4 fF more at each end moved ss_hot by -0.8 codes at 0.5 V
@@ -301,3 +307,88 @@ No fault was found in range and span (every span at least 138 codes and
 (at most 0.34 LSB at ff_cold, smooth in the input within 0.03 mV), or in
 mismatch (sigma 0.68 codes over 8 seeds at tt and 0.9 V, ring only). These
 figures were taken on the element before the floor was segmented.
+
+4. Review of the drawn loop
+===========================
+
+The converter with its drawn loop was reviewed once every transistor row
+was met on the extraction. A coherent sine through the whole converter and
+stopped-ring runs of the schematic loop were the worked cases. The
+findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - R6
+     - A coherent sine of 64 conversions (13 cycles, -1 dBFS, about
+       20 kHz) through the whole converter at ss_hot gave SNDR 29.3 dB,
+       HD2 -30.1 dBc and HD3 -43.7 dBc, under the sndr row's 30 dB. Its
+       codes sat 2.4 codes below the free-running curve at 0.5 to 0.6 V
+       and 0.3 to 0.9 codes below it at 1.1 to 1.3 V. A stopped element
+       whose output is high charges its inner nodes through the native in
+       weak inversion, so the first edge after a frame's stop comes late,
+       and later at low inputs (finding E6).
+     - serious
+     - None yet in the circuit. The model now takes its curve from
+       conversions started after a frame's stop (R9), so the sndr row
+       measures the offset.
+     - ``make sine`` at ss_hot: SNDR__SS_HOT_SINE__. Model bench at ss_hot:
+       __SS_HOT_MODEL__. The sndr row is unmet at ss_hot and stands in
+       signoff/pending, so R6 is open.
+   * - R7
+     - The same sine at ff_cold gave SNDR 29.7 dB, HD2 -30.0 dBc and HD3
+       -45.0 dBc. The codes sat 2.3 codes below the free-running curve at
+       0.5 V and on it at 1.3 V, and the curve itself bends up at the fast
+       cold corner (HD2 -30.7 dBc).
+     - serious
+     - None yet in the circuit.
+     - ``make sine`` at ff_cold: __FF_COLD_SINE__. Model bench at ff_cold:
+       __FF_COLD_MODEL__. The row is met at ff_cold by
+       __FF_COLD_MARGIN__ only, so R7 stays open for margin.
+   * - R8
+     - With the ring stopped (start low, vctrl 0.9 V, schematic loop, mean
+       supply current over 1 us after 1 us), the loop draws 6.06 uA at ff,
+       1.98 V, 85 C (12.0 uW), 5.11 uA at ff, 1.62 V, 85 C, 68 nA at ss,
+       85 C, and 51 nA at tt. The ring is stopped for 95 percent of a
+       frame and all the time that enable is low.
+     - serious
+     - Not repaired yet.
+     - No bench prints it yet. Open.
+   * - R9
+     - A model that reads the free-running curve would report about 3 dB
+       more SNDR than the converter has at ss_hot, while model_agreement,
+       which compares mid-scale codes only, could still pass.
+     - serious
+     - The model's curve comes from nine block runs of the extracted loop
+       with its latches, each started after 9.5 us of stopped ring as in a
+       frame, with the trip level and delay of the latches read from the
+       same runs (design notes, section 6.8).
+     - Model bench at the four corners. The model decodes every block run
+       to its own code at every corner, and its SNDR lies within
+       __AGREEMENT__ dB of the transistor sine at ss_hot and ff_cold.
+       Closed.
+   * - R10
+     - The code's dependence on supply at a fixed input has never been
+       printed, though the monitor measures its own supply and the floor
+       devices' gates sit on vdd.
+     - minor
+     - Not repaired yet.
+     - No run yet. Open.
+   * - R11
+     - Phase states alternate between a starved falling edge and a fast
+       rising edge, so codes alternate in width. Of the 64 codes of the
+       sine at ss_hot, 42 were odd and 22 even (46 and 18 at ff_cold). No
+       bench printed DNL or INL.
+     - minor
+     - The model places the 34 states of a lap from the block runs, as
+       the latches read them, and prints DNL and INL. The two states at
+       n0, the start gate's output, are the widest and narrowest of the
+       lap, beside the alternation.
+     - Model bench: dnl_lsb __DNL__ and inl_lsb __INL__ over the four
+       corners. Measured, not repaired, so R11 is open.
