@@ -922,19 +922,22 @@ given beside it in the following table.
 ==========================  ==============  ==============  ==============  ==============
 Figure                      ss_hot, sine    ss_hot, model   ff_cold, sine   ff_cold, model
 ==========================  ==============  ==============  ==============  ==============
-SNDR (dB)                   29.81           29.88           __FFS_SNDR__    30.37
-HD2 (dBc)                   -30.84          -30.41          __FFS_HD2__     -30.82
-HD3 (dBc)                   -40.19          -47.92          __FFS_HD3__     -43.26
-THD (dBc)                   -30.23          -30.28          __FFS_THD__     -30.57
-ENOB                        4.66            4.67            __FFS_ENOB__    4.75
-CPU (min)                   33.7                            __FFS_CPU__
+SNDR (dB)                   29.81           29.88           29.99           30.37
+HD2 (dBc)                   -30.84          -30.41          -30.33          -30.82
+HD3 (dBc)                   -40.19          -47.92          -44.53          -43.26
+THD (dBc)                   -30.23          -30.28          -30.13          -30.57
+ENOB                        4.66            4.67            4.69            4.75
+CPU (min)                   33.7                            65.4
 ==========================  ==============  ==============  ==============  ==============
 
-The model and the sine differ by __DIFF__ dB at most, within the 1 dB
-that lets the model's figure stand for the converter. The sine has 64
-samples, so its noise floor is coarse and its HD3 reads the quantisation
-of a few codes; the model's record has 4096. Both were run once, on a
-machine shared with other simulations.
+The model and the sine differ by 0.07 dB at ss_hot and 0.38 dB at ff_cold,
+within the 1 dB that lets the model's figure stand for the converter, and
+their second harmonics by at most 0.43 dB. At ff_cold the sine reads just
+under the row's 30 dB and the model just over it, so the corner has no
+margin either way. The sine has 64 samples, so its noise floor is coarse
+and its HD3 carries the quantisation of a few codes, where the model's
+record has 4096. Each sine was run once, two decks at a time, on a machine
+shared with other simulations, so its CPU time carries some load.
 
 7. Design failures
 ==================

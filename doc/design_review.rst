@@ -338,9 +338,10 @@ findings are given in the following table.
      - None yet in the circuit. The model now takes its curve from
        conversions started after a frame's stop (R9), so the sndr row
        measures the offset.
-     - ``make sine`` at ss_hot: SNDR__SS_HOT_SINE__. Model bench at ss_hot:
-       __SS_HOT_MODEL__. The sndr row is unmet at ss_hot and stands in
-       signoff/pending, so R6 is open.
+     - ``make sine`` at ss_hot: SNDR 29.81 dB, HD2 -30.84 dBc, HD3 -40.19
+       dBc. Model bench at ss_hot: 29.88 dB, HD2 -30.41 dBc (design notes,
+       sections 6.8 and 6.9). The sndr row is missed at ss_hot and stands
+       in signoff/pending, so R6 is open.
    * - R7
      - The same sine at ff_cold gave SNDR 29.7 dB, HD2 -30.0 dBc and HD3
        -45.0 dBc. The codes sat 2.3 codes below the free-running curve at
@@ -348,9 +349,9 @@ findings are given in the following table.
        cold corner (HD2 -30.7 dBc).
      - serious
      - None yet in the circuit.
-     - ``make sine`` at ff_cold: __FF_COLD_SINE__. Model bench at ff_cold:
-       __FF_COLD_MODEL__. The row is met at ff_cold by
-       __FF_COLD_MARGIN__ only, so R7 stays open for margin.
+     - ``make sine`` at ff_cold: SNDR 29.99 dB, HD2 -30.33 dBc, HD3
+       -44.53 dBc. Model bench at ff_cold: 30.37 dB, HD2 -30.82 dBc. The
+       row is met by 0.37 dB only, so R7 stays open for margin.
    * - R8
      - With the ring stopped (start low, vctrl 0.9 V, schematic loop, mean
        supply current over 1 us after 1 us), the loop draws 6.06 uA at ff,
@@ -371,7 +372,7 @@ findings are given in the following table.
        same runs (design notes, section 6.8).
      - Model bench at the four corners. The model decodes every block run
        to its own code at every corner, and its SNDR lies within
-       __AGREEMENT__ dB of the transistor sine at ss_hot and ff_cold.
+       0.38 dB of the transistor sine at ss_hot and ff_cold.
        Closed.
    * - R10
      - The code's dependence on supply at a fixed input has never been
@@ -390,5 +391,5 @@ findings are given in the following table.
        the latches read them, and prints DNL and INL. The two states at
        n0, the start gate's output, are the widest and narrowest of the
        lap, beside the alternation.
-     - Model bench: dnl_lsb __DNL__ and inl_lsb __INL__ over the four
-       corners. Measured, not repaired, so R11 is open.
+     - Model bench: dnl_lsb 0.62 to 1.33 and inl_lsb 2.4 to 6.7 over
+       the four corners. Measured, not repaired, so R11 is open.
