@@ -25,7 +25,7 @@ CURVE_INPUTS = tuple(round(0.5 + 0.1 * index, 2) for index in range(9))
 MID_INPUT = 0.9
 JOBS = 4
 
-# The latches' storage inverters trip near a third of the supply; their
+# The latches' storage inverters trip near a third of the supply. Their
 # level and delay are read from the block runs over this range.
 TRIP_SHARES = tuple(round(0.20 + 0.01 * index, 2) for index in range(36))
 LATCH_CLOCK = "xcore.xlatches.clk"

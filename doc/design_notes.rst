@@ -867,7 +867,9 @@ smooth in the input, while the code steps at the places.
 
 The transistor conversion of model_agreement is the second of two frames
 at 0.9 V with the controller in Icarus. It and the block runs keep trtol
-at 1 and the default largest step. The element's .noise is an estimate,
+at 1 and the default largest step. The block runs solve with KLU and the
+Icarus run with the default solver, which moved mid runs by at most a
+quarter of a state (section 6.3). The element's .noise is an estimate,
 because ngspice has no periodic noise analysis, and it reads low: the
 kit gives the fully-on thick-oxide floor devices negative thermal noise.
 The jitter is at most 0.026 states rms at every corner, so even four times
