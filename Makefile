@@ -13,6 +13,7 @@ TOOLS   := ngspice iverilog vvp yosys magic $(SIGNOFF)
 all: build
 
 include mk/logic.mk
+include mk/flow.mk
 include mk/layout.mk
 
 # -----------------------------------------------------------------------------
@@ -26,7 +27,7 @@ setup:
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "setup: no sky130A under $(PDK_ROOT)"; exit 1; }
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-build: cosim gates $(LAYOUT_GDS)
+build: cosim routed $(LAYOUT_GDS)
 
 # -----------------------------------------------------------------------------
 # Converter at the typical corner

@@ -179,14 +179,14 @@ def step_ceiling(windows, frequency):
 # -----------------------------------------------------------------------------
 
 def controller_lines(kind, root):
-    """The controller as Icarus RTL through d_cosim, or as its standard-cell netlist."""
+    """The controller as Icarus RTL through d_cosim, or as its routed standard-cell netlist."""
     if kind == "icarus":
         text = open(os.path.join(root, "benches/controller_icarus.spice")).read().replace("$ROOT", root)
         return [text, f"xcontroller {PORTS} miyrin_ctrl_icarus"]
-    if kind == "gates":
+    if kind == "routed":
         # observed outputs carry one standard-cell input each
         loads = [f"c{name} {name} 0 2f" for name in [f"code{bit}" for bit in range(9)] + ["valid", "overflow"]]
-        return [f"xcontroller {PORTS} miyrin_ctrl_gates"] + loads
+        return [f"xcontroller {PORTS} miyrin_ctrl_routed"] + loads
     raise ValueError(f"no controller of kind {kind}")
 
 

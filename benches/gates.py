@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # =============================================================================
 # gates.py
-# Whole converter with the standard-cell controller, typical corner
+# Whole converter with the routed standard-cell controller, typical corner
 # =============================================================================
 
 import concurrent.futures
@@ -20,12 +20,13 @@ STOP = converter_deck.frame_edge(1, 0) + 50e-9
 
 # While the ring runs, ngspice's own step control takes steps of 1 to 4 ns,
 # and the lap counter flops then gain or lose counts with no edge on their
-# clock. From just before run rises until the counters have stopped, the
-# step is held under 80 ps and near 50 ps, so that a tap edge and a flop's
-# two inner clock phases 64 and 107 ps after it fall in different steps.
-# Outside that window the step is left free.
-CEILING_WINDOW = (converter_deck.frame_edge(0, 7) - 10e-9, converter_deck.frame_edge(0, 8) + 30e-9)
-CEILING_FREQUENCY = 2.5e9
+# clock. From 5 ns before edge 7 until the counters have stopped, 12.5 ns
+# after edge 8, the step is held under about 250 ps, the 80 ps bound of a
+# 2.5 GHz pair scaled to 0.8 GHz. The counters were checked at this bound
+# against the 80 ps one (design notes, section 6.4). Outside that window
+# the step is left free.
+CEILING_WINDOW = (converter_deck.frame_edge(0, 7) - 5e-9, converter_deck.frame_edge(0, 8) + 12.5e-9)
+CEILING_FREQUENCY = 0.8e9
 
 # Outside the window the step may grow to 100 ns between clock edges, in
 # place of the 20 ns that the output grid would set. The supplies and the
@@ -40,9 +41,12 @@ MAX_STEP = 100e-9
 
 def simulate(job):
     folder, level, environment, root = job
-    # KLU solves the controller's few thousand transistors several times faster
-    extra = [".option klu"] + converter_deck.step_ceiling([CEILING_WINDOW], CEILING_FREQUENCY)
-    text = converter_deck.deck("Miyrin gates run", [level], environment, root, "gates", STOP,
+    # KLU solves the controller's few thousand transistors several times
+    # faster. Bypass skips the idle controller's devices while the ring
+    # runs; with it and the step bound above, the codes, counters and frame
+    # power matched the 80 ps runs (design notes, section 6.4).
+    extra = [".option klu", ".option bypass=1"] + converter_deck.step_ceiling([CEILING_WINDOW], CEILING_FREQUENCY)
+    text = converter_deck.deck("Miyrin gates run", [level], environment, root, "routed", STOP,
                                extra=extra, supply_file="supply.dat", max_step=MAX_STEP)
     records = measure.conversions(converter_deck.simulate(folder, text))
     if len(records) != 1:

@@ -94,9 +94,10 @@ Corners: tt is 1.80 V and 27 C, ss_hot 1.62 V and 85 C, ss_cold 1.62 V and
 -40 C, ff_cold 1.98 V and -40 C. The codes at 0.5 V are those of the first
 conversion after reset (convert bench), and the ramp gives the others. The
 power is the worst of three frames at 0.5, 0.9 and 1.3 V with the
-controller as its standard-cell netlist, of which the analog core takes
-2.12 uW. The controller's cells are simulated from the kit's layouts,
-extracted with their junction and inner wire capacitance. With the ring
+controller as its routed standard-cell netlist with the routed wire
+capacitance, of which the analog core takes 2.26 uW. The controller's
+cells are simulated from the kit's layouts, extracted with their junction
+and inner wire capacitance. With the ring
 stopped, the lvt pull-ups leak: the core's idle current is about 54 nA at
 tt and 6.8 uA at ff, 1.98 V and 85 C (review runs on the element before
 its floor was segmented, schematic).

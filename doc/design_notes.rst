@@ -200,8 +200,9 @@ pending. These runs are its recorded attempts on the element.
 With the phase latches of section 3, attempt 8 reads 90/161/235, -38.1
 (tt), 65/126/183, -32.6 (ss_hot), 55/120/190, -35.2 (ss_cold) and
 134/214/306, -30.6 (ff_cold), on the extracted loop (section 6.1). The
-power row then reads 5.07 uW, with the core at 2.12 uW (section 6.3),
-because the slower ring makes fewer transitions in a window.
+power row then read 5.07 uW with the controller's synthesis netlist,
+with the core at 2.12 uW, because the slower ring makes fewer transitions
+in a window (5.47 uW with the routed controller, section 6.3).
 
 3. Phase latches
 ================
@@ -325,27 +326,38 @@ convert bench measures the drift of the hold node over the window at under
 
 The controller (``rtl/miyrin_ctrl.sv``) holds a free-running 5-bit frame
 counter, five sequencer flops, two 5-bit lap counters clocked by phase taps
-1 and 9, the phase decoder and a code register behind a
-sky130_fd_sc_hd__dlclkp_1 clock gate. Reset loads the state after edge 11,
-so edge 0 falls on the ninth rising clock edge after rst_n rises. rst_n has
-no synchroniser and must not be released on a clock edge.
+1 and 9, the phase decoder and a code register. Reset loads the state after
+edge 11, so edge 0 falls on the ninth rising clock edge after rst_n rises.
+rst_n has no synchroniser and must not be released on a clock edge.
 
-The synthesised netlist has 376 cells (3013 um2): 10 flops on the free
-clock, 10 on the gated code clock and 5 on each tap. It is typed out to
-SPICE by ``scripts/netlist_to_spice.py`` with an estimated wire load of
-0.2 fF plus 1.1 fF for each fanout pin on every net. The estimate was
-fitted to the 580 extracted nets of the controller routed by
-``scripts/flow_ctrl.sh`` (1609 fF estimated against 1576 fF extracted).
+Only the frame counter runs on every clock edge. The sequencer's flops
+change at edges 0 and 6 to 11 alone, so they run behind a
+sky130_fd_sc_hd__dlclkp_1 clock gate open at those seven edges of twenty,
+and the code register behind a second one open at edge 9 of an enabled
+frame. The architecture put the sequencer on the free clock; the gate was
+added when the routed controller missed the power row (below).
+
+The controller is placed and routed by the kit's stock OpenROAD flow
+(``scripts/flow_ctrl.sh``), once in the build (``make routed``), and the
+routed netlist is typed out to SPICE by ``scripts/netlist_to_spice.py``
+with the capacitance of each of its 572 nets from the flow's SPEF. The
+gates bench simulates that netlist, with its clock buffer and the flow's
+repair buffers. The project's own synthesis (``make gates``, 376 cells
+before the sequencer's clock gate) with an estimated wire load of 0.2 fF
+plus 1.1 fF a fanout pin, fitted to an earlier routed block (1609 fF
+estimated against 1576 fF extracted), is kept as the pre-layout netlist
+and is not run in CI.
 
 The kit's SPICE netlists of the standard cells carry no junction areas, so
 the inner nodes of a flip-flop hold only gate and overlap charge, about
 1 fC. Each cell that the controller uses is therefore extracted from its
 layout in the kit by magic, with junction areas and perimeters and every
 coupling capacitor inside the cell (``scripts/extract_cells.py``, run by
-``make gates``). The extracted cells carry the suffix ``_extracted``,
+``make routed``). The extracted cells carry the suffix ``_extracted``,
 because the kit's own library is loaded in every simulation and ngspice
-keeps the first definition of a subcircuit. The 53 cell types extract with
-the kit's pin order and device count, which the script checks.
+keeps the first definition of a subcircuit. The 81 cell types of the
+routed netlist extract with the kit's pin order and device count, which the
+script checks.
 
 Three decoder points differ from a first reading of the frame.
 
@@ -371,19 +383,42 @@ logic_bench and logic_reset rows. Its planted fault
 counter A's tap states as one state instead of four, and 20 checks of the
 tap-lag conversions then fail.
 
-The flow bench (``scripts/flow_ctrl.sh``) takes the controller through
-the kit's stock OpenROAD flow with the slow corner (ss, 1.60 V, 100 C) and
-the fast corner (ff, 1.95 V, -40 C) loaded, a 5 percent derate on early
-and late paths in the SDC, and clk and the two tap clocks in their own
-asynchronous groups. The tap clocks are timed at a 20 ns period, under the
-fastest lap (55.6 ns at ff_cold). Its run alone gave no route violation,
-a worst setup slack of +16.76 ns and a worst hold slack of +0.29 ns over
-both corners, with 666 cells. Clock-tree synthesis did not finish on the
-tap clocks, which also feed the decoder, so only clk gets a tree. The tap
-lines stay as the phase latches drive them, and their skew on the routed
-block, with the SPEF loaded and the slow corner, reads 0.00 ns (clk
-0.50 ns). The bench also writes the routed netlist with its extracted
-loads, which the gates bench does not use yet.
+The flow (``scripts/flow_ctrl.sh``, ``flow/config.mk``) takes the
+controller through the kit's stock OpenROAD flow with the slow corner (ss,
+1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C) loaded, a 5 percent
+derate on early and late paths in the SDC, and clk and the two tap clocks
+in their own asynchronous groups. The tap clocks are timed at a 20 ns
+period, under the fastest lap (55.6 ns at ff_cold). Clock-tree synthesis
+did not finish on the tap clocks, which also feed the decoder, so only clk
+gets a tree. The tap lines stay as the phase latches drive them. The flow
+bench (``scripts/flow_report.sh``) reports on the build's run: no route
+violation, a worst setup slack of +16.77 ns and a worst hold slack of
++0.24 ns over both corners, with 660 cells (tap and fill cells included),
+and a skew on clk of 0.45 ns with the SPEF loaded and the slow corner,
+which is the delay of the two clock gates
+(``signoff sim signoff/miyrin.toml flow``).
+
+The routed controller first missed the power row. With the flow as it
+stood, a clock tree of clkbuf_16, a delay cell (clkdlybuf4s15_1) on every
+port and the sequencer on the free clock, the gates bench's frame at 0.9 V
+took 6.94 uW in the controller (one deck, ``signoff sim ... gates --corner
+tt``, extracted loop). A tree of clkbuf_1 brought that frame to 3.94 uW
+and the power row to 6.29 uW at 1.3 V (core 2.22 uW, controller 4.06 uW),
+still over 6 uW. Leaving the ports unbuffered moved the phase lines' load
+from the delay cells to the phase latches and gave 6.26 uW (core 2.32 uW,
+controller 3.94 uW). An activity estimate of the routed block in OpenSTA
+(Liberty at tt, one frame's toggles from Icarus at 235 states, a
+design-time run not kept in the project) put the two clock trees at
+about 0.5 uW and the five sequencer flops at about 0.45 uW. CTS splits
+the free clock into a register net and a clock-gate net and builds a tree
+on each, six to eight buffers in all, every one switching on every edge,
+for seven to eleven sinks within a few tens of microns. Two changes
+were made together: the sequencer's clock gate (above), and a post-CTS
+step of the flow (``flow/clock_root.tcl``) that removes the tree's buffers
+and lets one clkbuf_2 at the sinks' mean position drive them all. The
+power row then read 5.47 uW at 1.3 V (core 2.26 uW, controller 3.21 uW)
+and the controller took 3.35, 3.15 and 3.21 uW in the frames at 0.5, 0.9
+and 1.3 V, with the codes unchanged (85, 160, 235; section 6.3).
 
 6. Recorded runs
 ================
@@ -494,7 +529,7 @@ schematics. convert drives the controller RTL in Icarus through d_cosim,
 whose frame outputs reach the core through kit buffers. mid and ramp drive
 the frame signals from timed sources through kit buffers and decode the
 code as the controller does (section 6.5). gates uses the controller's
-standard-cell netlist. The figures of the CI run on a clean clone are
+routed standard-cell netlist. The figures of the CI run on a clean clone are
 given in the following table.
 
 =========================  ========  ========  =======  ========
@@ -517,10 +552,12 @@ run was accepted by its own check. Every conversion of convert and ramp
 ended with one pair of equal neighbours, or a one-bit bubble, and
 counters that agree.
 
-The gates bench at tt, with the controller as its netlist of extracted
-standard cells, converted 0.5, 0.9 and 1.3 V to 85, 160 and 235 (the RTL
-gives 86, 160 and 235) and took 5.07 uW at worst over the three frames
-(core 2.12 uW at worst, controller 2.85 uW on average). The delay loop's
+The gates bench at tt, with the controller as its routed netlist of
+extracted standard cells and SPEF wire loads (section 5), converted 0.5,
+0.9 and 1.3 V to 85, 160 and 235 (the RTL gives 86, 160 and 235) and took
+5.47 uW at worst over the three frames (core 2.26 uW at worst, controller
+3.24 uW on average; ``signoff sim signoff/miyrin.toml gates --corner
+tt``). The delay loop's
 configuration gave loop_span of 145.5 (tt), 117.8 (ss_hot), 135.4
 (ss_cold) and 172.3 (ff_cold) codes. The whole CI run took 31.1 minutes
 on an 8-core machine that was idle but for one flow run at the lowest
@@ -576,8 +613,9 @@ bound would not relax where the first pair's third derivative passes
 zero, left the pace through the window unchanged, so the 29 percent of
 rejected time points do not come from the ceiling. Device bypass
 (``.option bypass=1``) ran the window about a fifth faster, but it moved a
-mid run by 0.24 of a state, as much as KLU did, and it has not been run
-through the counter check of section 6.4. KLU took a fifth off four mid
+mid run by 0.24 of a state, as much as KLU did. It was later run through
+the counter check of section 6.4 together with a looser step bound, and
+both are now used in the gates bench. KLU took a fifth off four mid
 runs and moved their codes by 0.02 to 0.25 of a state, less than a
 tighter trtol and reltol moved them (0.23 to 1.86), so the timed-frame
 decks use it. A run of 25 minutes would need the rows done within
@@ -657,6 +695,29 @@ bench keeps the bounded step, whose reason is known; Gear integration with
 trtol=1 counted wrongly with the kit's cell netlists and has no such
 reason.
 
+On the routed controller (section 5) the bound was loosened and the window
+narrowed to shorten the bench: a 0.8 GHz pair holds the step under about
+250 ps (the 80 ps bound scaled by the frequency), from 5 ns before edge 7
+to 12.5 ns after edge 8, and
+``.option bypass=1`` skips the idle controller's devices. The three
+conversions were run under both controls on the same routed netlist
+before the power changes of section 5, each deck a run of its own, as
+given in the following table (``signoff sim signoff/miyrin.toml gates
+--corner tt``, extracted loop, KLU in both).
+
+=================================  ==========  ============  ==============================  =================
+Step control                       Codes       Counters      Core, controller (uW)           Analysis time (s)
+=================================  ==========  ============  ==============================  =================
+under 80 ps, window 10/30 ns       85 160 235  3, 5, 7 each  1.07 3.67, 1.64 3.95, 2.21 4.03  1522, 1509, 1620
+under 250 ps, window 5/12.5 ns,    85 160 235  3, 5, 7 each  1.07 3.63, 1.65 3.94, 2.22 4.06  615, 634, 661
+bypass
+=================================  ==========  ============  ==============================  =================
+
+The codes and both counters agree in every conversion, and the frame power
+moves by at most 0.05 uW (0.8 percent) at 1.3 V. The 80 ps runs shared
+the machine with four to six other decks, the others with up to three, so
+the 80 ps times carry more load. The bench keeps the looser control.
+
 6.5 Bench run times
 -------------------
 
@@ -673,8 +734,8 @@ ngspice lower trtol from 7 to 1 for the whole run. The 500 ns window took
 63 percent of the time points of a mid run and 59 percent of a convert
 run. A mid run spent a further 18 percent between reset and the first
 frame, and convert spent 23 percent in the idle time after each window. In
-a gates deck the window, whose step is bounded under 80 ps (section 6.4),
-took 85 percent of the time points and about 930 of 1120 s of CPU.
+a gates deck the window, whose step was then bounded under 80 ps (section
+6.4), took 85 percent of the time points and about 930 of 1120 s of CPU.
 
 The code depends on the step control. At tt, mid sample 1 read 246.0 with
 trtol 7, 238.6 with trtol 1 and 236.4 with trtol 0.3. The benches without
@@ -715,8 +776,11 @@ gates codes                     150, 236, 320        150, 236, 320
 gates power (uW)                6.1523               6.1512
 ==============================  ===================  ===================
 
-The gates bench, whose three decks run side by side, takes about 19
-minutes on its own and sets the length of the whole run.
+The gates bench, whose three decks run side by side, took about 19
+minutes on its own with the 80 ps step bound and the synthesis netlist.
+On the routed netlist with the looser bound of section 6.4 it took 9.7
+minutes and 28 CPU minutes on its own (``signoff sim signoff/miyrin.toml
+gates --corner tt``).
 
 6.6 Runs outside CI
 -------------------
@@ -968,6 +1032,13 @@ Each failure met so far is listed with its cause and fix.
   124 at 0.5 V in the next. Fix: the step is bounded under 80 ps inside
   the window by an unconnected sine pair and left free elsewhere
   (section 6.4).
+* Power row missed on the routed controller: 6.29 uW at 1.3 V, where the
+  synthesis netlist with estimated wire loads had given 5.07 uW. Cause:
+  the flow's clock trees (six to eight buffers switching on every edge for
+  seven to eleven sinks), a delay cell on every port, and five sequencer
+  flops clocked on all twenty edges of a frame. Fix: one clkbuf_2 in
+  place of the trees (``flow/clock_root.tcl``), unbuffered ports and a
+  clock gate on the sequencer; 5.47 uW (section 5).
 * The kit's standard-cell netlists carry no junction areas, so the
   controller was simulated without the junction capacitance that the
   specification asks of every schematic. Fix: the cells are extracted from

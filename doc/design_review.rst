@@ -46,9 +46,11 @@ run that covers it. Status gives what that run has shown so far.
      - serious
      - Fifteen phase lines held while tracking, once-a-frame registers
        clock-gated with dlclkp.
-     - gates bench, power row: 5.07 uW at tt (core 2.12 uW, controller
-       2.85 uW), met with the delay loop extracted and the controller's
-       cells extracted from the kit's layouts.
+     - gates bench, power row: 5.47 uW at tt (core 2.26 uW, controller
+       3.24 uW on average), met with the delay loop extracted and the
+       controller routed, its cells extracted from the kit's layouts. The
+       sequencer was moved behind a clock gate of its own for it (finding
+       14).
    * - 4
      - A weak plain pull-down made long on the ring node and a long starving
        nfet load the node and the hold capacitor far beyond the plan.
@@ -137,11 +139,14 @@ run that covers it. Status gives what that run has shown so far.
        wiring of the controller, about 0.65 uW for each 100 fF on the free
        clock.
      - serious
-     - Every controller net carries an estimated wire load in the gates
-       bench (0.2 fF plus 1.1 fF a fanout pin), fitted to the extracted nets
-       of the routed controller. The routed netlist with its clock buffers is
-       not used yet.
-     - gates bench power row, 4.54 uW. The routed netlist is pending.
+     - The gates bench runs the routed controller: its netlist with the
+       clock buffer, repair buffers and the SPEF's wire capacitance, built
+       once by ``make routed``. On it the power row first read 6.29 uW. The
+       flow's clock trees are replaced by one clkbuf_2, the ports are not
+       buffered, and the sequencer runs behind a clock gate (design notes,
+       sections 5 and 7).
+     - gates bench at tt on the routed netlist: power row 5.47 uW (core
+       2.26 uW, controller 3.24 uW on average), codes 85, 160, 235. Closed.
 
 2. Review of the first converter
 ================================

@@ -52,9 +52,23 @@ module miyrin_ctrl (
             next_edge <= next_edge + 5'd1;
     end
 
+    // The sequencer's flops change only at edges 0 and 6 to 11, so their
+    // clock is gated by the kit's integrated clock gate and runs at those
+    // seven edges of every frame, in place of twenty.
+    logic load_sequence;
+    logic sequence_clk;
+
+    assign load_sequence = (next_edge == 5'd0) || (next_edge >= 5'd6 && next_edge <= 5'd11);
+
+    sky130_fd_sc_hd__dlclkp_1 sequence_clock_gate (
+        .CLK  (clk),
+        .GATE (load_sequence),
+        .GCLK (sequence_clk)
+    );
+
     // armed marks an enabled frame from edge 6 to edge 10 and releases the
     // lap counters over that span
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge sequence_clk or negedge rst_n) begin
         if (!rst_n) begin
             sample <= 1'b0;
             armed  <= 1'b0;

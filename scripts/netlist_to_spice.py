@@ -367,6 +367,16 @@ def port_bits(module):
     return bits
 
 
+def order_ports(module, names):
+    """Put the module's ports in the given order, which must name each port once."""
+    if sorted(names) != sorted(module.ports):
+        missing = sorted(set(module.ports) - set(names))
+        unknown = sorted(set(names) - set(module.ports))
+        raise NetlistError(f"port order does not match the module: missing {missing}, unknown {unknown}"
+                           + (", repeated names" if len(set(names)) != len(names) else ""))
+    module.ports = list(names)
+
+
 def format_farad(value):
     return f"{value * 1e15:.3f}f"
 
@@ -499,6 +509,8 @@ def main(argv=None):
     parser.add_argument("--cells", help="cell library SPICE file")
     parser.add_argument("--wire-fixed", type=float, default=WIRE_FIXED)
     parser.add_argument("--wire-per-pin", type=float, default=WIRE_PER_PIN)
+    parser.add_argument("--ports", help="the subcircuit's port order, as port names (buses whole), "
+                        "in place of the netlist's own")
     parser.add_argument("--spef", help="routed SPEF whose net capacitance replaces the estimate")
     parser.add_argument("--extracted-cells",
                         help="library from extract_cells.py, whose cells are instanced and appended")
@@ -510,6 +522,8 @@ def main(argv=None):
 
     try:
         module = read_netlist(arguments.netlist, arguments.top)
+        if arguments.ports:
+            order_ports(module, arguments.ports.replace(",", " ").split())
         extracted = read_spef(arguments.spef) if arguments.spef else None
         cell_pins, suffix, library = read_cell_pins(cells), "", ""
         if arguments.extracted_cells:

@@ -5,6 +5,7 @@
 
 import json
 import os
+import subprocess
 import sys
 
 import pytest
@@ -64,3 +65,11 @@ def test_garbled_metrics_file_raises(tmp_path):
 def test_no_metrics_raises(tmp_path):
     with pytest.raises(flow_figures.FlowError):
         flow_figures.metrics(tmp_path)
+
+
+def test_report_without_a_flow_run_fails(tmp_path):
+    script = os.path.join(os.path.dirname(__file__), "..", "scripts", "flow_report.sh")
+    result = subprocess.run(["bash", script, str(tmp_path / "no_flow"), str(tmp_path / "out")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "6_final.odb not found" in result.stderr

@@ -73,12 +73,12 @@ def test_gates_window_covers_run_to_freeze():
     assert len(converter_deck.step_ceiling([gates.CEILING_WINDOW], gates.CEILING_FREQUENCY)) == 3
 
 
-def test_gates_deck_has_the_standard_cell_controller():
+def test_gates_deck_has_the_routed_controller():
     environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
-    text = converter_deck.deck("title", [0.9], environment, "/root", "gates", gates.STOP,
+    text = converter_deck.deck("title", [0.9], environment, "/root", "routed", gates.STOP,
                                extra=["* extra"], supply_file="supply.dat")
     assert text.startswith("title\n.include header.spice\n.include cells.spice\n")
-    assert " miyrin_ctrl_gates\n" in text and "miyrin_ctrl_icarus" not in text
+    assert " miyrin_ctrl_routed\n" in text and "miyrin_ctrl_icarus" not in text
     assert "wrdata supply.dat v(vdd_core) i(vcore) i(vctrl) v(sample)\nlinearize" in text
     with pytest.raises(ValueError):
         converter_deck.controller_lines("nokit", "/root")
@@ -86,8 +86,8 @@ def test_gates_deck_has_the_standard_cell_controller():
 
 def test_gates_step_limit_is_set_only_where_asked():
     environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
-    limited = converter_deck.deck("title", [0.9], environment, "/root", "gates", gates.STOP, max_step=gates.MAX_STEP)
-    free = converter_deck.deck("title", [0.9], environment, "/root", "gates", gates.STOP)
+    limited = converter_deck.deck("title", [0.9], environment, "/root", "routed", gates.STOP, max_step=gates.MAX_STEP)
+    free = converter_deck.deck("title", [0.9], environment, "/root", "routed", gates.STOP)
     assert f"tran 20n {gates.STOP:.9e} 0 1.000000000e-07\n" in limited
     assert f"tran 20n {gates.STOP:.9e}\n" in free
 

@@ -110,6 +110,48 @@ def test_assign_keeps_port_name(library):
 
 
 # ----------------------------------------------------------------------------
+# Port order
+# ----------------------------------------------------------------------------
+
+def test_ports_take_the_given_order(library, tmp_path):
+    netlist = tmp_path / "tiny.v"
+    netlist.write_text(NETLIST)
+    output = tmp_path / "tiny.spice"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(netlist), "-o", str(output), "--cells", str(library),
+         "--subckt", "tiny_routed", "--ports", "y b a"],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert ".subckt tiny_routed y b a0 a1 vdd vss" in output.read_text().splitlines()
+
+
+def test_ports_keep_the_netlist_order_without_the_option(library, tmp_path):
+    result, output = run(NETLIST.replace("module tiny(a, b, y);", "module tiny(y, a, b);"), library, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert ".subckt tiny_gates y a0 a1 b vdd vss" in output.read_text().splitlines()
+
+
+@pytest.mark.parametrize("order", ["y b", "y b a c", "y b a a", "y,b,a0", ""])
+def test_wrong_port_order_fails(order, library, tmp_path):
+    module = netlist_to_spice.Parser(netlist_to_spice.tokenize(NETLIST)).parse()["tiny"]
+    with pytest.raises(netlist_to_spice.NetlistError):
+        netlist_to_spice.order_ports(module, order.replace(",", " ").split())
+
+
+def test_wrong_port_order_fails_from_the_command_line(library, tmp_path):
+    netlist = tmp_path / "tiny.v"
+    netlist.write_text(NETLIST)
+    output = tmp_path / "tiny.spice"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(netlist), "-o", str(output), "--cells", str(library),
+         "--ports", "y b"],
+        capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "port order" in result.stderr
+    assert not output.exists()
+
+
+# ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
 

@@ -19,7 +19,7 @@ The input is sampled by a transmission gate onto a MIM hold capacitor. The held 
 
 ## Results
 
-The table below gives the figures of the CI run of `signoff run` on the commit that carries it. The delay loop is drawn (`layout/delay_loop.py`), and every transistor figure of the table comes from its extraction (capacitance only), with the other analog blocks as schematics with estimated wire loads. The controller's standard cells are simulated from the kit's own layouts, extracted by Magic. The model rows come from the Python model of the converter (`model/miyrin_model.py`), whose curve, lap places and hold-node figures come from block runs of the same extracted loop at each corner, and whose mid-scale code is compared with one transistor conversion. The latch_dip rows run the phase latches on an ideal ring. The logic rows come from the controller's RTL testbench in Icarus, and the flow rows from the kit's stock OpenROAD flow at its slow and fast corners.
+The table below gives the figures of the CI run of `signoff run` on the commit that carries it. The delay loop is drawn (`layout/delay_loop.py`), and every transistor figure of the table comes from its extraction (capacitance only), with the other analog blocks as schematics with estimated wire loads. The gates rows run the controller as routed by the kit's OpenROAD flow (`make routed`), with the routed wire capacitance from its SPEF, and its standard cells are simulated from the kit's own layouts, extracted by Magic. The model rows come from the Python model of the converter (`model/miyrin_model.py`), whose curve, lap places and hold-node figures come from block runs of the same extracted loop at each corner, and whose mid-scale code is compared with one transistor conversion. The latch_dip rows run the phase latches on an ideal ring. The logic rows come from the controller's RTL testbench in Icarus, and the flow rows from the kit's stock OpenROAD flow at its slow and fast corners.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The table below gives the figures of the CI run of `signoff run` on the commit t
 | no_saturation (ramp.top_code) | at most 510 codes | 235     | 182     | 191     | 305     | met |
 | mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.65 | 0.79 | 0.17 | 0.59 | met |
 | function_gates (gates.valid) | 1 | 1 | | | | met |
-| power (gates.power_uw) | at most 6 uW | 5.07 | | | | met |
+| power (gates.power_uw) | at most 6 uW | 5.47 | | | | met |
 | loop_span (loop.span, drawn loop alone) | at least 96 codes | 145 | 118 | 135 | 172 | met |
 | sndr (model.sndr_db) | at least 30 dB | 37.49 | 29.88 | 34.15 | 30.37 | missed at ss_hot, pending |
 | sndr_stretch (model.sndr_db, stretch) | at least 34 dB | 37.49 | 29.88 | 34.15 | 30.37 | missed at ss_hot and ff_cold |
@@ -40,8 +40,8 @@ The table below gives the figures of the CI run of `signoff run` on the commit t
 | logic_bench (logic.failures) | 0 | 0 | | | | met |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | | | | met |
 | flow_routed (flow.route_violations) | 0 | 0 | | | | met |
-| flow_setup (flow.setup_slack_ns, slow and fast) | at least 0 ns | +16.76 | | | | met |
-| flow_hold (flow.hold_slack_ns, slow and fast) | at least 0 ns | +0.29 | | | | met |
+| flow_setup (flow.setup_slack_ns, slow and fast) | at least 0 ns | +16.77 | | | | met |
+| flow_hold (flow.hold_slack_ns, slow and fast) | at least 0 ns | +0.24 | | | | met |
 
 The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because the sndr row is missed at ss_hot and stands in `signoff/pending`. A coherent sine of 64 conversions through the whole transistor converter gave 29.81 dB at ss_hot and 29.99 dB at ff_cold (`make sine`), beside the model's 29.88 and 30.37 dB (Miyrin design notes, sections 6.8 and 6.9). Its planted circuit faults are caught by the function row (`tests/faults/follow_latch_clocks.patch`) and by the model's sndr row (`tests/faults/degeneration_length.patch`), and its planted logic fault (`tests/faults/decoder_guard.patch`) by the logic bench.
 
@@ -76,8 +76,8 @@ The blocks and their files are listed in the following table.
 | layout/ | the delay loop drawn with klayout.db |
 | rtl/ | miyrin_ctrl.sv, its d_cosim wrapper and its testbench |
 | benches/ | ngspice decks, the ramp, gates and logic commands, the measurement script, and the configuration of the runs outside CI (benches/outside_ci/) |
-| scripts/ | synthesis, the flow script and the netlist writer for the controller, loop curve runs |
+| scripts/ | synthesis, the flow and its report, the cell extraction and the netlist writer for the controller, loop curve runs |
 | signoff/ | the signoff configurations (the converter, and the drawn delay loop alone), the locked limits and the pending list |
-| flow/ | OpenROAD flow settings and timing constraints of the controller |
+| flow/ | OpenROAD flow settings, timing constraints and the post-CTS clock buffer step of the controller |
 | doc/ | datasheet, design notes and design review |
 | tests/ | unit tests of the measurement and layout scripts, and the planted faults (tests/faults/) |
