@@ -45,12 +45,20 @@ test: setup build
 	$(MAKE) --no-print-directory signoff
 
 # The configurations run side by side, each into its own log, which is
-# printed once all have finished.
+# printed once all have finished. On the CI machine a simulation's CPU time
+# grew steeply once more of them ran than about five eighths of the cores,
+# and the gates and ramp benches run several decks in one core slot, so the
+# converter takes five eighths of the cores and the delay loop's
+# configuration one (design notes, section 6.3).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( n * 5 / 8 )); echo $$(( j > 0 ? j : 1 )))
+
 signoff:
 	@mkdir -p build
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	    name=$$(basename $$config .toml); jobs=$(SIGNOFF_JOBS); \
+	    if [ $$name = miyrin_loop ]; then jobs=1; fi; \
+	    $(SIGNOFF) run $$config -j $$jobs > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; echo; done; \

@@ -4,7 +4,6 @@
 # Tap line dips across the phase latches' close
 # =============================================================================
 
-import concurrent.futures
 import os
 import resource
 import sys
@@ -302,8 +301,9 @@ def main():
         return 2
     root = os.getcwd()
     try:
-        with concurrent.futures.ThreadPoolExecutor(len(measure.TAPS)) as pool:
-            parts = list(pool.map(lambda tap: run_tap(tap, environment, root), sorted(measure.TAPS)))
+        # The two taps run one after the other: the whole run gives this
+        # bench one core slot a corner (design notes, section 6.3).
+        parts = [run_tap(tap, environment, root) for tap in sorted(measure.TAPS)]
         report([result for part in parts for result in part])
     except (measure.MeasureError, ValueError) as error:
         print(f"latch_dip: {error}", file=sys.stderr)

@@ -23,7 +23,11 @@ import spectrum  # noqa: E402
 
 CURVE_INPUTS = tuple(round(0.5 + 0.1 * index, 2) for index in range(9))
 MID_INPUT = 0.9
-JOBS = 4
+
+# Decks run two at a time. The whole run takes a core slot for each bench
+# and corner, and on the CI machine a run's CPU time grew by half and more
+# once more decks ran than half the cores (design notes, section 6.3).
+JOBS = 2
 
 # The latches' storage inverters trip near a third of the supply. Their
 # level and delay are read from the block runs over this range.

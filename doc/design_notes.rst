@@ -395,8 +395,9 @@ bench (``scripts/flow_report.sh``) reports on the build's run: no route
 violation, a worst setup slack of +16.77 ns and a worst hold slack of
 +0.24 ns over both corners, with 660 cells (tap and fill cells included),
 and a skew on clk of 0.45 ns with the SPEF loaded and the slow corner,
-which is the delay of the two clock gates
-(``signoff sim signoff/miyrin.toml flow``).
+between a sequencer flop behind its clock gate (0.72 ns) and the code
+register's clock gate (0.25 ns) (``signoff sim signoff/miyrin.toml
+flow``).
 
 The routed controller first missed the power row. With the flow as it
 stood, a clock tree of clkbuf_16, a delay cell (clkdlybuf4s15_1) on every
@@ -974,6 +975,17 @@ rising node passes the trip level before the falling node ahead of it. The
 two states that end and begin at n0, the start gate's output, are 2.0 and
 0.04 of it, so the largest DNL is about 1 LSB. At tt the model gives
 37.5 dB where quantisation alone would allow about 44 dB for its span.
+
+The planted fault of the model's row (``tests/faults/degeneration_length.patch``)
+types the native's degeneration resistor 7.5 um long in place of 75 um,
+in the element's schematic and in the drawn loop. Run on its own through
+the model bench it lowered the model's SNDR from 37.5 to 33.7 dB at tt
+and from 30.37 to 26.18 dB at ff_cold. In the whole run signoff does not
+count it as caught, because the sndr row already fails at ss_hot without
+it, so the fault stands in signoff/pending until the row is met. The
+model_agreement row cannot catch a circuit slip of this kind: the model's
+curve and its mid-scale conversion are run on the same netlists, so both
+move with it.
 
 6.9 Transistor sine
 -------------------

@@ -176,7 +176,8 @@ table.
      - Loop curve on the extracted loop at the four corners, design notes
        sections 2.3 and 6.1. Worst corner ff_cold at -30.6 dBc (ss_hot
        -32.6) against a -36 dBc design target, so R1 is open. The sndr row
-       is judged by the model, which is not built, and stays pending.
+       is judged by the model (design notes, section 6.8), which gives
+       29.88 dB at ss_hot, and stays pending.
    * - R2
      - A clean-clone CI run under load took 60 minutes and failed, with
        ramp and gates past their time-outs. Idle it took about 45 minutes.

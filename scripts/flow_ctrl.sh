@@ -16,10 +16,14 @@ rm -rf "$work/results" "$work/logs" "$work/objects" "$work/reports" "$work/flow.
 mkdir -p "$work"
 work="$(cd "$work" && pwd)"
 
+# The flow runs in the build, before any bench, so it takes every core.
+# Runs on one and on four cores gave the same routed netlist.
+cores="$(nproc)"
+
 # The flow's own make must not take the jobserver of a make that called us.
 env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make -C "$work" -f "$flow_home/Makefile" \
     DESIGN_CONFIG="$root/flow/config.mk" \
     FLOW_HOME="$flow_home" \
     WORK_HOME="$work" \
-    NUM_CORES=1 \
+    NUM_CORES="$cores" \
     finish > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log"; exit 1; }

@@ -43,7 +43,7 @@ The table below gives the figures of the CI run of `signoff run` on the commit t
 | flow_setup (flow.setup_slack_ns, slow and fast) | at least 0 ns | +16.77 | | | | met |
 | flow_hold (flow.hold_slack_ns, slow and fast) | at least 0 ns | +0.24 | | | | met |
 
-The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because the sndr row is missed at ss_hot and stands in `signoff/pending`. A coherent sine of 64 conversions through the whole transistor converter gave 29.81 dB at ss_hot and 29.99 dB at ff_cold (`make sine`), beside the model's 29.88 and 30.37 dB (Miyrin design notes, sections 6.8 and 6.9). Its planted circuit faults are caught by the function row (`tests/faults/follow_latch_clocks.patch`) and by the model's sndr row (`tests/faults/degeneration_length.patch`), and its planted logic fault (`tests/faults/decoder_guard.patch`) by the logic bench.
+The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because the sndr row is missed at ss_hot and stands in `signoff/pending`. A coherent sine of 64 conversions through the whole transistor converter gave 29.81 dB at ss_hot and 29.99 dB at ff_cold (`make sine`), beside the model's 29.88 and 30.37 dB (Miyrin design notes, sections 6.8 and 6.9). Its planted circuit fault `tests/faults/follow_latch_clocks.patch` is caught by the function row and its planted logic fault (`tests/faults/decoder_guard.patch`) by the logic bench. The planted model fault (`tests/faults/degeneration_length.patch`) lowered the model's SNDR at tt and at ff_cold when run alone, but signoff cannot count it as caught while the sndr row fails at ss_hot without it, so it stands in `signoff/pending` (design notes, section 6.8).
 
 The curve of code against input is shown below (free-running extracted loop, recorded by an earlier version of `scripts/loop_curve.py`). It bends down at ss_hot and up at ff_cold. A -1 dBFS sine through it gives THD of -38.1 dBc at tt, -35.2 at ss_cold, -32.6 at ss_hot and -30.6 at ff_cold, short of the -36 dBc design target at three corners (Miyrin design notes, sections 2.3 and 6.1).
 
