@@ -19,6 +19,10 @@ xcontroller clk rst_n enable
 + valid overflow lap_a0 lap_a1 lap_a2 lap_a3 lap_a4 lap_b0 lap_b1 lap_b2 lap_b3 lap_b4
 + vdd_ctrl 0 miyrin_ctrl_icarus
 
+* KLU took 28 percent off the run at ff_cold and left its five codes,
+* counters and latched phases unchanged (design notes, section 6.3).
+.option klu
+
 * Between clock edges the step may grow to 100 ns; the output grid alone
 * would hold it at 20 ns while the converter is idle.
 .control

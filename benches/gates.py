@@ -21,12 +21,12 @@ STOP = converter_deck.frame_edge(1, 0) + 50e-9
 # While the ring runs, ngspice's own step control takes steps of 1 to 4 ns,
 # and the lap counter flops then gain or lose counts with no edge on their
 # clock. From 5 ns before edge 7 until the counters have stopped, 12.5 ns
-# after edge 8, the step is held under about 250 ps, the 80 ps bound of a
-# 2.5 GHz pair scaled to 0.8 GHz. The counters were checked at this bound
-# against the 80 ps one (design notes, section 6.4). Outside that window
-# the step is left free.
+# after edge 8, the step is held under about 500 ps, the 80 ps bound of a
+# 2.5 GHz pair scaled to 0.4 GHz. The counters were checked at this bound
+# and at 250 ps against the 80 ps one (design notes, section 6.4). Outside
+# that window the step is left free.
 CEILING_WINDOW = (converter_deck.frame_edge(0, 7) - 5e-9, converter_deck.frame_edge(0, 8) + 12.5e-9)
-CEILING_FREQUENCY = 0.8e9
+CEILING_FREQUENCY = 0.4e9
 
 # Outside the window the step may grow to 100 ns between clock edges, in
 # place of the 20 ns that the output grid would set. The supplies and the

@@ -24,10 +24,11 @@ import spectrum  # noqa: E402
 CURVE_INPUTS = tuple(round(0.5 + 0.1 * index, 2) for index in range(9))
 MID_INPUT = 0.9
 
-# Decks run two at a time. The whole run takes a core slot for each bench
-# and corner, and on the CI machine a run's CPU time grew by half and more
-# once more decks ran than half the cores (design notes, section 6.3).
-JOBS = 2
+# Decks run three at a time. The whole run gives each bench and corner one
+# core slot, and on the CI machine a deck's CPU time grew from about 20 s
+# with four decks at once to 28 s with six and 48 s with eight (design
+# notes, section 6.3), so the bench does not take more.
+JOBS = 3
 
 # The latches' storage inverters trip near a third of the supply. Their
 # level and delay are read from the block runs over this range.
@@ -37,7 +38,8 @@ LATCH_CLOCK_PROBE = f"v({LATCH_CLOCK})"
 
 # The mid-scale conversion runs two frames under the controller and keeps
 # the second, which starts after a frame's stop as in use. It keeps the
-# block runs' step control (trtol 1, default largest step).
+# block runs' step control (trtol 1, default largest step) and, like them,
+# solves with KLU.
 MID_STOP = converter_deck.frame_edge(1, 9) + 450e-9
 
 # Element bias of the noise estimate: mid-scale held voltage, output held
@@ -125,7 +127,7 @@ def model_runs(runs, share, delay):
 def mid_conversion(folder, environment, root):
     """Code of the second of two mid-scale conversions under the controller in Icarus."""
     text = converter_deck.deck(f"Miyrin model mid-scale conversion at {MID_INPUT} V", [MID_INPUT, MID_INPUT],
-                               environment, root, "icarus", MID_STOP)
+                               environment, root, "icarus", MID_STOP, extra=[".option klu"])
     records = measure.conversions(converter_deck.simulate(folder, text))
     if len(records) != 2:
         raise measure.MeasureError(f"{folder}: {len(records)} conversions, expected two")

@@ -717,7 +717,24 @@ bypass
 The codes and both counters agree in every conversion, and the frame power
 moves by at most 0.05 uW (0.8 percent) at 1.3 V. The 80 ps runs shared
 the machine with four to six other decks, the others with up to three, so
-the 80 ps times carry more load. The bench keeps the looser control.
+the 80 ps times carry more load.
+
+On the final routed netlist the bound was loosened once more, to a 0.4 GHz
+pair (about 500 ps), against the 250 ps runs of the same netlist, as given
+in the following table (same bench and corner, each run beside up to three
+other decks).
+
+=================================  ==========  ============  ==============================  =================
+Step control                       Codes       Counters      Core, controller (uW)           Analysis time (s)
+=================================  ==========  ============  ==============================  =================
+under 250 ps, window 5/12.5 ns,    85 160 235  3, 5, 7 each  1.14 3.35, 1.67 3.15, 2.26 3.21  527, 558, 560
+bypass
+under 500 ps, window 5/12.5 ns,    85 160 235  3, 5, 7 each  1.15 3.35, 1.67 3.16, 2.26 3.24  374, 384, 403
+bypass
+=================================  ==========  ============  ==============================  =================
+
+The codes, counters and latched phases agree, and the power row moves from
+5.474 to 5.497 uW. The bench keeps the 500 ps bound.
 
 6.5 Bench run times
 -------------------
@@ -932,9 +949,11 @@ smooth in the input, while the code steps at the places.
 
 The transistor conversion of model_agreement is the second of two frames
 at 0.9 V with the controller in Icarus. It and the block runs keep trtol
-at 1 and the default largest step. The block runs solve with KLU and the
-Icarus run with the default solver, which moved mid runs by at most a
-quarter of a state (section 6.3). The element's .noise is an estimate,
+at 1 and the default largest step, and both solve with KLU. The Icarus
+run first used the default solver; with KLU it gave the same code, counters
+and latched phase at ff_cold (213, state 9) and every model figure there
+unchanged, in about half the analysis time (``signoff sim
+signoff/miyrin.toml model --corner ff_cold``). The element's .noise is an estimate,
 because ngspice has no periodic noise analysis, and it reads low: the
 kit gives the fully-on thick-oxide floor devices negative thermal noise.
 The jitter is at most 0.026 states rms at every corner, so even four times
