@@ -46,11 +46,11 @@ test: setup build
 
 # The configurations run side by side, each into its own log, which is
 # printed once all have finished. On the CI machine a simulation's CPU time
-# grew steeply once more of them ran than about five eighths of the cores,
-# and the gates and ramp benches run several decks in one core slot, so the
-# converter takes five eighths of the cores and the delay loop's
-# configuration one (design notes, section 6.3).
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( n * 5 / 8 )); echo $$(( j > 0 ? j : 1 )))
+# grew steeply once more of them ran than about three quarters of the
+# cores, and the gates, ramp and model benches run several decks in one
+# core slot, so the converter takes three quarters of the cores and the
+# delay loop's configuration one (design notes, section 6.3).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( n * 3 / 4 )); echo $$(( j > 0 ? j : 1 )))
 
 signoff:
 	@mkdir -p build

@@ -24,11 +24,11 @@ import spectrum  # noqa: E402
 CURVE_INPUTS = tuple(round(0.5 + 0.1 * index, 2) for index in range(9))
 MID_INPUT = 0.9
 
-# Decks run three at a time. The whole run gives each bench and corner one
-# core slot, and on the CI machine a deck's CPU time grew from about 20 s
-# with four decks at once to 28 s with six and 48 s with eight (design
-# notes, section 6.3), so the bench does not take more.
-JOBS = 3
+# Decks run four at a time, the longest first. The whole run gives each
+# bench and corner one core slot, and on the CI machine a deck's CPU time
+# grew from about 20 s with four decks at once to 28 s with six and 48 s
+# with eight (design notes, section 6.3), so the bench does not take more.
+JOBS = 4
 
 # The latches' storage inverters trip near a third of the supply. Their
 # level and delay are read from the block runs over this range.
@@ -332,9 +332,13 @@ def main():
         return 2
     try:
         with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+            # The conversion and the curve runs at the highest inputs take
+            # longest, so they start first.
             mid = pool.submit(mid_conversion, os.path.join(folder, "mid"), environment, root)
-            curves = [pool.submit(curve_run, os.path.join(folder, f"curve_{level:.2f}"), level, environment, root)
-                      for level in CURVE_INPUTS]
+            started = {level: pool.submit(curve_run, os.path.join(folder, f"curve_{level:.2f}"), level,
+                                          environment, root)
+                       for level in sorted(CURVE_INPUTS, reverse=True)}
+            curves = [started[level] for level in CURVE_INPUTS]
             printed = pool.submit(block_figures, os.path.join(folder, "blocks"), environment, root, vdd)
             crossings = [future.result() for future in curves]
             printed = printed.result()

@@ -625,6 +625,60 @@ that no other deck slows down. No change of solver or step control tried
 here gives that without a check of its own, and the rows and their
 samples are the specification's.
 
+The routed controller (section 5), the model and latch benches and the
+model's planted fault were then added, and the loop bench was shortened to
+1.1 us at a 1 ns output grid (83 s of CPU at tt). The whole runs that
+followed are given in the following table (clean clone, empty HOME, idle
+8-core machine, ``time`` of ``.ci/run``, CPU as user plus sys).
+
+======================================================  ===========  =========
+Change                                                  Whole (min)  CPU (min)
+======================================================  ===========  =========
+Flow in the build on one core, gates on the routed      35.9         237.5
+netlist, every configuration on all cores, model
+decks four at a time, latch taps side by side
+The converter's configuration on five eighths of the    37.0         182.9
+cores and the loop's on one, model decks two at a
+time, latch taps in turn, the flow on every core
+KLU in the convert deck and the model's conversion,     CI3WALL      CI3CPU
+gates step bound 500 ps, model decks three at a time
+======================================================  ===========  =========
+
+The first of these runs spent a third more CPU than the second for the
+same work. On this machine a deck's CPU time grows steeply once more decks
+run than about three quarters of the cores: one mid run (sample 1 at tt)
+took 16 to 21 s of CPU with two or four runs at once, 26 to 32 s with six,
+42 to 54 s with eight and 59 to 65 s with sixteen (``/usr/bin/time``,
+copies of one deck). The benches gates, ramp and model run several decks in
+the single core slot that the whole run gives each bench and corner, so
+the first run kept twelve to twenty decks busy on eight cores. The second
+spent 21.6 minutes on the rows and 13.1 on the planted faults. Each fault
+reruns its row at every corner on a share of the cores, two corners at a
+time, so the faults' time is set by the model at two corners after two
+others and by the convert bench at ff_cold after tt and ss_hot.
+
+The CPU time of each bench at one corner, run alone with
+``signoff sim signoff/miyrin.toml BENCH --corner C`` on an idle machine
+unless noted, is given in the following table.
+
+===========================  ===========  ===========  ===========================================
+Bench                        tt (min)     ff_cold      Note
+===========================  ===========  ===========  ===========================================
+mid, 30 runs                 11.7         20.2         eight runs at once
+ramp                         5.8          13.7         the straddles in two decks side by side
+convert                      2.0          3.9, 2.8     2.8 with KLU, beside the three gates decks
+latch_dip                    1.5          1.9          both taps side by side
+model                        3.9          7.5          tt: decks four at a time; ff_cold: two,
+                                                       KLU in the conversion, beside gates decks
+gates, three decks           28.2, 20.1                250 ps beside one deck, 500 ps beside the
+                                                       convert and model runs (section 6.4)
+loop, its own configuration  1.4                       one deck
+flow, in the build           3.6                       one core; 4.2 CPU minutes on four
+===========================  ===========  ===========  ===========================================
+
+The model bench runs again at every corner for its planted fault, and the
+convert bench for the function row's fault.
+
 6.4 Step control of the gates bench
 -----------------------------------
 
@@ -706,13 +760,13 @@ before the power changes of section 5, each deck a run of its own, as
 given in the following table (``signoff sim signoff/miyrin.toml gates
 --corner tt``, extracted loop, KLU in both).
 
-=================================  ==========  ============  ==============================  =================
-Step control                       Codes       Counters      Core, controller (uW)           Analysis time (s)
-=================================  ==========  ============  ==============================  =================
-under 80 ps, window 10/30 ns       85 160 235  3, 5, 7 each  1.07 3.67, 1.64 3.95, 2.21 4.03  1522, 1509, 1620
-under 250 ps, window 5/12.5 ns,    85 160 235  3, 5, 7 each  1.07 3.63, 1.65 3.94, 2.22 4.06  615, 634, 661
+=================================  ==========  ============  ================================  =================
+Step control                       Codes       Counters      Core, controller (uW)             Analysis time (s)
+=================================  ==========  ============  ================================  =================
+under 80 ps, window 10/30 ns       85 160 235  3, 5, 7 each  1.07 3.67, 1.64 3.95, 2.21 4.03    1522, 1509, 1620
+under 250 ps, window 5/12.5 ns,    85 160 235  3, 5, 7 each  1.07 3.63, 1.65 3.94, 2.22 4.06    615, 634, 661
 bypass
-=================================  ==========  ============  ==============================  =================
+=================================  ==========  ============  ================================  =================
 
 The codes and both counters agree in every conversion, and the frame power
 moves by at most 0.05 uW (0.8 percent) at 1.3 V. The 80 ps runs shared
@@ -724,14 +778,14 @@ pair (about 500 ps), against the 250 ps runs of the same netlist, as given
 in the following table (same bench and corner, each run beside up to three
 other decks).
 
-=================================  ==========  ============  ==============================  =================
-Step control                       Codes       Counters      Core, controller (uW)           Analysis time (s)
-=================================  ==========  ============  ==============================  =================
-under 250 ps, window 5/12.5 ns,    85 160 235  3, 5, 7 each  1.14 3.35, 1.67 3.15, 2.26 3.21  527, 558, 560
+=================================  ==========  ============  ================================  =================
+Step control                       Codes       Counters      Core, controller (uW)             Analysis time (s)
+=================================  ==========  ============  ================================  =================
+under 250 ps, window 5/12.5 ns,    85 160 235  3, 5, 7 each  1.14 3.35, 1.67 3.15, 2.26 3.21    527, 558, 560
 bypass
-under 500 ps, window 5/12.5 ns,    85 160 235  3, 5, 7 each  1.15 3.35, 1.67 3.16, 2.26 3.24  374, 384, 403
+under 500 ps, window 5/12.5 ns,    85 160 235  3, 5, 7 each  1.15 3.35, 1.67 3.16, 2.26 3.24    374, 384, 403
 bypass
-=================================  ==========  ============  ==============================  =================
+=================================  ==========  ============  ================================  =================
 
 The codes, counters and latched phases agree, and the power row moves from
 5.474 to 5.497 uW. The bench keeps the 500 ps bound.
@@ -963,25 +1017,25 @@ The figures of the model bench (``signoff sim signoff/miyrin.toml model
 --corner C``, one run a corner, extracted loop) are given in the following
 table.
 
-===========================  =========  =========  =========  =========
-Figure                       tt         ss_hot     ss_cold    ff_cold
-===========================  =========  =========  =========  =========
-sndr_db                      37.49      29.88      34.15      30.37
-enob                         5.94       4.67       5.38       4.75
-thd_db                       -39.36     -30.28     -34.78     -30.57
-hd2_db                       -44.30     -30.41     -38.00     -30.82
-hd3_db                       -41.35     -47.92     -37.71     -43.26
-dnl_lsb                      1.060      0.904      0.622      1.331
-inl_lsb                      2.407      4.193      3.065      6.669
-mid-scale code, model        160        126        120        213
-mid-scale code, transistors  160        126        120        213
-codes at 0.5 / 0.9 / 1.3 V   87/160/236 62/125/182 53/120/191 131/213/306
-latch trip (of vdd)          0.37       0.37       0.30       0.37
-latch delay (ns)             +0.37      -0.78      -0.45      -0.09
-common margin (ns)           0.84       0.55       0.80       0.38
-hold capacitance (pF)        3.64       4.08       4.08       3.22
-jitter at 1.3 V (states)     0.026      0.026      0.020      0.022
-===========================  =========  =========  =========  =========
+===========================  ==========  ==========  ==========  ==========
+Figure                       tt          ss_hot      ss_cold     ff_cold
+===========================  ==========  ==========  ==========  ==========
+sndr_db                      37.49       29.88       34.15       30.37
+enob                         5.94        4.67        5.38        4.75
+thd_db                       -39.36      -30.28      -34.78      -30.57
+hd2_db                       -44.30      -30.41      -38.00      -30.82
+hd3_db                       -41.35      -47.92      -37.71      -43.26
+dnl_lsb                      1.060       0.904       0.622       1.331
+inl_lsb                      2.407       4.193       3.065       6.669
+mid-scale code, model        160         126         120         213
+mid-scale code, transistors  160         126         120         213
+codes at 0.5 / 0.9 / 1.3 V   87/160/236  62/125/182  53/120/191  131/213/306
+latch trip (of vdd)          0.37        0.37        0.30        0.37
+latch delay (ns)             +0.37       -0.78       -0.45       -0.09
+common margin (ns)           0.84        0.55        0.80        0.38
+hold capacitance (pF)        3.64        4.08        4.08        3.22
+jitter at 1.3 V (states)     0.026       0.026       0.020       0.022
+===========================  ==========  ==========  ==========  ==========
 
 The model decodes each of the nine block runs to its own code at every
 corner. The sndr row is missed at ss_hot by 0.12 dB and met at ff_cold by
