@@ -87,7 +87,7 @@ Code at 1.3 V                  at most 510     235       182       191       305
 Span, 0.5 to 1.3 V (codes)     at least 96     149       121       139       174
 Smallest step on the ramp      at least 0      2         2         1         1
 Mid-scale sigma (LSB)          at most 2       0.65      0.79      0.17      0.59
-Power at 100 kS/s (uW)         at most 6       5.07
+Power at 100 kS/s (uW)         at most 6       5.50
 =============================  ==============  ========  ========  ========  ========
 
 Corners: tt is 1.80 V and 27 C, ss_hot 1.62 V and 85 C, ss_cold 1.62 V and

@@ -202,7 +202,7 @@ With the phase latches of section 3, attempt 8 reads 90/161/235, -38.1
 134/214/306, -30.6 (ff_cold), on the extracted loop (section 6.1). The
 power row then read 5.07 uW with the controller's synthesis netlist,
 with the core at 2.12 uW, because the slower ring makes fewer transitions
-in a window (5.47 uW with the routed controller, section 6.3).
+in a window (5.50 uW with the routed controller, section 6.3).
 
 3. Phase latches
 ================
@@ -419,7 +419,8 @@ step of the flow (``flow/clock_root.tcl``) that removes the tree's buffers
 and lets one clkbuf_2 at the sinks' mean position drive them all. The
 power row then read 5.47 uW at 1.3 V (core 2.26 uW, controller 3.21 uW)
 and the controller took 3.35, 3.15 and 3.21 uW in the frames at 0.5, 0.9
-and 1.3 V, with the codes unchanged (85, 160, 235; section 6.3).
+and 1.3 V, with the codes unchanged (85, 160, 235; section 6.3). With the
+bench's final step bound of section 6.4 the CI run gives 5.50 uW.
 
 6. Recorded runs
 ================
@@ -543,7 +544,7 @@ ramp span (codes)          149       121       139      174
 ramp smallest step         2         2         1        1
 ramp conversions           22        19        21       25
 mid sigma (LSB, 30 runs)   0.65      0.79      0.17     0.59
-convert hold drift (mV)    0.86      0.96      0.80     1.31
+convert hold drift (mV)    0.81      0.93      0.75     1.26
 =========================  ========  ========  =======  ========
 
 The two codes at 0.5 V are the first conversion after reset, which starts
@@ -558,12 +559,16 @@ extracted standard cells and SPEF wire loads (section 5), converted 0.5,
 0.9 and 1.3 V to 85, 160 and 235 (the RTL gives 86, 160 and 235) and took
 5.47 uW at worst over the three frames (core 2.26 uW at worst, controller
 3.24 uW on average; ``signoff sim signoff/miyrin.toml gates --corner
-tt``). The delay loop's
-configuration gave loop_span of 145.5 (tt), 117.8 (ss_hot), 135.4
-(ss_cold) and 172.3 (ff_cold) codes. The whole CI run took 31.1 minutes
-on an 8-core machine that was idle but for one flow run at the lowest
-priority, against the 25 minutes aimed at. Each bench's wall time in that
-run is given in the following table.
+tt``, 250 ps step bound). In the CI run, with the bench's 500 ps bound, it
+gave the same codes and 5.50 uW (core 2.26 uW, controller 3.25 uW on
+average). The delay loop's
+configuration gave loop_span of 147.4 (tt), 118.5 (ss_hot), 137.2
+(ss_cold) and 171.6 (ff_cold) codes in the CI run, which took 24.0
+minutes and 158.1 CPU minutes (the last run of the table below). An
+earlier whole run, before the routed controller and the model, took 31.1
+minutes on an 8-core machine that was idle but for one flow run at the
+lowest priority. Each bench's wall time in that earlier run is given in
+the following table.
 
 ==========================  ================  ===================
 Bench                       Wall time         Time-out (minutes)
@@ -640,8 +645,11 @@ decks four at a time, latch taps side by side
 The converter's configuration on five eighths of the    37.0         182.9
 cores and the loop's on one, model decks two at a
 time, latch taps in turn, the flow on every core
-KLU in the convert deck and the model's conversion,     CI3WALL      CI3CPU
+KLU in the convert deck and the model's conversion,     32.4         175.9
 gates step bound 500 ps, model decks three at a time
+Model decks four at a time, the longest first, the      24.0         158.1
+converter's configuration on three quarters of the
+cores
 ======================================================  ===========  =========
 
 The first of these runs spent a third more CPU than the second for the
@@ -653,9 +661,12 @@ copies of one deck). The benches gates, ramp and model run several decks in
 the single core slot that the whole run gives each bench and corner, so
 the first run kept twelve to twenty decks busy on eight cores. The second
 spent 21.6 minutes on the rows and 13.1 on the planted faults. Each fault
-reruns its row at every corner on a share of the cores, two corners at a
-time, so the faults' time is set by the model at two corners after two
-others and by the convert bench at ff_cold after tt and ss_hot.
+reruns its row at every corner on its share of the whole run's cores
+(their number over the three faults), so with five cores the model's
+corners ran one or two at a time and set the faults' time. The last run
+spent 2.5 minutes on set-up and the build, 16.9 on the rows and 4.6 on the
+planted faults. It is the run of the figures in this section's table and
+README's.
 
 The CPU time of each bench at one corner, run alone with
 ``signoff sim signoff/miyrin.toml BENCH --corner C`` on an idle machine
@@ -1004,10 +1015,12 @@ smooth in the input, while the code steps at the places.
 The transistor conversion of model_agreement is the second of two frames
 at 0.9 V with the controller in Icarus. It and the block runs keep trtol
 at 1 and the default largest step, and both solve with KLU. The Icarus
-run first used the default solver; with KLU it gave the same code, counters
+run first used the default solver. With KLU it gave the same code, counters
 and latched phase at ff_cold (213, state 9) and every model figure there
 unchanged, in about half the analysis time (``signoff sim
-signoff/miyrin.toml model --corner ff_cold``). The element's .noise is an estimate,
+signoff/miyrin.toml model --corner ff_cold``), but at ss_hot it read 125
+in place of 126, so mid_error_lsb reads 1 there (the convert bench reads
+125 and 126 for its two conversions at 0.9 V at ss_hot). The element's .noise is an estimate,
 because ngspice has no periodic noise analysis, and it reads low: the
 kit gives the fully-on thick-oxide floor devices negative thermal noise.
 The jitter is at most 0.026 states rms at every corner, so even four times
@@ -1028,7 +1041,7 @@ hd3_db                       -41.35      -47.92      -37.71      -43.26
 dnl_lsb                      1.060       0.904       0.622       1.331
 inl_lsb                      2.407       4.193       3.065       6.669
 mid-scale code, model        160         126         120         213
-mid-scale code, transistors  160         126         120         213
+mid-scale code, transistors  160         125         120         213
 codes at 0.5 / 0.9 / 1.3 V   87/160/236  62/125/182  53/120/191  131/213/306
 latch trip (of vdd)          0.37        0.37        0.30        0.37
 latch delay (ns)             +0.37       -0.78       -0.45       -0.09
@@ -1123,7 +1136,7 @@ Each failure met so far is listed with its cause and fix.
   seven to eleven sinks), a delay cell on every port, and five sequencer
   flops clocked on all twenty edges of a frame. Fix: one clkbuf_2 in
   place of the trees (``flow/clock_root.tcl``), unbuffered ports and a
-  clock gate on the sequencer; 5.47 uW (section 5).
+  clock gate on the sequencer; 5.50 uW in the CI run (section 5).
 * The kit's standard-cell netlists carry no junction areas, so the
   controller was simulated without the junction capacitance that the
   specification asks of every schematic. Fix: the cells are extracted from

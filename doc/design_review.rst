@@ -46,8 +46,8 @@ run that covers it. Status gives what that run has shown so far.
      - serious
      - Fifteen phase lines held while tracking, once-a-frame registers
        clock-gated with dlclkp.
-     - gates bench, power row: 5.47 uW at tt (core 2.26 uW, controller
-       3.24 uW on average), met with the delay loop extracted and the
+     - gates bench, power row: 5.50 uW at tt (core 2.26 uW, controller
+       3.25 uW on average), met with the delay loop extracted and the
        controller routed, its cells extracted from the kit's layouts. The
        sequencer was moved behind a clock gate of its own for it (finding
        14).
@@ -145,8 +145,9 @@ run that covers it. Status gives what that run has shown so far.
        flow's clock trees are replaced by one clkbuf_2, the ports are not
        buffered, and the sequencer runs behind a clock gate (design notes,
        sections 5 and 7).
-     - gates bench at tt on the routed netlist: power row 5.47 uW (core
-       2.26 uW, controller 3.24 uW on average), codes 85, 160, 235. Closed.
+     - gates bench at tt on the routed netlist in the CI run: power row
+       5.50 uW (core 2.26 uW, controller 3.25 uW on average), codes 85,
+       160, 235. Closed.
 
 2. Review of the first converter
 ================================
@@ -184,12 +185,11 @@ table.
      - serious
      - The benches were shortened without cutting rows or samples (design
        notes, section 6.5).
-     - The CI run on a clean clone took 32.1 minutes on an idle 8-core
-       machine, down from about 45 but over the 25 aimed at, so R2 is
-       open. The run takes about 193 CPU minutes, so eight cores need at
-       least 24 minutes, and the gates bench and the planted faults'
-       reruns follow one another (design notes, sections 6.3
-       and 6.5).
+     - The CI run on a clean clone with an empty HOME took 24.0 minutes
+       and 158 CPU minutes on an idle 8-core machine, within 30 minutes
+       and 200 CPU minutes, with every row, sample and corner kept. The whole run takes three quarters of the cores, since
+       a deck's CPU time grew steeply beyond that (design notes, section
+       6.3). Closed.
    * - R3
      - The gates bench read 22 for 124 at 0.5 V. Bits 0 and 1 of counter B
        fell with no clock edge during a step of about 1 ns that followed a

@@ -29,11 +29,11 @@ The table below gives the figures of the CI run of `signoff run` on the commit t
 | no_saturation (ramp.top_code) | at most 510 codes | 235     | 182     | 191     | 305     | met |
 | mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.65 | 0.79 | 0.17 | 0.59 | met |
 | function_gates (gates.valid) | 1 | 1 | | | | met |
-| power (gates.power_uw) | at most 6 uW | 5.47 | | | | met |
-| loop_span (loop.span, drawn loop alone) | at least 96 codes | 145 | 118 | 135 | 172 | met |
+| power (gates.power_uw) | at most 6 uW | 5.50 | | | | met |
+| loop_span (loop.span, drawn loop alone) | at least 96 codes | 147 | 118 | 137 | 172 | met |
 | sndr (model.sndr_db) | at least 30 dB | 37.49 | 29.88 | 34.15 | 30.37 | missed at ss_hot, pending |
 | sndr_stretch (model.sndr_db, stretch) | at least 34 dB | 37.49 | 29.88 | 34.15 | 30.37 | missed at ss_hot and ff_cold |
-| model_agreement (model.mid_error_lsb) | at most 2 LSB | 0 | 0 | 0 | 0 | met |
+| model_agreement (model.mid_error_lsb) | at most 2 LSB | 0 | 1 | 0 | 0 | met |
 | SNDR of a 64-conversion transistor sine (`make sine`, outside CI) | beside sndr | | 29.81 | | 29.99 | recorded |
 | latch_dip (latch_dip.error) | at most 1 code | 1 | 1 | 1 | 1 | met |
 | latch_dip_clear (latch_dip.error_clear) | 0 codes | 0 | 0 | 0 | 0 | met |
@@ -64,7 +64,7 @@ make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V a
 make test       # builds everything, runs the unit tests and signoff on every configuration (the controller testbench runs there as the logic bench)
 ```
 
-`.ci/run` calls `make test`, which took 32.1 minutes on an idle 8-core machine in its last whole run, over the 25 aimed at (design notes, section 6.3). `make loop-curve` repeats the node and hold capacitance runs of the design notes, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot from the recorded curve (it needs matplotlib, which the tests do not). `make rails` and `make crossings` repeat the runs made once outside CI (design notes, section 6.6), and `make layout-plot` redraws the layout's picture with the klayout binary.
+`.ci/run` calls `make test`, which took 24.0 minutes and 158 CPU minutes (user plus sys) on an idle 8-core machine in its last whole run (design notes, section 6.3). `make loop-curve` repeats the node and hold capacitance runs of the design notes, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot from the recorded curve (it needs matplotlib, which the tests do not). `make rails` and `make crossings` repeat the runs made once outside CI (design notes, section 6.6), and `make layout-plot` redraws the layout's picture with the klayout binary.
 
 ## Layout of the repository
 
