@@ -61,14 +61,14 @@ def library(tmp_path):
     return path
 
 
-def run(netlist_text, library, tmp_path):
+def run(netlist_text, library, tmp_path, extra=()):
     netlist = tmp_path / "tiny.v"
     netlist.write_text(netlist_text)
     output = tmp_path / "tiny.spice"
     result = subprocess.run(
         [sys.executable, str(SCRIPT), str(netlist), "-o", str(output),
          "--cells", str(library), "--subckt", "tiny_gates",
-         "--wire-fixed", "1e-15", "--wire-per-pin", "0.5e-15"],
+         "--wire-fixed", "1e-15", "--wire-per-pin", "0.5e-15", *extra],
         capture_output=True, text=True)
     return result, output
 
@@ -114,13 +114,7 @@ def test_assign_keeps_port_name(library):
 # ----------------------------------------------------------------------------
 
 def test_ports_take_the_given_order(library, tmp_path):
-    netlist = tmp_path / "tiny.v"
-    netlist.write_text(NETLIST)
-    output = tmp_path / "tiny.spice"
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(netlist), "-o", str(output), "--cells", str(library),
-         "--subckt", "tiny_routed", "--ports", "y b a"],
-        capture_output=True, text=True)
+    result, output = run(NETLIST, library, tmp_path, ["--subckt", "tiny_routed", "--ports", "y b a"])
     assert result.returncode == 0, result.stderr
     assert ".subckt tiny_routed y b a0 a1 vdd vss" in output.read_text().splitlines()
 
@@ -139,13 +133,7 @@ def test_wrong_port_order_fails(order, library, tmp_path):
 
 
 def test_wrong_port_order_fails_from_the_command_line(library, tmp_path):
-    netlist = tmp_path / "tiny.v"
-    netlist.write_text(NETLIST)
-    output = tmp_path / "tiny.spice"
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(netlist), "-o", str(output), "--cells", str(library),
-         "--ports", "y b"],
-        capture_output=True, text=True)
+    result, output = run(NETLIST, library, tmp_path, ["--ports", "y b"])
     assert result.returncode != 0
     assert "port order" in result.stderr
     assert not output.exists()
