@@ -1068,7 +1068,11 @@ in the element's schematic and in the drawn loop. Run on its own through
 the model bench it lowered the model's SNDR from 37.5 to 33.7 dB at tt
 and from 30.37 to 26.18 dB at ff_cold. In the whole run signoff does not
 count it as caught, because the sndr row already fails at ss_hot without
-it, so the fault stands in signoff/pending until the row is met. The
+it, so the fault stands in signoff/pending until the row is met. In the
+whole run's fault pass the model bench with the fault stopped at ss_cold
+("no one trip level and delay of the latches gives every block run its
+code"), so there the faulty circuit gives an error rather than a low
+SNDR. The
 model_agreement row cannot catch a circuit slip of this kind: the model's
 curve and its mid-scale conversion are run on the same netlists, so both
 move with it.
