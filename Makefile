@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS   := ngspice iverilog vvp yosys magic $(SIGNOFF)
 
-.PHONY: all setup build test convert signoff loop-curve rails crossings sine clean
+.PHONY: all setup build test convert signoff loop-curve rails crossings sine supply linearity plots clean
 
 all: build
 
@@ -92,6 +92,36 @@ SINE_JOBS ?= 8
 
 sine: setup build
 	SINE_JOBS=$(SINE_JOBS) $(SIGNOFF) sim benches/outside_ci/crossings.toml sine --corner $(CORNER)
+
+# Codes at three supplies, with the controller in Icarus and on timed frame
+# signals, two runs at a time
+supply: setup cosim $(LAYOUT_GDS)
+	$(SIGNOFF) sim benches/outside_ci/crossings.toml supply supply_ring --corner tt \
+	    --at vdd=1.62,1.80,1.98 -j 2 --out build/supply
+	$(PYTHON) scripts/supply_table.py build/supply/spec/supply/*/command.log \
+	    --ring build/supply/spec/supply_ring/*/command.log
+
+# Fine ramp at tt, its decks LINEARITY_JOBS at a time in one core slot. A
+# short trial: make linearity LINEARITY_LOW=0.88 LINEARITY_HIGH=0.93 LINEARITY_CONVERSIONS=29
+LINEARITY_LOW         ?= 0.5
+LINEARITY_HIGH        ?= 1.3
+LINEARITY_CONVERSIONS ?= 240
+LINEARITY_JOBS        ?= 2
+
+linearity: setup $(LAYOUT_GDS)
+	LINEARITY_LOW=$(LINEARITY_LOW) LINEARITY_HIGH=$(LINEARITY_HIGH) \
+	LINEARITY_CONVERSIONS=$(LINEARITY_CONVERSIONS) LINEARITY_JOBS=$(LINEARITY_JOBS) \
+	    $(SIGNOFF) sim benches/outside_ci/crossings.toml linearity --corner tt -j 1 --out build/linearity
+	cat build/linearity/spec/linearity/tt/command.log
+
+# Datasheet plots from the model bench's records of the last whole run, or
+# of other run folders: make plots MODEL_RUNS="folder ..."
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_RUNS    ?= $(addprefix build/signoff/miyrin/spec/model/,$(MODEL_CORNERS))
+PLOTS_DIR     ?= doc/plots
+
+plots:
+	$(PYTHON) scripts/plot_datasheet.py $(PLOTS_DIR) $(MODEL_RUNS)
 
 clean:
 	rm -rf build spec

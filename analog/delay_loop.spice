@@ -14,8 +14,7 @@ xstarve_p  n0     n16    vdd    vdd sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.35 a
 xstart_n   n0     start  stack  vss sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ wide so the series switch adds little to the falling delay
 xfloor1    stack  vdd    floor1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as in the delay element
 xfloor2    floor1 vdd    floor2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor3    floor2 vdd    floor3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor4    floor3 vdd    fmid   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor3    floor2 vdd    fmid   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xplain_n   fmid   n16    vss    vss sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as in the delay element
 xstarve    stack  vctrl  src    vss sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=3.8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as in the delay element
 xdegen     src    sw     vss        sky130_fd_pr__res_high_po    w=0.35 l=75                                        $ as in the delay element

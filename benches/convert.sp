@@ -12,10 +12,12 @@ Miyrin convert bench: five conversions with the controller in Icarus
 vsource vin_source 0 pwl(0 0.5 12.25u 0.5 12.26u 1.3 22.25u 1.3 22.26u 0.9
 + 32.25u 0.9 32.26u 0.5 42.25u 0.5 42.26u 0.9)
 
+venable enable 0 {vdd}
+
 xcontroller clk rst_n enable
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8
 + phase9 phase10 phase11 phase12 phase13 phase14 phase15 phase16
-+ sample run track code0 code1 code2 code3 code4 code5 code6 code7 code8
++ sample run track ring_on code0 code1 code2 code3 code4 code5 code6 code7 code8
 + valid overflow lap_a0 lap_a1 lap_a2 lap_a3 lap_a4 lap_b0 lap_b1 lap_b2 lap_b3 lap_b4
 + vdd_ctrl 0 miyrin_ctrl_icarus
 

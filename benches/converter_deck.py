@@ -18,7 +18,7 @@ INPUT_LEAD = 2e-6
 CLOCK_PERIOD = 500e-9
 
 PORTS = ("clk rst_n enable " + " ".join(f"phase{node}" for node in range(RING_NODES))
-         + " sample run track " + " ".join(f"code{bit}" for bit in range(9))
+         + " sample run track ring_on " + " ".join(f"code{bit}" for bit in range(9))
          + " valid overflow " + " ".join(f"lap_a{bit}" for bit in range(5)) + " "
          + " ".join(f"lap_b{bit}" for bit in range(5)) + " vdd_ctrl 0")
 
@@ -29,17 +29,20 @@ PROBES = (["v(vdd_core)", "v(vin_source)", "v(xcore.vhold)", "v(sample)", "v(tra
 
 SUPPLY_PROBES = ["v(vdd_core)", "i(vcore)", "i(vctrl)", "v(sample)"]
 
-# Frames on timed signals: the controller's edges 0 (sample), 6 (hold), 7
-# (run) and 8 (freeze), then run off, track back and the next input, with
-# the idle rest of the controller's frame left out
+ENABLE_ON = "venable enable 0 {vdd}"
+
+# Frames on timed signals: the controller's edges 0 (sample), 5 (track and
+# ring power), 6 (hold), 7 (run) and 8 (freeze), then run off and the next
+# input, with the idle rest of the controller's frame left out. The latches
+# stay powered, as they do while enable stays high.
 RING_START = 100e-9
 RING_FRAME = 5e-6
 RING_EDGES = {
+    "power":  2.5e-6,
     "hold":   3.0e-6,
     "run":    3.5e-6,
     "freeze": 4.0e-6,
     "stop":   4.3e-6,
-    "track":  4.5e-6,
     "input":  4.6e-6,
 }
 RING_EDGE_TIME = 100e-12
@@ -122,8 +125,9 @@ def ring_sources(inputs):
         pulses("vsample", "sample_source", [(start, start + RING_EDGES["hold"]) for start in frames], False),
         pulses("vrun", "run_source", [(start + RING_EDGES["run"], start + RING_EDGES["stop"]) for start in frames],
                False),
-        pulses("vtrack", "track_source", [(start + RING_EDGES["freeze"], start + RING_EDGES["track"])
-                                          for start in frames], True),
+        pulses("vtrack", "track_source", [(start + RING_EDGES["power"], start + RING_EDGES["freeze"])
+                                          for start in frames], False),
+        f"vring ring_on_source 0 {{vdd}}",
     ]
 
 
@@ -131,21 +135,25 @@ def stopped_start_sources(level):
     """Two frames at one input, the second started after a frame's stop.
 
     The first window runs the ring from its operating point and stops it. The
-    second sample, run and freeze follow at the controller's edges, with the
-    ring stopped from the first freeze to the second run as in a frame.
+    second sample, run and freeze follow at the controller's edges, and track
+    rises at edge 5, so the ring is unpowered from the first freeze to edge 5
+    of the second frame as in a frame. The latches stay powered, as they do
+    while enable stays high.
     """
     first_run = STOPPED_START["first_run"]
     first_freeze = first_run + STOPPED_START["first_window"]
     second_run = first_freeze + STOPPED_START["stopped"]
     edge_zero = second_run - 7 * CLOCK_PERIOD
+    power = edge_zero + 5 * CLOCK_PERIOD
     sample = [(0.0, first_run - CLOCK_PERIOD), (edge_zero, edge_zero + 6 * CLOCK_PERIOD)]
     run = [(first_run, first_freeze + CLOCK_PERIOD), (second_run, None)]
-    track = [(first_freeze, first_freeze + 3 * CLOCK_PERIOD), (second_run + CLOCK_PERIOD, None)]
+    track = [(0.0, first_freeze), (power, second_run + CLOCK_PERIOD)]
     return [
         f"vsource vin_source 0 {level:.6f}",
         pulses("vsample", "sample_source", sample, False),
         pulses("vrun", "run_source", run, False),
-        pulses("vtrack", "track_source", track, True),
+        pulses("vtrack", "track_source", track, False),
+        "vring ring_on_source 0 {vdd}",
     ]
 
 
@@ -191,7 +199,7 @@ def controller_lines(kind, root):
 
 
 def deck(title, inputs, environment, root, controller, stop, extra=(), supply_file=None, max_step=None,
-         source=None):
+         source=None, enable=ENABLE_ON):
     """A whole-converter run over the inputs, one a frame, writing converter.dat.
 
     A source line, when given, drives vin_source in place of the inputs.
@@ -204,6 +212,7 @@ def deck(title, inputs, environment, root, controller, stop, extra=(), supply_fi
         f".include {root}/analog/miyrin_core.spice",
         f".include {root}/benches/frame.spice",
         *controller_lines(controller, root),
+        enable,
         source or input_source(inputs),
         *extra,
         ".control",

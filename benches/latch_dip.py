@@ -153,6 +153,7 @@ def dip_deck(tap, cases, environment, root):
     # KLU, as in the timed-frame decks, takes about a fifth off the run.
     lines = [".option klu",
              *converter_deck.controller_lines("icarus", root),
+             converter_deck.ENABLE_ON,
              converter_deck.input_source([INPUT] * len(cases)),
              *ring_stand_in(cases)]
     fine = close_probes(tap)

@@ -12,10 +12,11 @@ Miyrin mid bench: one conversion at 0.9 V on timed frame signals
 vsource    vin_source 0 0.9
 .ic v(xcore.vhold)=0.5
 
-* frame signals at the controller's edges 0, 6, 7 and 8, edge 0 at 100 ns
-vsample    sample_source 0 pwl(0 0 100n 0 100.1n {vdd} 3.1u {vdd} 3.1001u 0)
-vrun       run_source    0 pwl(0 0 3.6u 0 3.6001u {vdd})
-vtrack     track_source  0 pwl(0 {vdd} 4.1u {vdd} 4.1001u 0)
+* frame signals at the controller's edges 0, 5, 6, 7 and 8, edge 0 at 100 ns
+vsample    sample_source  0 pwl(0 0 100n 0 100.1n {vdd} 3.1u {vdd} 3.1001u 0)
+vring      ring_on_source 0 pwl(0 0 2.6u 0 2.6001u {vdd})
+vrun       run_source     0 pwl(0 0 3.6u 0 3.6001u {vdd})
+vtrack     track_source   0 pwl(0 0 2.6u 0 2.6001u {vdd} 4.1u {vdd} 4.1001u 0)
 
 .control
 save v(vdd_core) v(vin_source) v(xcore.vhold) v(sample) v(run) v(track)

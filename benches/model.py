@@ -5,6 +5,7 @@
 # =============================================================================
 
 import concurrent.futures
+import json
 import math
 import os
 import re
@@ -23,6 +24,7 @@ import spectrum  # noqa: E402
 
 CURVE_INPUTS = tuple(round(0.5 + 0.1 * index, 2) for index in range(9))
 MID_INPUT = 0.9
+RECORD = "model.json"
 
 # Decks run four at a time, the longest first. The whole run gives each
 # bench and corner one core slot, and on the CI machine a deck's CPU time
@@ -117,6 +119,7 @@ def model_runs(runs, share, delay):
             "phase": lap["phase"],
             "code": run["code"],
             "lap_ns": lap["lap_ns"],
+            "window_ns": (run["close"] + delay - run["start"]) * 1e9,
             "boundaries": lap["boundaries"],
             "pedestal_mv": (run["vhold_held"] - run["input"]) * 1e3,
             "kickback_mv": (run["vhold_mean"] - run["vhold_held"]) * 1e3,
@@ -280,10 +283,56 @@ def threshold_sigmas(header, root):
 
 
 # -----------------------------------------------------------------------------
+# Own and free-running curves
+# -----------------------------------------------------------------------------
+
+def free_running_phase(run):
+    """States that a ring running freely at the capture's lap would pass in the run's window."""
+    window, lap = run.get("window_ns"), run.get("lap_ns")
+    for name, value in (("window", window), ("lap", lap)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"block run {run.get('input')} V: {name} is not a positive number")
+    return measure.STATES * window / lap
+
+
+def curve_comparison(runs):
+    """Own and free-running phase of each block run, and the sine's harmonics through each curve."""
+    inputs = [run["input"] for run in runs]
+    own = [run["phase"] for run in runs]
+    free = [free_running_phase(run) for run in runs]
+    return {
+        "points": [{"input": level, "own": mine, "free_running": theirs, "start_offset": mine - theirs}
+                   for level, mine, theirs in zip(inputs, own, free)],
+        "own": miyrin_model.curve_distortion(inputs, own),
+        "free_running": miyrin_model.curve_distortion(inputs, free),
+    }
+
+
+# -----------------------------------------------------------------------------
 # Report
 # -----------------------------------------------------------------------------
 
-def report(runs, decision, blocks, model, transistor):
+# Judged figures in the order and format printed
+FIGURE_FORMATS = (("sndr_db", ".2f"), ("mid_error_lsb", ".2f"), ("enob", ".2f"), ("thd_db", ".2f"),
+                  ("hd2_db", ".2f"), ("hd3_db", ".2f"), ("dnl_lsb", ".3f"), ("inl_lsb", ".3f"))
+
+
+def model_figures(model, transistor):
+    """Judged figures of the model and its mid-scale code."""
+    sine = model.sine_figures()
+    linearity = model.linearity()
+    mid = model.mid_code(MID_INPUT)
+    figures = {name: sine[name] for name in ("sndr_db", "enob", "thd_db", "hd2_db", "hd3_db")}
+    figures.update(mid_error_lsb=abs(mid - transistor["code"]), dnl_lsb=linearity["dnl_lsb"],
+                   inl_lsb=linearity["inl_lsb"])
+    return figures, mid
+
+
+def describe_harmonics(harmonics):
+    return f"{harmonics['thd_db']:.2f} dBc (HD2 {harmonics['hd2_db']:.2f}, HD3 {harmonics['hd3_db']:.2f} dBc)"
+
+
+def report_runs(runs, decision):
     share, delay, width = decision
     print(f"latches read at {share:.2f} vdd, {delay * 1e9:.3f} ns after their clock falls "
           f"(common to every block run within {width * 1e9:.3f} ns)")
@@ -292,7 +341,22 @@ def report(runs, decision, blocks, model, transistor):
         print(f"block run {run['input']:.2f} V: code {run['code']}, phase {run['phase']:.3f} states, "
               f"lap {run['lap_ns']:.2f} ns, states {widths.min():.2f} to {widths.max():.2f} of the mean, "
               f"pedestal {run['pedestal_mv']:+.3f} mV, kickback {run['kickback_mv']:+.3f} mV")
-    print(f"block runs that the model decodes to their own code: {model.reproduced()} of {len(runs)}")
+
+
+def report_curves(runs, curves):
+    for run, point in zip(runs, curves["points"]):
+        print(f"block run {point['input']:.2f} V: own curve {point['own']:.3f} states, free-running "
+              f"{point['free_running']:.3f} states ({measure.STATES} x {run['window_ns']:.3f} ns window "
+              f"/ {run['lap_ns']:.2f} ns lap), start offset {point['start_offset']:+.3f} states")
+    sine = (f"{miyrin_model.LEVEL_DBFS:g} dBFS {miyrin_model.SINE_FREQUENCY / 1e3:g} kHz sine at "
+            f"{miyrin_model.SAMPLE_RATE / 1e3:g} kS/s through a degree-{miyrin_model.CURVE_DEGREE} fit "
+            f"against input, unquantised")
+    print(f"THD through the own curve {describe_harmonics(curves['own'])}, {sine}")
+    print(f"THD through the free-running curve {describe_harmonics(curves['free_running'])}, {sine}")
+
+
+def report_model(blocks, model, transistor):
+    print(f"block runs that the model decodes to their own code: {model.reproduced()} of {len(model.runs)}")
     print(f"hold capacitance {blocks['hold_capacitance_f'] * 1e12:.3f} pF, "
           f"kT/C {model.kt_c_sigma() * 1e6:.1f} uV rms")
     print(f"element trip {blocks['trip']:.3f} V, falling {blocks['fall_current_a'] * 1e6:.3f} uA, "
@@ -304,18 +368,48 @@ def report(runs, decision, blocks, model, transistor):
         print(f"at {level} V: jitter {float(model.jitter_sigma(model.held(level))[0]):.4f} states rms, "
               f"state width spread {float(starved) * 100:.2f} % starved, {float(pulled_up) * 100:.2f} % pulled up")
     print("transistor mid-scale conversion: " + measure.describe(transistor))
-    figures = model.sine_figures()
-    linearity = model.linearity()
-    mid = model.mid_code(MID_INPUT)
+
+
+def report_figures(figures, mid, transistor):
     print(f"model mid-scale code {mid}, transistors {transistor['code']}")
-    print(f"sndr_db = {figures['sndr_db']:.2f}")
-    print(f"mid_error_lsb = {abs(mid - transistor['code']):.2f}")
-    print(f"enob = {figures['enob']:.2f}")
-    print(f"thd_db = {figures['thd_db']:.2f}")
-    print(f"hd2_db = {figures['hd2_db']:.2f}")
-    print(f"hd3_db = {figures['hd3_db']:.2f}")
-    print(f"dnl_lsb = {linearity['dnl_lsb']:.3f}")
-    print(f"inl_lsb = {linearity['inl_lsb']:.3f}")
+    for name, form in FIGURE_FORMATS:
+        print(f"{name} = {figures[name]:{form}}")
+
+
+# -----------------------------------------------------------------------------
+# Record for plots
+# -----------------------------------------------------------------------------
+
+def plain(value):
+    """JSON-ready copy: numpy scalars and arrays as Python numbers and lists."""
+    if isinstance(value, dict):
+        return {str(key): plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [plain(item) for item in value]
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
+def write_record(path, corner, vdd, decision, runs, blocks, figures, curves, mid, transistor):
+    """The model's inputs and figures, so that the model can be rebuilt without simulating."""
+    record = {
+        "generator": "benches/model.py",
+        "corner": corner,
+        "vdd": vdd,
+        "latches": {"trip_share": decision[0], "delay_ns": decision[1] * 1e9, "margin_ns": decision[2] * 1e9},
+        "runs": runs,
+        "blocks": blocks,
+        "figures": figures,
+        "mid": {"input": MID_INPUT, "model": mid, "transistor": transistor["code"]},
+        "curves": curves,
+    }
+    try:
+        text = json.dumps(plain(record), indent=1, allow_nan=False)
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"the model record cannot be written: {error}")
+    with open(path, "w") as handle:
+        handle.write(text + "\n")
 
 
 def main():
@@ -327,8 +421,9 @@ def main():
     try:
         vdd = float(environment["SIGNOFF_VDD"])
         temperature = float(environment["SIGNOFF_TEMP"])
+        corner = environment["SIGNOFF_CORNER"]
     except (KeyError, ValueError):
-        print("model: SIGNOFF_VDD or SIGNOFF_TEMP missing", file=sys.stderr)
+        print("model: SIGNOFF_VDD, SIGNOFF_TEMP or SIGNOFF_CORNER missing", file=sys.stderr)
         return 2
     try:
         with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
@@ -358,8 +453,15 @@ def main():
             "pullup_overdrive_v": vdd - printed["pullup_vth"],
             "trip": printed["trip"],
         }
+        report_runs(runs, decision)
+        comparison = curve_comparison(runs)
+        report_curves(runs, comparison)
         model = miyrin_model.Model(runs, blocks)
-        report(runs, decision, blocks, model, transistor)
+        report_model(blocks, model, transistor)
+        figures, mid_code = model_figures(model, transistor)
+        report_figures(figures, mid_code, transistor)
+        write_record(os.path.join(folder, RECORD), corner, vdd, decision, runs, blocks, figures, comparison,
+                     mid_code, transistor)
     except (measure.MeasureError, miyrin_model.ModelError, spectrum.SpectrumError, BenchError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

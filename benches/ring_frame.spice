@@ -3,7 +3,8 @@
 *******************************************************************************
 
 * The including deck supplies the input source vsource (node vin_source)
-* and the timed sources sample_source, run_source and track_source.
+* and the timed sources sample_source, run_source, track_source and
+* ring_on_source.
 
 * supplies
 vcore      vdd_core  0 {vdd}
@@ -13,12 +14,13 @@ vdigital   vdd_bench 0 {vdd}
 xsamplebuf sample_source 0 0 vdd_bench vdd_bench sample sky130_fd_sc_hd__buf_2
 xrunbuf    run_source    0 0 vdd_bench vdd_bench run    sky130_fd_sc_hd__buf_2
 xtrackbuf  track_source  0 0 vdd_bench vdd_bench track  sky130_fd_sc_hd__buf_2
+xringbuf   ring_on_source 0 0 vdd_bench vdd_bench ring_on sky130_fd_sc_hd__buf_2
 
 * input through the source impedance
 rsource    vin_source vin 10k
 
 * converter core
-xcore vin sample run track
+xcore vin sample run track ring_on
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8
 + phase9 phase10 phase11 phase12 phase13 phase14 phase15 phase16 vdd_core 0 miyrin_core
 

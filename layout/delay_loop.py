@@ -21,8 +21,8 @@ import klayout.db as db
 # Device sizes in um, from analog/delay_element.spice and analog/delay_loop.spice
 PLAIN_P_W, PLAIN_P_L = 0.84, 0.35    # xplain_p   pfet_01v8_lvt
 STARVE_P_W, STARVE_P_L = 0.84, 0.35  # xstarve_p  pfet_01v8_lvt
-FLOOR_W, FLOOR_L = 0.42, 5.0         # xfloor1..4 nfet_g5v0d10v5, in series
-FLOOR_SEGMENTS = 4
+FLOOR_W, FLOOR_L = 0.42, 5.0         # xfloor1..3 nfet_g5v0d10v5, in series
+FLOOR_SEGMENTS = 3
 PLAIN_N_W, PLAIN_N_L = 0.42, 0.5     # xplain_n   nfet_01v8
 STARVE_W, STARVE_L = 0.42, 3.8       # xstarve    nfet_05v0_nvt (native)
 DEGEN_W, DEGEN_L = 0.35, 75.0        # xdegen     res_high_po

@@ -6,7 +6,7 @@
 FLOW_WORK    := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/miyrin_ctrl/base
 FLOW_INPUTS  := $(LOGIC_RTL) flow/config.mk flow/constraint.sdc flow/clock_root.tcl scripts/flow_ctrl.sh
-ROUTED_PORTS := clk rst_n enable phase sample run track code valid overflow lap_a lap_b
+ROUTED_PORTS := clk rst_n enable phase sample run track ring_on code valid overflow lap_a lap_b
 
 .PHONY: routed
 

@@ -44,6 +44,47 @@ def sine_cycles(samples=SINE_SAMPLES):
 
 
 # -----------------------------------------------------------------------------
+# Sine through a curve
+# -----------------------------------------------------------------------------
+
+def curve_distortion(inputs, states, samples=SINE_SAMPLES):
+    """Harmonics of the sine test through a curve of states against input, unquantised.
+
+    The points are fitted as the model fits its own curve. They must rise
+    with the input and cover the sine's swing, because the fit is not
+    trusted outside them.
+    """
+    try:
+        inputs = np.array(inputs, dtype=float)
+        states = np.array(states, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("curve points are not numbers")
+    if inputs.ndim != 1 or inputs.shape != states.shape:
+        raise ModelError("curve inputs and states differ in shape")
+    if len(inputs) < MINIMUM_RUNS:
+        raise ModelError(f"need {MINIMUM_RUNS} or more curve points, got {len(inputs)}")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(states))):
+        raise ModelError("curve points are not finite")
+    order = np.argsort(inputs)
+    inputs, states = inputs[order], states[order]
+    if np.any(np.diff(inputs) <= 0):
+        raise ModelError("two curve points at one input")
+    if np.any(np.diff(states) <= 0):
+        raise ModelError("the curve does not rise with the input")
+
+    cycles = sine_cycles(samples)
+    sine = spectrum.coherent_inputs(samples, cycles, LEVEL_DBFS)
+    if sine.min() < inputs[0] or sine.max() > inputs[-1]:
+        raise ModelError(f"curve points from {inputs[0]} to {inputs[-1]} V do not cover the sine")
+    curve = np.polynomial.Polynomial.fit(inputs, states, CURVE_DEGREE)
+    try:
+        figures = spectrum.figures(curve(sine), cycles)
+    except spectrum.SpectrumError as error:
+        raise ModelError(f"curve sine: {error}")
+    return {key: figures[key] for key in ("thd_db", "hd2_db", "hd3_db")}
+
+
+# -----------------------------------------------------------------------------
 # Block runs
 # -----------------------------------------------------------------------------
 

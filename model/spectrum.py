@@ -37,18 +37,27 @@ def folded_bin(harmonic, cycles, samples):
     return min(position, samples - position)
 
 
+def checked_record(codes, cycles):
+    """Codes as floats, or SpectrumError unless they are one coherent record."""
+    try:
+        codes = np.asarray(codes, float)
+    except (TypeError, ValueError):
+        raise SpectrumError("the record is not a list of finite codes")
+    if codes.ndim != 1 or len(codes) < 8 or not np.all(np.isfinite(codes)):
+        raise SpectrumError("the record is not a list of finite codes")
+    if math.gcd(len(codes), cycles) != 1 or not 0 < cycles < len(codes) / 2:
+        raise SpectrumError(f"{cycles} cycles in {len(codes)} samples is not coherent")
+    return codes
+
+
 def figures(codes, cycles):
     """SNDR, THD, HD2, HD3 (dB) and ENOB of a coherent record of codes.
 
     No window: the record holds a whole number of cycles, so the sine
     falls in one bin and every other bin but DC is noise or distortion.
     """
-    codes = np.asarray(codes, float)
+    codes = checked_record(codes, cycles)
     samples = len(codes)
-    if codes.ndim != 1 or samples < 8 or not np.all(np.isfinite(codes)):
-        raise SpectrumError("the record is not a list of finite codes")
-    if math.gcd(samples, cycles) != 1 or not 0 < cycles < samples / 2:
-        raise SpectrumError(f"{cycles} cycles in {samples} samples is not coherent")
 
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     power[0] = 0.0
@@ -74,3 +83,24 @@ def figures(codes, cycles):
         "hd3_db": decibel(harmonic_power.get(3, 0.0) / signal),
         "amplitude": 2 * math.sqrt(signal) / samples,
     }
+
+
+def dbfs_spectrum(codes, cycles, level_dbfs):
+    """Frequency bins and their level in dBFS of a coherent record of a sine at level_dbfs.
+
+    Full scale is the converter's own: the sine's amplitude in codes raised
+    by its level below the input range, so the sine's bin reads level_dbfs.
+    Bins run from DC (left out) to half the sample rate, as shares of it.
+    """
+    codes = checked_record(codes, cycles)
+    samples = len(codes)
+
+    amplitude = 2 * np.abs(np.fft.rfft(codes - codes.mean())) / samples
+    if samples % 2 == 0:
+        amplitude[-1] /= 2
+    if not amplitude[cycles] > 0:
+        raise SpectrumError("the record holds no sine at its bin")
+    full_scale = amplitude[cycles] / 10 ** (level_dbfs / 20)
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(amplitude[1:] / full_scale)
+    return np.arange(1, len(amplitude)) / samples, level

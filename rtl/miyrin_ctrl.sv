@@ -13,6 +13,7 @@ module miyrin_ctrl (
     output logic        sample,
     output logic        run,
     output logic        track,
+    output logic        ring_on,
     output logic [8:0]  code,
     output logic        valid,
     output logic        overflow,
@@ -52,13 +53,13 @@ module miyrin_ctrl (
             next_edge <= next_edge + 5'd1;
     end
 
-    // The sequencer's flops change only at edges 0 and 6 to 11, so their
+    // The sequencer's flops change only at edges 0 and 5 to 10, so their
     // clock is gated by the kit's integrated clock gate and runs at those
     // seven edges of every frame, in place of twenty.
     logic load_sequence;
     logic sequence_clk;
 
-    assign load_sequence = (next_edge == 5'd0) || (next_edge >= 5'd6 && next_edge <= 5'd11);
+    assign load_sequence = (next_edge == 5'd0) || (next_edge >= 5'd5 && next_edge <= 5'd10);
 
     sky130_fd_sc_hd__dlclkp_1 sequence_clock_gate (
         .CLK  (clk),
@@ -67,23 +68,34 @@ module miyrin_ctrl (
     );
 
     // armed marks an enabled frame from edge 6 to edge 10 and releases the
-    // lap counters over that span
+    // lap counters over that span.
+    // ring_on powers the phase latches from edge 5 of an enabled frame to
+    // edge 5 of the first frame with enable low, and the core powers the
+    // ring only while the latches track, from edge 5 to the freeze. The
+    // latches track from then on, so the phase lines have settled on the
+    // stopped ring before armed releases the counters, and they hold from the
+    // capture on, so no latch follows a ring node that is losing its supply.
     always_ff @(posedge sequence_clk or negedge rst_n) begin
         if (!rst_n) begin
-            sample <= 1'b0;
-            armed  <= 1'b0;
-            run    <= 1'b0;
-            track  <= 1'b1;
-            valid  <= 1'b0;
+            sample  <= 1'b0;
+            armed   <= 1'b0;
+            run     <= 1'b0;
+            track   <= 1'b0;
+            ring_on <= 1'b0;
+            valid   <= 1'b0;
         end else begin
             case (next_edge)
                 5'd0:  sample <= enable;
+                5'd5: begin
+                    ring_on <= sample;
+                    track   <= sample;
+                end
                 5'd6: begin
                     sample <= 1'b0;
                     armed  <= sample;
                 end
                 5'd7:  run <= armed;
-                5'd8:  if (armed) track <= 1'b0;
+                5'd8:  track <= 1'b0;
                 5'd9: begin
                     run   <= 1'b0;
                     valid <= armed;
@@ -92,7 +104,6 @@ module miyrin_ctrl (
                     valid <= 1'b0;
                     armed <= 1'b0;
                 end
-                5'd11: track <= 1'b1;
                 default: ;
             endcase
         end
@@ -122,18 +133,25 @@ module miyrin_ctrl (
     // Phase decoder
     // ------------------------------------------------------------------------
 
-    // The taps and the counters move all through the window. They reach the
-    // decoder only once track has fallen, so the decoder's adders stay still
-    // while the ring runs.
+    // The decoder sees the phase and the counters only through latches that
+    // are open from the freeze (edge 8) to valid (edge 9), so its adders stay
+    // still while the ring runs, when the phase lines are clamped low at
+    // edge 10 and when the counters clear. The latches close after the code
+    // register has loaded, on the value that it loaded.
     logic        decode_open;
     logic [16:0] latched;
     logic [4:0]  count_a;
     logic [4:0]  count_b;
 
-    assign decode_open = armed && !track;
-    assign latched     = phase & {{7{1'b1}}, decode_open, {7{1'b1}}, decode_open, 1'b1};
-    assign count_a     = lap_a & {5{decode_open}};
-    assign count_b     = lap_b & {5{decode_open}};
+    assign decode_open = armed && !track && !valid;
+
+    always_latch begin
+        if (decode_open) begin
+            latched = phase;
+            count_a = lap_a;
+            count_b = lap_b;
+        end
+    end
 
     function automatic int circular_distance(input int from, input int to);
         int difference;

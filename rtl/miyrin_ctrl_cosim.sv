@@ -10,7 +10,7 @@
 // input or output list, and the bit order matches the gate-level subcircuit.
 module miyrin_ctrl_cosim (
     input  logic [0:19] inputs,
-    output logic [0:23] outputs
+    output logic [0:24] outputs
 );
 
     logic [16:0] phase;
@@ -20,6 +20,7 @@ module miyrin_ctrl_cosim (
     logic        sample;
     logic        run;
     logic        track;
+    logic        ring_on;
     logic        valid;
     logic        overflow;
 
@@ -36,6 +37,7 @@ module miyrin_ctrl_cosim (
         .sample   (sample),
         .run      (run),
         .track    (track),
+        .ring_on  (ring_on),
         .code     (code),
         .valid    (valid),
         .overflow (overflow),
@@ -47,17 +49,18 @@ module miyrin_ctrl_cosim (
     assign outputs[0] = sample;
     assign outputs[1] = run;
     assign outputs[2] = track;
+    assign outputs[3] = ring_on;
 
     for (genvar k = 0; k < 9; k++) begin : g_code
-        assign outputs[3 + k] = code[k];
+        assign outputs[4 + k] = code[k];
     end
 
-    assign outputs[12] = valid;
-    assign outputs[13] = overflow;
+    assign outputs[13] = valid;
+    assign outputs[14] = overflow;
 
     for (genvar k = 0; k < 5; k++) begin : g_laps
-        assign outputs[14 + k] = lap_a[k];
-        assign outputs[19 + k] = lap_b[k];
+        assign outputs[15 + k] = lap_a[k];
+        assign outputs[20 + k] = lap_b[k];
     end
 
 endmodule

@@ -27,6 +27,7 @@ module tb_miyrin_ctrl;
     logic        sample;
     logic        run;
     logic        track;
+    logic        ring_on;
     logic [8:0]  code;
     logic        valid;
     logic        overflow;
@@ -41,6 +42,7 @@ module tb_miyrin_ctrl;
         .sample   (sample),
         .run      (run),
         .track    (track),
+        .ring_on  (ring_on),
         .code     (code),
         .valid    (valid),
         .overflow (overflow),
@@ -77,7 +79,9 @@ module tb_miyrin_ctrl;
     logic        taps_open       = 1'b1;
 
     assign ring  = ring_nodes(transitions);
-    assign phase = latched | stuck_high;
+    // The core clamps the phase lines low while the ring and latches are
+    // unpowered
+    assign phase = ring_on ? (latched | stuck_high) : '0;
 
     // Transition times are taken from the start of the run and not summed,
     // so delay rounding never accumulates over a long conversion.
@@ -144,7 +148,7 @@ module tb_miyrin_ctrl;
     // concatenation as unknown through $isunknown
     task automatic check_known(input string when);
         bit known;
-        known = (^{sample, run, track, code, valid, overflow, lap_a, lap_b}) !== 1'bx;
+        known = (^{sample, run, track, ring_on, code, valid, overflow, lap_a, lap_b}) !== 1'bx;
         if (!known)
             unknown_outputs++;
         check(known, $sformatf("unknown output %s", when));
@@ -152,7 +156,7 @@ module tb_miyrin_ctrl;
 
     task automatic check_reset_state(input string when);
         check_known(when);
-        check({sample, run, track, valid} == 4'b0010,
+        check({sample, run, track, ring_on, valid} == 5'b00000,
               $sformatf("sequencer not in reset state %s", when));
         check(code == '0 && overflow == 1'b0,
               $sformatf("code register not clear %s", when));
@@ -166,6 +170,7 @@ module tb_miyrin_ctrl;
 
     int          bench_edge      = RESET_EDGE;
     bit          frame_on        = 1'b0;
+    bit          last_frame_on   = 1'b0;
     int          frame_count     = 0;
     int          pending_code    = 0;
     bit          pending_overflow = 1'b0;
@@ -182,6 +187,7 @@ module tb_miyrin_ctrl;
         @(posedge clk);
         bench_edge = (bench_edge + 1) % FRAME_EDGES;
         if (bench_edge == 0) begin
+            last_frame_on = frame_on;
             frame_on = enable;
             if (frame_on)
                 frame_count++;
@@ -198,8 +204,10 @@ module tb_miyrin_ctrl;
               $sformatf("sample is %b after edge %0d", sample, bench_edge));
         check(run == (frame_on && (bench_edge == 7 || bench_edge == 8)),
               $sformatf("run is %b after edge %0d", run, bench_edge));
-        check(track == !(frame_on && bench_edge >= 8 && bench_edge <= 10),
+        check(track == (frame_on && bench_edge >= 5 && bench_edge <= 7),
               $sformatf("track is %b after edge %0d", track, bench_edge));
+        check(ring_on == ((bench_edge >= 5) ? frame_on : last_frame_on),
+              $sformatf("ring_on is %b after edge %0d", ring_on, bench_edge));
         check(valid == (frame_on && bench_edge == 9),
               $sformatf("valid is %b after edge %0d", valid, bench_edge));
 
@@ -392,8 +400,9 @@ module tb_miyrin_ctrl;
                 #1 check_reset_state("with reset held over an edge");
             end
             #100 rst_n = 1'b1;
-            bench_edge = RESET_EDGE;
-            frame_on   = 1'b0;
+            bench_edge    = RESET_EDGE;
+            frame_on      = 1'b0;
+            last_frame_on = 1'b0;
             step_to(FRAME_EDGES - 1);
             check(frame_on == 1'b0, "frame started before the ninth edge after reset");
             convert_plain(200 + edge_number);

@@ -346,10 +346,11 @@ def core_lines(corner, vin, run, probe):
         f"vin     vin    0 {vin}",
         f"vsample sample 0 {setting.vdd}",
         f"vtrack  track  0 {setting.vdd}",
+        f"vring   ring_on 0 {setting.vdd}",
         f"vrun    run    0 {run_source}",
         "",
         "* converter core",
-        f"xcore vin sample run track {phases} vdd 0 miyrin_core",
+        f"xcore vin sample run track ring_on {phases} vdd 0 miyrin_core",
         *probe,
         "",
     ]

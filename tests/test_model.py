@@ -207,3 +207,65 @@ def test_missing_block_figure_fails():
 def test_zero_current_fails():
     with pytest.raises(miyrin_model.ModelError):
         miyrin_model.Model(runs_on(straight), quiet_blocks(fall_current_a=0.0))
+
+
+# -----------------------------------------------------------------------------
+# Harmonics through a curve
+# -----------------------------------------------------------------------------
+
+def test_straight_curve_has_no_distortion():
+    harmonics = miyrin_model.curve_distortion(INPUTS, [straight(level) for level in INPUTS])
+    assert harmonics["thd_db"] < -150
+
+
+def test_quadratic_curve_gives_its_second_harmonic():
+    # fundamental 500 A, second harmonic 88.7 A^2 / 2 with A = 0.4 V at -1 dBFS
+    amplitude = 0.4 * 10 ** (-1 / 20)
+    expected = 20 * math.log10(88.7 * amplitude / (2 * 500))
+    harmonics = miyrin_model.curve_distortion(INPUTS, [bowed(level) for level in INPUTS])
+    assert harmonics["hd2_db"] == pytest.approx(expected, abs=0.01)
+    assert harmonics["thd_db"] == pytest.approx(expected, abs=0.01)
+    assert harmonics["hd3_db"] < expected - 100
+
+
+def test_cubic_curve_gives_its_third_harmonic():
+    # k A^3 / 4 against b A + 3 k A^3 / 4
+    amplitude = 0.4 * 10 ** (-1 / 20)
+    third = 300 * amplitude ** 3 / 4
+    expected = 20 * math.log10(third / (200 * amplitude + 3 * third))
+    harmonics = miyrin_model.curve_distortion(INPUTS, [200 * level + 300 * (level - 0.9) ** 3 for level in INPUTS])
+    assert harmonics["hd3_db"] == pytest.approx(expected, abs=0.01)
+    assert harmonics["hd2_db"] < -150
+
+
+def test_curve_points_in_any_order():
+    forward = miyrin_model.curve_distortion(INPUTS, [bowed(level) for level in INPUTS])
+    backward = miyrin_model.curve_distortion(INPUTS[::-1], [bowed(level) for level in INPUTS[::-1]])
+    assert forward["thd_db"] == pytest.approx(backward["thd_db"], abs=1e-9)
+
+
+def test_too_few_curve_points_fail():
+    levels = INPUTS[::2]
+    with pytest.raises(miyrin_model.ModelError):
+        miyrin_model.curve_distortion(levels, [straight(level) for level in levels])
+
+
+@pytest.mark.parametrize("garble", ["nan", "text", "short", "falling", "repeat", "narrow"])
+def test_garbled_curve_points_fail(garble):
+    inputs = list(INPUTS)
+    states = [straight(level) for level in INPUTS]
+    if garble == "nan":
+        states[3] = float("nan")
+    elif garble == "text":
+        states[3] = "ten"
+    elif garble == "short":
+        states = states[:-1]
+    elif garble == "falling":
+        states[5] = states[3]
+    elif garble == "repeat":
+        inputs[5] = inputs[4]
+    elif garble == "narrow":
+        # points that stop short of the sine's swing
+        inputs = [0.6 + 0.05 * index for index in range(9)]
+    with pytest.raises(miyrin_model.ModelError):
+        miyrin_model.curve_distortion(inputs, states)

@@ -217,15 +217,17 @@ def pwl_value(points, when):
 
 def test_ring_sources_follow_the_controller_edges():
     lines = converter_deck.ring_sources([0.5, 0.7, 1.1])
-    source, sample, run, track = (pwl_points(line) for line in lines)
+    assert lines[-1] == "vring ring_on_source 0 {vdd}"
+    source, sample, run, track = (pwl_points(line) for line in lines[:-1])
     for index, level in enumerate([0.5, 0.7, 1.1]):
         start = converter_deck.ring_start(index)
         assert pwl_value(sample, start - 1e-9) == 0 and pwl_value(sample, start + 1e-9) == VDD
         assert pwl_value(sample, start + 2.99e-6) == VDD and pwl_value(sample, start + 3.01e-6) == 0
+        assert pwl_value(track, start + 2.49e-6) == 0 and pwl_value(track, start + 2.51e-6) == VDD
         assert pwl_value(run, start + 3.49e-6) == 0 and pwl_value(run, start + 3.51e-6) == VDD
         assert pwl_value(track, start + 3.99e-6) == VDD and pwl_value(track, start + 4.01e-6) == 0
         assert pwl_value(run, start + 4.4e-6) == 0 and pwl_value(track, start + 4.4e-6) == 0
-        assert pwl_value(track, start + 4.9e-6) == VDD
+        assert pwl_value(track, start + 4.9e-6) == 0
         assert pwl_value(source, start - 1e-9) == pytest.approx(level)
         assert pwl_value(source, start + 3e-6) == pytest.approx(level)
 
@@ -275,3 +277,27 @@ def test_straddle_decks_split_a_known_list():
 def test_straddle_decks_need_a_deck():
     with pytest.raises(ValueError):
         ramp.deck_groups([0.5, 0.6], 0)
+
+
+def test_stopped_start_powers_the_ring_as_a_frame_does():
+    level = 0.7
+    source, sample, run, track, ring_on = converter_deck.stopped_start_sources(level)
+    assert source == "vsource vin_source 0 0.700000"
+    assert ring_on == "vring ring_on_source 0 {vdd}"
+    sample, run, track = (pwl_points(line) for line in (sample, run, track))
+    stopped = converter_deck.STOPPED_START
+    first_freeze = stopped["first_run"] + stopped["first_window"]
+    second_run = first_freeze + stopped["stopped"]
+    power = second_run - 2 * converter_deck.CLOCK_PERIOD
+    # the first window runs from the operating point, the latches tracking
+    assert pwl_value(track, 0) == VDD
+    assert pwl_value(run, stopped["first_run"] + 1e-9) == VDD
+    # track, and with it the ring's supply, is low from the first freeze to edge 5
+    assert pwl_value(track, first_freeze - 1e-9) == VDD and pwl_value(track, first_freeze + 1e-9) == 0
+    assert pwl_value(track, power - 1e-9) == 0 and pwl_value(track, power + 1e-9) == VDD
+    # the second sample ends at edge 6, the run starts at edge 7 and track falls at edge 8
+    assert pwl_value(sample, power + converter_deck.CLOCK_PERIOD - 1e-9) == VDD
+    assert pwl_value(sample, power + converter_deck.CLOCK_PERIOD + 1e-9) == 0
+    assert pwl_value(run, second_run - 1e-9) == 0 and pwl_value(run, second_run + 1e-9) == VDD
+    freeze = second_run + converter_deck.CLOCK_PERIOD
+    assert pwl_value(track, freeze - 1e-9) == VDD and pwl_value(track, freeze + 1e-9) == 0

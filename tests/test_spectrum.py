@@ -73,3 +73,21 @@ def test_garbled_records_fail(codes, cycles):
 def test_repeating_sine_is_refused():
     with pytest.raises(spectrum.SpectrumError):
         spectrum.coherent_inputs(64, 16, -1.0)
+
+
+def test_dbfs_spectrum_places_the_sine_and_a_harmonic():
+    codes = 100 * np.sin(phase()) + 1 * np.sin(5 * phase())
+    shares, level = spectrum.dbfs_spectrum(codes, CYCLES, -1.0)
+    assert shares[CYCLES - 1] == pytest.approx(CYCLES / SAMPLES)
+    assert level[CYCLES - 1] == pytest.approx(-1.0, abs=1e-9)
+    assert level[5 * CYCLES - 1] == pytest.approx(-41.0, abs=0.01)
+    assert np.max(np.delete(level, [CYCLES - 1, 5 * CYCLES - 1])) < -150
+
+
+def test_dbfs_spectrum_of_a_garbled_record_fails():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.dbfs_spectrum([1.0, float("nan")] * 8, 3, -1.0)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.dbfs_spectrum(np.zeros(SAMPLES), CYCLES, -1.0)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.dbfs_spectrum(100 * np.sin(phase()), 2 * CYCLES, -1.0)
