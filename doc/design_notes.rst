@@ -79,7 +79,7 @@ Device     Type                W / L (um)   Reason
 =========  ==================  ===========  ===========================================
 xplain_p   pfet_01v8_lvt       0.84 / 0.35  fast rise, so the fixed part of the lap stays small at ss
 xstarve_p  pfet_01v8_lvt       0.84 / 0.35  as xplain_p
-xfloor1-4  nfet_g5v0d10v5      0.42 / 5     about 1 uA floor with its gate on vdd, four segments in series
+xfloor1-3  nfet_g5v0d10v5      0.42 / 5     about 1.3 uA floor with its gate on vdd, three segments in series (section 2.4)
 xplain_n   nfet_01v8           0.42 / 0.5   switch of the floor leg, below the floor
 xstarve    nfet_05v0_nvt       0.42 / 3.8   native, 0.4 V or more above threshold at 0.5 V
 xdegen     res_high_po         0.35 / 75    source degeneration of the native
@@ -94,15 +94,16 @@ the current differed by about 10 points of span between corners. With the
 switch at the bottom the DC bend of the pull-down current is within 2
 points at the four corners.
 
-The floor is drawn as four 5 um devices in series. Its source end swings
-by about a volt on every edge, and a single 20 um channel takes longer
-than an edge to follow (a transit time of roughly L^2 / (mu Vov), about 20
-ns). The kit's model is quasi-static, so one 20 um device hands its
-channel charge to the ring node at once, which sped every fall and made
-the curve look straighter than the silicon would be. Segments of 5 um
-respond within about 1.4 ns, and four and eight segments gave the same
-delays within 2 percent at 1.3 V and 5 percent at 0.5 V. The layout draws
-the four devices, so the schematic, the layout and the simulation agree.
+The floor is drawn as 5 um devices in series, three of them since
+section 2.4 and four before. Its source end swings by about a volt on
+every edge, and a single 20 um channel takes longer than an edge to
+follow (a transit time of roughly L^2 / (mu Vov), about 20 ns). The kit's
+model is quasi-static, so one 20 um device hands its channel charge to the
+ring node at once, which sped every fall and made the curve look
+straighter than the silicon would be. Segments of 5 um respond within
+about 1.4 ns, and four and eight segments gave the same delays within 2
+percent at 1.3 V and 5 percent at 0.5 V. The layout draws the devices, so
+the schematic, the layout and the simulation agree.
 
 The planned native device, nfet_03v3_nvt, has model bins only up to
 l = 0.908 um. nfet_05v0_nvt is the same native implant on the thick oxide
@@ -203,6 +204,168 @@ With the phase latches of section 3, attempt 8 reads 90/161/235, -38.1
 power row then read 5.07 uW with the controller's synthesis netlist,
 with the core at 2.12 uW, because the slower ring makes fewer transitions
 in a window (5.50 uW with the routed controller, section 6.3).
+
+2.4 Start offset, ring power and the floor
+------------------------------------------
+
+A conversion does not start from a running ring. Between windows the ring
+stood still for 9.5 us, and an element whose output stays high charges its
+src and sw nodes through the native in weak inversion all that time, by
+roughly n kT/q ln 10 for every decade of standing time. The first falling
+edge of each such element must first remove that charge, so the first lap
+is late, and later at low inputs, where the native's current is small.
+The model bench shows the converter's own curve beside the free-running
+one. Each block run's phase is taken after a frame's stop, and its
+free-running equivalent is 34 times the window over the last lap before
+the capture. The difference is the start offset, and THD is that of a
+-1 dBFS sine through a degree-5 fit of each curve, with no quantisation.
+
+The cause was cut in the frame. The ring and the latches are powered only
+around the window (section 2.5), so a stopped element stands for about
+1 us (edge 5 to edge 7) in place of 9.5 us, and the ring's rail is held at
+ground in between, so every frame starts from the same inner charge. The
+offset that remains is 0.7 to 1.6 states at 0.5 V and changes by 0.7 to
+1.5 states across the range, against 1.8 to 2.8 states before. It was not
+split further between the elements that still stand high for that
+microsecond and the start gate, whose first fall starts from a full node
+rather than from the partly discharged one of a running ring.
+
+The offset across the range, and the bend that it adds, are given in the
+following table for the element as it was (before) and as built, at 0.5
+and 1.3 V, from the model bench on the extracted loop (``signoff sim
+signoff/miyrin.toml model --corner C``, one run a corner).
+
+=========  =====================  =====================  =====================  =====================
+Corner     Offset before (states  THD before, own /      Offset built (states   THD built, own /
+           at 0.5 / 1.3 V)        free-running (dBc)     at 0.5 / 1.3 V)        free-running (dBc)
+=========  =====================  =====================  =====================  =====================
+tt         -2.83 / -0.01          -40.52 / -38.14        -1.53 / -0.94          -38.83 / -39.31
+ss_hot     -2.53 / -0.07          -31.12 / -32.22        -1.34 / +0.04          -37.66 / -36.10
+ss_cold    -1.69 / -0.19          -35.38 / -36.33        -0.73 / -0.29          -37.96 / -39.78
+ff_cold    -2.02 / -0.37          -30.38 / -31.33        -1.61 / -1.71          -36.38 / -36.63
+=========  =====================  =====================  =====================  =====================
+
+The converter's own curve and the free-running one at the nine inputs of
+the built element are given in the following table, in states.
+
+=====  ===============  ===============  ===============  ===============
+Input  tt               ss_hot           ss_cold          ff_cold
+(V)    own / free       own / free       own / free       own / free
+=====  ===============  ===============  ===============  ===============
+0.5    108.3 / 109.9    73.7 / 75.0      66.5 / 67.2      169.2 / 170.8
+0.6    123.5 / 125.2    86.8 / 88.2      81.5 / 82.1      186.7 / 187.8
+0.7    139.4 / 140.8    100.9 / 102.2    96.9 / 98.0      205.3 / 206.9
+0.8    155.0 / 156.5    114.9 / 116.2    112.8 / 113.9    224.4 / 225.9
+0.9    171.4 / 172.8    128.6 / 129.9    130.2 / 131.0    243.6 / 244.9
+1.0    188.3 / 189.2    142.5 / 143.2    146.7 / 147.3    263.4 / 264.5
+1.1    204.7 / 205.6    155.5 / 156.2    163.2 / 164.0    283.4 / 285.4
+1.2    221.2 / 222.2    168.8 / 169.4    179.5 / 179.8    303.3 / 304.1
+1.3    237.8 / 238.7    181.1 / 181.0    194.1 / 194.4    323.9 / 325.6
+=====  ===============  ===============  ===============  ===============
+
+The start offset against input, before and as built, is given in the
+following table, in states.
+
+=====  ================  ================  ================  ================
+Input  tt                ss_hot            ss_cold           ff_cold
+(V)    before / built    before / built    before / built    before / built
+=====  ================  ================  ================  ================
+0.5    -2.83 / -1.53     -2.53 / -1.34     -1.69 / -0.73     -2.02 / -1.61
+0.6    -2.70 / -1.65     -1.79 / -1.45     -1.73 / -0.53     -2.30 / -1.05
+0.7    -1.78 / -1.44     -0.64 / -1.36     -1.75 / -1.03     -2.37 / -1.59
+0.8    -1.62 / -1.49     -0.39 / -1.30     -1.48 / -1.06     -1.93 / -1.49
+0.9    -1.07 / -1.40     +0.04 / -1.30     -0.67 / -0.74     -1.82 / -1.30
+1.0    -0.68 / -0.90     -1.21 / -0.69     -0.30 / -0.61     -1.38 / -1.11
+1.1    -0.84 / -0.92     -0.52 / -0.70     -0.15 / -0.81     -0.98 / -2.00
+1.2    -0.22 / -0.97     -0.31 / -0.60     +0.01 / -0.26     -0.25 / -0.88
+1.3    -0.01 / -0.94     -0.07 / +0.04     -0.19 / -0.29     -0.37 / -1.71
+=====  ================  ================  ================  ================
+
+Cutting the standing time alone (attempt 9 below) cut the offset's change
+across the range by a third to a half at every corner (2.8 to 1.3 states
+at tt), but it took 1 dB of SNDR from ff_cold (30.37 to 29.33 dB), where
+the late start at low inputs had partly hidden the element's upward
+bend. The bend itself had to go too. The attempts after
+the ring was powered around the window are given in the following table,
+as the model's SNDR, the THD of the own curve and the codes at 0.5 / 0.9 /
+1.3 V (model bench, extracted loop, one run a corner).
+
+====  ============================================  ==========================  ==========================  ==========================  ==========================
+No.   Change                                        tt                          ss_hot                      ss_cold                     ff_cold
+====  ============================================  ==========================  ==========================  ==========================  ==========================
+9     Ring powered around the window, element as 8  36.48, -38.4, 88/160/235    30.47, -31.6, 63/126/182    33.99, -35.5, 53/120/191    29.33, -29.9, 133/213/307
+10    As 9, standard pull-ups 0.84/0.2              not run                     30.45, -31.8, 43/88/130     not run                     30.45, -31.3, 90/148/212
+11    As 9, lvt pull-ups 0.84/0.5                   not run                     30.51, -31.6, 51/100/144    not run                     29.84, -30.2, 109/171/244
+12    As 9, lvt pull-ups 0.42/0.5                   not run                     26.49, -27.2, 48/94/132     not run                     30.67, -31.2, 108/171/242
+13    As 9, floor of three segments (built)         36.38, -38.8, 108/171/237   34.93, -37.7, 73/128/180    36.44, -38.0, 66/130/193    35.13, -36.4, 169/243/323
+====  ============================================  ==========================  ==========================  ==========================  ==========================
+
+Attempts 10 to 12 show that the pull-ups set the slow corner's bend. The
+next stage switches once its input has fallen to about vdd - |Vtp|, so a
+weaker or higher-threshold pull-up lets the native's drain fall further
+before the state ends, and the native leaves saturation at the top of the
+range (design review, finding E3). Standard-threshold pull-ups cost 30
+percent of the codes at ss_hot and took its span under 96 codes.
+Attempt 13 adds floor current in place of pull-up strength: three 5 um
+segments carry about 1.3 uA. The floor's share of the falling current is
+largest at low inputs and at the slow corners, so it lifts the bottom of
+the curve where the native's square law and the slow corner's late
+saturation both bent it, and the curve straightens at both ends of the
+process. It also holds a falling node's low level against the lvt
+pull-ups' leakage at ff and 85 C, which made the latches read bubbles there
+(section 7). The span at ss_hot fell from 119 to 107 codes, under the
+110-code target but over the 96 of the span row.
+
+2.5 Ring and latch power
+------------------------
+
+Stopped, the ring's lvt pull-ups leak. The schematic loop drew 6.06 uA
+with start low at ff, 1.98 V and 85 C, and the latches 1.38 uA, for 95
+percent of every frame and all the time that enable is low. The ring and
+the latches now have their own rails behind high-threshold pfet switches
+(``analog/miyrin_core.spice``). The standard pfet leaks 57 nA/um there
+and the high-threshold one 0.1 nA/um. The rails are given in the
+following table.
+
+=============  ==========================================  ==============================
+Rail           Powered                                     Switch
+=============  ==========================================  ==============================
+vlatch         ring_on high: from edge 5 of an enabled     20 x 5 um pfet_01v8_hvt
+               frame to edge 5 of the first frame with
+               enable low
+vring          stop_n high: from edge 5 to just after the  4 x 5 um pfet_01v8_hvt, and a
+               freeze at edge 8                            minimum nfet to ground when off
+=============  ==========================================  ==============================
+
+ring_on is a new controller output (section 5). stop_n is track after the
+latch clock buffers, so the ring keeps its supply until every latch has
+closed, and it stands powered only from edge 5 to edge 7. The latches
+track from edge 5, so the phase lines settle on the stopped ring before
+armed releases the lap counters at edge 6, and they hold from the capture
+to edge 5 of the next frame. While the latches are off, 17 minimum nfets
+clamp the phase lines low, so no controller input floats, and one clamps
+stop_n. The latch switch is wide because the latch clock drivers draw
+about a milliampere at the close. With two 5 um devices the latch rail
+fell to 1.22 V within a nanosecond of the close at ff and 85 C. The ring
+rail is pulled to ground while off, and the ring's collapse then kicks the
+hold node by about -10 mV after the capture (the convert bench's hold
+drift figure, read on a 20 ns grid, shows part of it at the freeze).
+
+The latches were first switched with the ring's frame, from edge 5 to
+edge 10. That cost the typical power row. The gates bench read 6.90 uW at
+1.3 V and tt (limit 6 uW), because the phase lines fell to the clamps at
+edge 10 and the decoder toggled with them (about 8 pJ a frame in the
+controller), and the latch rail took 1.2 pJ a frame to charge. The decoder
+now sees the phase and the counters through latches that are open only
+from the freeze to valid (section 5), which gave 6.08 uW, and the latch
+rail now stays up while the converter is enabled. The ring's rail still
+takes about 2.4 pJ a frame at tt (a run of the core alone on timed frame
+signals at 1.3 V, schematic latches, extracted loop).
+
+The standby bench (``benches/standby.py``) runs the converter with the
+routed controller at ff, 1.98 V and 85 C: enable low for 3 us after reset,
+then one frame at 1.3 V, the input with the most ring transitions. Its
+figures are given in section 6.10.
 
 3. Phase latches
 ================
@@ -331,7 +494,7 @@ edge 11, so edge 0 falls on the ninth rising clock edge after rst_n rises.
 rst_n has no synchroniser and must not be released on a clock edge.
 
 Only the frame counter runs on every clock edge. The sequencer's flops
-change at edges 0 and 6 to 11 alone, so they run behind a
+change at edges 0 and 5 to 10 alone, so they run behind a
 sky130_fd_sc_hd__dlclkp_1 clock gate open at those seven edges of twenty,
 and the code register behind a second one open at edge 9 of an enabled
 frame. The architecture put the sequencer on the free clock; the gate was
@@ -359,6 +522,20 @@ keeps the first definition of a subcircuit. The 81 cell types of the
 routed netlist extract with the kit's pin order and device count, which the
 script checks.
 
+The sequencer drives ring_on, which powers the phase latches and, through
+their delayed track, the ring (section 2.5). ring_on and track rise at
+edge 5 of an enabled frame and track falls at edge 8. ring_on stays high
+while enable stays high and falls at edge 5 of the first frame with enable
+low. track stays low between frames, so no latch follows a ring node that
+is losing its supply. Until ring_on was added, track rose at edge 11 and
+stayed high between frames.
+
+The decoder takes the phase and the two counters through 27 latches
+(sky130_fd_sc_hd__dlxtp_1 in the routed netlist) that are open from the
+freeze to valid, edge 8 to edge 9. They close after the code register has
+loaded, on the value that it loaded, so the decoder evaluates once a
+frame, and not when the counters clear or the phase lines fall.
+
 Three decoder points differ from a first reading of the frame.
 
 * The middle pair of a one-bit bubble sits on the bubble bit itself, whose
@@ -366,7 +543,7 @@ Three decoder points differ from a first reading of the frame.
   which puts the state between the outer pairs rather than 17 states away.
 * Only the trusted counter may saturate the code. The other counter may
   have taken a runt edge from a latch that closed on its tap.
-* The taps and the counters reach the decoder through AND gates that open
+* The phase and the counters reach the decoder through latches that open
   only once track has fallen, so the decoder's adders do not toggle with
   the ring.
 
@@ -375,7 +552,7 @@ against a behavioural ring with codes across and above the range, enable
 dropped at every edge of a frame, reset mid-frame and a check that no
 output is unknown after reset. Reset is asserted 100 ns after every edge of
 a frame and released 100 ns later, so it is released between every pair
-of frame edges. It ends with 127585 passed, 0 failed. The logic bench of
+of frame edges. It ends with 146003 passed, 0 failed. The logic bench of
 the converter's configuration (``benches/logic.py``) builds it through the
 Makefile's rule and reports its failed checks and unknown outputs for the
 logic_bench and logic_reset rows. Its planted fault
@@ -1107,6 +1284,101 @@ and its HD3 carries the quantisation of a few codes, where the model's
 record has 4096. Each sine was run once, two decks at a time, on a machine
 shared with other simulations, so its CPU time carries some load.
 
+6.10 Standby and hot power
+--------------------------
+
+The standby bench (``signoff sim signoff/miyrin.toml standby --corner
+ff_cold --at temp=85 --at vdd=1.98``, one run, extracted loop, routed
+controller) holds enable low for 3 us after reset and then converts one
+frame at 1.3 V. Its current with enable low is the mean over 1.25 to
+4.25 us, before the first frame, and its current between windows the mean
+from edge 10 to the next edge 0. Each attempt on the hot frame power was
+run once, in the order of the following table.
+
+===  ===================================================  ===========  ===========  ==============  ==========
+No.  Circuit                                              Core frame   Controller   Core between    Core,
+                                                          power (uW)   frame (uW)   windows (nA)    enable low
+                                                                                                    (nA)
+===  ===================================================  ===========  ===========  ==============  ==========
+1    Ring and latches switched from edge 5 to edge 10,    8.53         6.58         17.4            0.26
+     latch switch 10 um, floor of four segments
+2    Ring switched while the latches track (stop_n)       7.19         6.66         9.4             0.27
+3    As 2, floor of three segments, latch switch 100 um,  6.82         5.34         38.0            0.94
+     decoder latches
+4    As 3, latches powered while enabled (built)          8.06         5.35         1279            0.94
+===  ===================================================  ===========  ===========  ==============  ==========
+
+Attempt 1 read its conversion as invalid, because the lap counters
+gained counts under the gates bench's step bound of about 500 ps (section
+7). Attempts 3 and 4 use the bench's present bound of about 170 ps and
+convert correctly. In attempt 3 the core took 13.4 pJ from edge 5 to edge 6, when
+both rails come up and the ring stands powered, 8.0 pJ from edge 6 to
+edge 7 while it still stands, and 42.8 pJ in the window. The standing
+ring's lvt pull-ups leak about 6 uA at this corner, so its microsecond
+before the start costs about 12 pJ, and the window alone about 4.3 uW.
+Attempt 4 gave back 1.2 uW at this corner to meet the typical power row
+(section 2.5), because the latches' own leakage, about 1.3 uA here, now
+runs between frames. Pull-ups that leak less (attempts 10 to 12 of
+section 2.4) bent the slow corner and cost its span. The row stays in
+signoff/pending with its best figure, 6.82 uW. The enable-low current is
+0.94 nA against a limit of 50 nA. The controller's own current with
+enable low is about 1.1 uA there, from its standard cells' leakage.
+
+6.11 Supply sensitivity
+-----------------------
+
+``make supply`` converts 0.5, 0.9 and 1.3 V at tt with core and controller
+on one supply of 1.62, 1.80 and 1.98 V (controller in Icarus, extracted
+loop, one run a supply). Its codes are given in the following table.
+
+==========  =======  =======  =======
+Supply (V)  0.5 V    0.9 V    1.3 V
+==========  =======  =======  =======
+1.62        95       164      232
+1.80        108      171      237
+1.98        123      181      243
+==========  =======  =======  =======
+
+At 0.9 V the code rises by 4.7 codes per 100 mV of supply over the whole
+range (3.9 below 1.80 V and 5.6 above). The same run on the element with
+a floor of four segments gave 1.1 codes per 100 mV. The floor's gates sit
+on the ring's rail, so its current follows the supply, and its share of
+the falling current, now larger, is largest at low inputs (28 codes from
+1.62 to 1.98 V at 0.5 V, 11 at 1.3 V). The monitor sees its own supply, so
+a reading of a fixed input moves by about 0.7 LSB of the 7-bit scale per
+100 mV at mid-scale. No specification row bears on it.
+
+6.12 DNL and INL
+----------------
+
+The model's DNL and INL are those of its noiseless transfer over the
+input range, at its full resolution (model bench). ``make linearity``
+converts a ramp of 240 inputs from 0.5 to 1.3 V at tt on timed frame
+signals (16 decks of 15 conversions, extracted loop, one run), so about
+1.8 conversions fall on each code, and takes DNL from the hits per code
+and INL at each code's lower edge, with the end codes left out. Codes
+narrower than the 3.35 mV step can be missed, so its DNL is known to
+about 0.6 LSB and its INL to about 0.3 LSB. The ramp ran with the latches
+switched per frame, before they were kept up while enabled (section 2.5).
+The figures are given in the following table.
+
+===========================  ========  ========  ========  ========
+Figure                       tt        ss_hot    ss_cold   ff_cold
+===========================  ========  ========  ========  ========
+Model DNL, largest (LSB)     @DNL_TT@  @DNL_SH@  @DNL_SC@  @DNL_FC@
+Model INL, largest (LSB)     @INL_TT@  @INL_SH@  @INL_SC@  @INL_FC@
+Ramp DNL, largest (LSB)      1.17
+Ramp INL, largest (LSB)      2.98
+Ramp, codes with no hit      3 of 129
+===========================  ========  ========  ========  ========
+
+The ramp's codes alternate between narrow and wide, as the states of the
+lap do (design review, R11), and its three codes with no hit are narrow
+ones. Most of the model's INL is the bow of the curve, which the SNDR
+already counts. The alternating widths cost SNDR as well. At tt the model
+gives @SNDR_TT@ dB where quantisation alone would allow about 43 dB for
+its span, and the rest of the gap is the curve's THD (-38.4 dBc).
+
 7. Design failures
 ==================
 
@@ -1184,6 +1456,25 @@ Each failure met so far is listed with its cause and fix.
   neither. Fix: the storage inverters of every latch trip near a third of
   the supply (section 3). The convert bench then read 52 and 53 at
   ss_cold, and the 30 mid runs at ss_cold gave no refusal.
+* Bubbles at ff, 1.98 V and 85 C. The convert bench there gave five
+  equal pairs in four of five conversions, on the element as built before
+  section 2.4 (a run outside CI). Cause: two lvt pull-ups leak about
+  0.8 uA at that corner against a floor of about 1 uA, so a falling node
+  settled 0.2 to 0.6 V above ground and next to the latches' trip. Fix: a
+  floor of three segments (section 2.4), and a function row at that
+  corner in CI (function_hot).
+* Latch rail dip of 0.76 V at the close. Cause: a latch switch of two
+  5 um devices against the latch clock drivers' milliampere. Fix: twenty
+  5 um devices (section 2.5).
+* Power row missed after the rails were switched: 6.90 uW at 1.3 V and tt.
+  Cause: the phase lines fell to their clamps at edge 10 and the decoder
+  toggled with them, and the latch rail was recharged every frame. Fix:
+  latches in front of the decoder and the latch rail kept up while the
+  converter is enabled (sections 2.5 and 5).
+* Lap counters of the routed controller gained counts at ff and 85 C in
+  the standby bench (counter A read 16 laps for about 9). Cause: the
+  gates bench's step bound of about 500 ps is too long for a ring state of
+  1.7 ns. Fix: the standby bench bounds the step at about 170 ps.
 
 8. Layout of the delay loop
 ===========================

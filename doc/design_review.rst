@@ -28,15 +28,16 @@ run that covers it. Status gives what that run has shown so far.
        planned nfet_03v3_nvt, because the latter's model stops at l = 0.9 um
        (design notes, section 2).
      - Lap period against input at tt and ss_cold, with the harmonics of a
-       fitted sine, in the design notes. The model's sndr row gives 29.88
-       dB at ss_hot and at least 30.37 dB at the other corners (design
-       notes, section 6.8). It is missed at ss_hot and pending (R6).
+       fitted sine, in the design notes. The model's sndr row gives 34.93
+       dB at ss_hot and at least 35.13 dB at the other corners (design
+       notes, sections 2.4 and 6.8, design-time runs). Met (R6, R7).
    * - 2
      - With run falling at the freeze the NAND forces n0 high before n0's
        latch closes, leaving a second pair of equal neighbours.
      - serious
      - run falls at edge 9, start is run AND track delayed after the latch
-       clock, latches reopen at edge 11.
+       clock, latches reopen at edge 5 of the next frame (edge 11 before the
+       rails were switched, design notes, section 2.5).
      - Every transistor conversion prints its pair count and valid needs one
        pair, or a one-bit bubble. convert, ramp and mid show no other
        pattern in any conversion at the four corners.
@@ -176,9 +177,11 @@ table.
        pull-ups, and a segmented floor.
      - Loop curve on the extracted loop at the four corners, design notes
        sections 2.3 and 6.1. Worst corner ff_cold at -30.6 dBc (ss_hot
-       -32.6) against a -36 dBc design target, so R1 is open. The sndr row
-       is judged by the model (design notes, section 6.8), which gives
-       29.88 dB at ss_hot, and stays pending.
+       -32.6) against a -36 dBc design target with the floor of four
+       segments. With three segments and the ring powered around its
+       window, the converter's own curve gives -36.4 dBc at ff_cold and
+       -37.7 dBc at ss_hot (design notes, section 2.4, model bench), and
+       the sndr row is met at every corner. Closed.
    * - R2
      - A clean-clone CI run under load took 60 minutes and failed, with
        ramp and gates past their time-outs. Idle it took about 45 minutes.
@@ -295,9 +298,9 @@ mismatch. The findings are given in the following table.
      - note
      - The model must take its offset from a run that starts from the
        static state.
-     - Model bench: every block run starts after 9.5 us of stopped ring,
-       as in a frame (design notes, section 6.8). The offset itself is
-       not repaired (R6).
+     - Model bench: every block run starts after a frame's stop, as in a
+       frame (design notes, section 6.8). The standing time and the
+       offset were cut by powering the ring only around its window (R6).
    * - E7
      - Capacitance on the resistor's end nodes compresses the top of the
        range: 1.4 fF more at each end moved ss_hot by -0.8 codes at 0.5 V
@@ -341,23 +344,31 @@ findings are given in the following table.
        weak inversion, so the first edge after a frame's stop comes late,
        and later at low inputs (finding E6).
      - serious
-     - None yet in the circuit. The model now takes its curve from
-       conversions started after a frame's stop (R9), so the sndr row
-       measures the offset.
-     - ``make sine`` at ss_hot: SNDR 29.81 dB, HD2 -30.84 dBc, HD3 -40.19
-       dBc. Model bench at ss_hot: 29.88 dB, HD2 -30.41 dBc (design notes,
-       sections 6.8 and 6.9). The sndr row is missed at ss_hot and stands
-       in signoff/pending, so R6 is open.
+     - The ring is powered only from edge 5 to the freeze, with its rail
+       pulled to ground in between, so a stopped element stands for 1 us
+       in place of 9.5 us and every frame starts from the same inner
+       charge. The start offset's change across the range fell from 1.8
+       to 2.8 states to 0.7 to 1.5 states at the four corners (design
+       notes, sections 2.4 and 2.5).
+     - Model bench at the four corners (own curve beside the free-running
+       one): sndr_db 36.38 (tt), 34.93 (ss_hot), 36.44 (ss_cold) and
+       35.13 (ff_cold), design-time runs; the CI figures are in the
+       README. ``make sine`` at ss_hot: @SINE_SS_HOT@. Closed.
    * - R7
      - The same sine at ff_cold gave SNDR 29.7 dB, HD2 -30.0 dBc and HD3
        -45.0 dBc. The codes sat 2.3 codes below the free-running curve at
        0.5 V and on it at 1.3 V, and the curve itself bends up at the fast
        cold corner (HD2 -30.7 dBc).
      - serious
-     - None yet in the circuit.
-     - ``make sine`` at ff_cold: SNDR 29.99 dB, HD2 -30.33 dBc, HD3
-       -44.53 dBc. Model bench at ff_cold: 30.37 dB, HD2 -30.82 dBc. The
-       row is met by 0.37 dB only, so R7 stays open for margin.
+     - A floor of three 5 um segments (about 1.3 uA) in place of four.
+       The floor's share of the falling current is largest at low inputs,
+       so it lifts the bottom of the curve at both ends of the process.
+       THD of the converter's own curve is -38.8 (tt), -37.7 (ss_hot),
+       -38.0 (ss_cold) and -36.4 dBc (ff_cold), under the -34 dBc target
+       (design notes, section 2.4, attempt 13).
+     - ``make sine`` at ff_cold: @SINE_FF_COLD@. The ss_hot span is 107
+       codes, over the span row's 96 but under the 110-code target.
+       Closed.
    * - R8
      - With the ring stopped (start low, vctrl 0.9 V, schematic loop, mean
        supply current over 1 us after 1 us), the loop draws 6.06 uA at ff,
@@ -365,8 +376,16 @@ findings are given in the following table.
        85 C, and 51 nA at tt. The ring is stopped for 95 percent of a
        frame and all the time that enable is low.
      - serious
-     - Not repaired yet.
-     - No bench prints it yet. Open.
+     - Ring and latches on rails behind high-threshold pfet switches,
+       driven by the controller's new ring_on output and the latches'
+       delayed track, with the phase lines clamped low while the latches
+       are off (design notes, section 2.5).
+     - Standby bench at ff, 1.98 V, 85 C (rows standby_current and
+       hot_core_power): the core draws 0.94 nA with enable low (limit
+       50 nA). Its frame power at 1.3 V is 8.06 uW, over the 5 uW target,
+       after four recorded attempts (best 6.82 uW), and stands in
+       signoff/pending (design notes, section 6.10). Open for the frame
+       power only.
    * - R9
      - A model that reads the free-running curve would report about 3 dB
        more SNDR than the converter has at ss_hot, while model_agreement,
@@ -385,17 +404,18 @@ findings are given in the following table.
        printed, though the monitor measures its own supply and the floor
        devices' gates sit on vdd.
      - minor
-     - Not repaired yet.
-     - No run yet. Open.
+     - None needed: the sensitivity is given in the datasheet.
+     - ``make supply`` at tt: @SUPPLY@ (design notes, section 6.11).
+       Closed.
    * - R11
      - Phase states alternate between a starved falling edge and a fast
        rising edge, so codes alternate in width. Of the 64 codes of the
        sine at ss_hot, 42 were odd and 22 even (46 and 18 at ff_cold). No
        bench printed DNL or INL.
      - minor
-     - The model places the 34 states of a lap from the block runs, as
-       the latches read them, and prints DNL and INL. The two states at
-       n0, the start gate's output, are the widest and narrowest of the
-       lap, beside the alternation.
-     - Model bench: dnl_lsb 0.62 to 1.33 and inl_lsb 2.4 to 6.7 over
-       the four corners. Measured, not repaired, so R11 is open.
+     - Not repaired. The model places the 34 states of a lap from the
+       block runs, as the latches read them, and prints DNL and INL. The
+       two states at n0, the start gate's output, are the widest and
+       narrowest of the lap, beside the alternation.
+     - @LINEARITY@ (design notes, section 6.12). Measured and given in
+       the datasheet, not repaired, so R11 stays open as a note.

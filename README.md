@@ -7,15 +7,17 @@ The input is sampled by a transmission gate onto a MIM hold capacitor. The held 
 ```
             +-------------- miyrin_core ------------------------------------+
  vin --10k--| sample_hold --vhold--> delay_loop (16 elements + NAND start)  |
-            |     ^                      | n[16:0]      ^ start = run AND   |
-            |     | sample               v              | delayed track     |
-            |     |               phase_latches --------+                   |
-            |     |                      | phase[16:0] (taps 1 and 9 live,  |
-            +-----|----------------------|  the rest held while tracking)---+
-                  |                      v                 ^ run, track
+            |     ^                      | n[16:0]      ^ vring, switched   |
+            |     | sample               v              | while tracking    |
+            |     |               phase_latches --------+ stop_n            |
+            |     |                      | phase[16:0]    ^ vlatch,         |
+            +-----|----------------------|----------------| switched -------+
+                  |                      v                | ring_on
  clk 2 MHz ---> miyrin_ctrl: frame sequencer, lap counters A and B,
- rst_n, enable    phase decoder, code register --> code[8:0], valid, overflow
+ rst_n, enable    decoder latches, decoder, code register --> code[8:0], valid, overflow
 ```
+
+The ring is powered only from edge 5 of a frame to the freeze, and the phase latches only while the converter is enabled, so the stopped ring neither leaks nor stands long enough to delay its first lap (Miyrin design notes, sections 2.4 and 2.5).
 
 ## Results
 
@@ -64,7 +66,7 @@ make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V a
 make test       # builds everything, runs the unit tests and signoff on every configuration (the controller testbench runs there as the logic bench)
 ```
 
-`.ci/run` calls `make test`, which took 24.0 minutes and 158 CPU minutes (user plus sys) on an idle 8-core machine in its last whole run (design notes, section 6.3). `make loop-curve` repeats the node and hold capacitance runs of the design notes, and `python3 scripts/plot_loop_curve.py doc/plots/loop_curve.csv doc/plots/code_vs_input.png` redraws the plot from the recorded curve (it needs matplotlib, which the tests do not). `make rails` and `make crossings` repeat the runs made once outside CI (design notes, section 6.6), and `make layout-plot` redraws the layout's picture with the klayout binary.
+`.ci/run` calls `make test`, which took @CI_WALL@ minutes and @CI_CPU@ CPU minutes (user plus sys) on an idle 8-core machine in its last whole run (design notes, section 6.3). Runs made once outside CI have their own targets: `make sine CORNER=ss_hot SINE_JOBS=2` (a coherent sine of 64 conversions through the whole transistor converter), `make supply` (codes at 0.5, 0.9 and 1.3 V for supplies of 1.62, 1.80 and 1.98 V at tt), `make linearity` (a fine input ramp at tt for DNL and INL), `make rails` and `make crossings` (design notes, section 6.6) and `make loop-curve`. `make plots` redraws the datasheet's model plots from the model bench's records of the last whole run, and `make layout-plot` redraws the layout's picture with the klayout binary.
 
 ## Layout of the repository
 
