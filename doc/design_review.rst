@@ -353,7 +353,7 @@ findings are given in the following table.
      - Model bench at the four corners (own curve beside the free-running
        one): sndr_db 36.38 (tt), 34.93 (ss_hot), 36.44 (ss_cold) and
        35.13 (ff_cold), design-time runs; the CI figures are in the
-       README. ``make sine`` at ss_hot: @SINE_SS_HOT@. Closed.
+       README. ``make sine`` at ss_hot: SNDR 33.55 dB, HD2 -37.02 dBc, HD3 -40.22 dBc, 1.4 dB under the model (R9). Closed.
    * - R7
      - The same sine at ff_cold gave SNDR 29.7 dB, HD2 -30.0 dBc and HD3
        -45.0 dBc. The codes sat 2.3 codes below the free-running curve at
@@ -396,16 +396,23 @@ findings are given in the following table.
        frame, with the trip level and delay of the latches read from the
        same runs (design notes, section 6.8).
      - Model bench at the four corners. The model decodes every block run
-       to its own code at every corner, and its SNDR lies within
-       0.38 dB of the transistor sine at ss_hot and ff_cold.
-       Closed.
+       to its own code at every corner. Its SNDR lay within 0.38 dB of the
+       transistor sine at ss_hot and ff_cold before the rails were
+       switched. As built, the sine at ss_hot reads 33.55 dB against the
+       model's 34.93 dB, and @SINE_FF_COLD_GAP@ at ff_cold. At ss_hot 22
+       of the sine's 64 codes differ by one or two from the model's
+       noiseless code at the same held input, with no trend across the
+       range, and the model's own 64-sample record gives 35.0 dB, so the
+       gap is the code scatter and not the record's length. Open at
+       ss_hot, where the model reads 1.4 dB high (design notes, section
+       6.9).
    * - R10
      - The code's dependence on supply at a fixed input has never been
        printed, though the monitor measures its own supply and the floor
        devices' gates sit on vdd.
      - minor
      - None needed: the sensitivity is given in the datasheet.
-     - ``make supply`` at tt: @SUPPLY@ (design notes, section 6.11).
+     - ``make supply`` at tt: codes 164, 171 and 181 at 0.9 V for 1.62, 1.80 and 1.98 V, 4.7 codes per 100 mV, more than the 1.1 of the element with a floor of four segments, because the floor's gates sit on the supply (design notes, section 6.11).
        Closed.
    * - R11
      - Phase states alternate between a starved falling edge and a fast
