@@ -1045,8 +1045,11 @@ gates --corner tt``).
 6.6 Runs outside CI
 -------------------
 
-These runs were made once on the built element with the extracted loop,
-by ``make rails`` and ``make crossings`` (``benches/outside_ci/crossings.toml``).
+These runs were made once with the extracted loop, by ``make rails`` and
+``make crossings`` (``benches/outside_ci/crossings.toml``), on the element
+with a floor of four segments and before the ring and the latches had
+switched rails (section 2.5). They were not run again on the element as
+built.
 Conversions at the ends of the supply (``benches/rails.sp``) are given in
 the following table.
 
