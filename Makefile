@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS   := ngspice iverilog vvp yosys magic $(SIGNOFF)
 
-.PHONY: all setup build test convert signoff loop-curve rails crossings sine supply linearity plots clean
+.PHONY: all setup build test convert signoff loop-curve rails crossings sine supply standby-routed linearity plots clean
 
 all: build
 
@@ -100,6 +100,11 @@ supply: setup cosim $(LAYOUT_GDS)
 	    --at vdd=1.62,1.80,1.98 -j 2 --out build/supply
 	$(PYTHON) scripts/supply_table.py build/supply/spec/supply/*/command.log \
 	    --ring build/supply/spec/supply_ring/*/command.log
+
+# The standby bench with the routed controller at ff, 1.98 V, 85 C, for the
+# controller's own figures (about 12 minutes)
+standby-routed: setup build
+	$(SIGNOFF) sim benches/outside_ci/crossings.toml standby_routed --corner ff_hot_high_vdd
 
 # Fine ramp at tt, its decks LINEARITY_JOBS at a time in one core slot. A
 # short trial: make linearity LINEARITY_LOW=0.88 LINEARITY_HIGH=0.93 LINEARITY_CONVERSIONS=29

@@ -88,3 +88,25 @@ def test_step_ceiling_fits_the_window():
     lines = standby.converter_deck.step_ceiling([standby.CEILING_WINDOW], standby.CEILING_FREQUENCY)
     assert len(lines) == 3
     assert f"{standby.CEILING_FREQUENCY:.6e}" in lines[0]
+
+
+def test_icarus_run_reads_the_core_only():
+    figures = standby.supply_figures(supply_table(20e-9, 3e-6, 10e-9, 1e-6), controller=False)
+    assert sorted(figures) == ["core_between_windows_na", "core_enable_low_na", "core_frame_power_uw"]
+    assert figures["core_enable_low_na"] == pytest.approx(20, rel=2e-3)
+
+
+def test_run_options_pick_the_controller():
+    controller, extra = standby.run_options([])
+    assert controller == "icarus"
+    assert extra == [".option klu"]
+    controller, extra = standby.run_options(["--routed"])
+    assert controller == "routed"
+    assert len(extra) == 5
+
+
+def test_unknown_arguments_fail():
+    with pytest.raises(standby.StandbyError):
+        standby.run_options(["--route"])
+    with pytest.raises(standby.StandbyError):
+        standby.run_options(["--routed", "extra"])
