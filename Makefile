@@ -45,12 +45,12 @@ test: setup build
 	$(MAKE) --no-print-directory signoff
 
 # The configurations run side by side, each into its own log, which is
-# printed once all have finished. On the CI machine a simulation's CPU time
-# grew steeply once more of them ran than about three quarters of the
-# cores, and the gates, ramp and model benches run several decks in one
-# core slot, so the converter takes three quarters of the cores and the
-# delay loop's configuration one (design notes, section 6.3).
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( n * 3 / 4 )); echo $$(( j > 0 ? j : 1 )))
+# printed once all have finished. The converter's configuration takes one
+# and a half times the cores, so that each planted fault reruns its row on
+# a third of them, and the benches' own decks start only while fewer
+# ngspice runs than that are under way (benches/converter_deck.py); the
+# delay loop's configuration takes one core (design notes, section 6.3).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( n * 3 / 2 )); echo $$(( j > 0 ? j : 1 )))
 
 signoff:
 	@mkdir -p build

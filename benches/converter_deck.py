@@ -4,9 +4,12 @@
 # ngspice decks of the whole converter for command benches
 # =============================================================================
 
+import fcntl
 import os
 import subprocess
 import sys
+import tempfile
+import time
 
 import measure
 
@@ -274,16 +277,74 @@ def stopped_start_deck(title, level, environment, root, probes=()):
                       stopped_start_stop(), environment, root)
 
 
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+# Several benches run decks side by side, and the whole run starts several
+# benches at once, so at times twenty runs shared eight cores. On the CI
+# machine copies of one deck took the same CPU time each with up to twelve
+# at once on eight cores, and 40 percent more with sixteen (design notes,
+# section 6.3). A bench's deck therefore starts only while fewer ngspice
+# runs than one and a half times the cores are under way on the machine.
+# signoff's own deck runs count too, though they never wait. The gate sets
+# only when a deck starts, never what it computes.
+DECK_LIMIT = max(1, (os.cpu_count() or 1) * 3 // 2)
+GATE_FILE = os.path.join(tempfile.gettempdir(), "miyrin-deck-gate.lock")
+GATE_POLL = 0.5
+
+
+def running_decks(proc="/proc"):
+    """Number of ngspice processes running on the machine."""
+    count = 0
+    for entry in os.listdir(proc):
+        if not entry.isdigit():
+            continue
+        try:
+            with open(os.path.join(proc, entry, "comm")) as handle:
+                name = handle.read().strip()
+        except OSError:
+            continue
+        if name == "ngspice":
+            count += 1
+    return count
+
+
+def start_when_free(start, limit=None, count=running_decks, wait=time.sleep):
+    """Call start() once fewer than limit decks run, one caller at a time.
+
+    The gate is held until start() returns, so that the new run is counted
+    before the next caller looks.
+    """
+    limit = DECK_LIMIT if limit is None else limit
+    with open(GATE_FILE, "a") as gate:
+        fcntl.flock(gate, fcntl.LOCK_EX)
+        try:
+            while count() >= limit:
+                wait(GATE_POLL)
+            return start()
+        finally:
+            fcntl.flock(gate, fcntl.LOCK_UN)
+
+
+def run_ngspice(folder, deck, output):
+    """Run ngspice on a deck in its folder, on one thread, once the gate lets it start."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+    process = start_when_free(lambda: subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output,
+                                                       stderr=subprocess.STDOUT, text=True))
+    text, _ = process.communicate()
+    return process.returncode, text
+
+
 def simulate(folder, text):
     """Run one deck alone on one thread in its own folder, and read its waveforms."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
     with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        returncode, _ = run_ngspice(folder, "run.sp", log)
     waveform = os.path.join(folder, "converter.dat")
-    if result.returncode != 0 or not os.path.exists(waveform):
+    if returncode != 0 or not os.path.exists(waveform):
         raise measure.MeasureError(f"ngspice failed in {folder}")
     return measure.read_table(waveform)

@@ -216,14 +216,12 @@ def block_figures(folder, environment, root, vdd):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "blocks.sp"), "w") as handle:
         handle.write(blocks_deck(environment, root, vdd))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, capture_output=True, text=True)
+    returncode, text = converter_deck.run_ngspice(folder, "blocks.sp", subprocess.PIPE)
     with open(os.path.join(folder, "blocks.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+        handle.write(text)
+    if returncode != 0 or "error" in text.lower():
         raise BenchError(f"ngspice failed in {folder}")
-    return read_figures(result.stdout, BLOCK_FIGURES)
+    return read_figures(text, BLOCK_FIGURES)
 
 
 # -----------------------------------------------------------------------------
