@@ -45,12 +45,14 @@ test: setup build
 	$(MAKE) --no-print-directory signoff
 
 # The configurations run side by side, each into its own log, which is
-# printed once all have finished. The converter's configuration takes one
-# and a half times the cores, so that each planted fault reruns its row on
-# a third of them, and the benches' own decks start only while fewer
-# ngspice runs than that are under way (benches/converter_deck.py); the
-# delay loop's configuration takes one core (design notes, section 6.3).
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( n * 3 / 2 )); echo $$(( j > 0 ? j : 1 )))
+# printed once all have finished. The converter's configuration takes three
+# quarters of the cores and the delay loop's one. The gates, ramp and model
+# benches run several decks in one slot, which start only while fewer
+# ngspice runs than the cores and a quarter are under way
+# (benches/converter_deck.py). With one and a half times the cores as
+# slots, signoff's own mid runs kept the benches' decks waiting (design
+# notes, section 6.3).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( n * 3 / 4 )); echo $$(( j > 0 ? j : 1 )))
 
 signoff:
 	@mkdir -p build

@@ -283,13 +283,13 @@ def stopped_start_deck(title, level, environment, root, probes=()):
 
 # Several benches run decks side by side, and the whole run starts several
 # benches at once, so at times twenty runs shared eight cores. On the CI
-# machine copies of one deck took the same CPU time each with up to twelve
-# at once on eight cores, and 40 percent more with sixteen (design notes,
-# section 6.3). A bench's deck therefore starts only while fewer ngspice
-# runs than one and a half times the cores are under way on the machine.
+# machine copies of one deck took about the same CPU time each with up to
+# twelve at once on eight cores, and 40 percent more with sixteen (design
+# notes, section 6.3). A bench's deck therefore starts only while fewer
+# ngspice runs than the cores and a quarter are under way on the machine.
 # signoff's own deck runs count too, though they never wait. The gate sets
 # only when a deck starts, never what it computes.
-DECK_LIMIT = max(1, (os.cpu_count() or 1) * 3 // 2)
+DECK_LIMIT = max(1, (os.cpu_count() or 1) * 5 // 4)
 GATE_FILE = os.path.join(tempfile.gettempdir(), "miyrin-deck-gate.lock")
 GATE_POLL = 0.5
 

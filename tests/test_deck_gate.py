@@ -69,6 +69,6 @@ def test_gate_is_released_when_the_start_fails(tmp_path, monkeypatch):
     assert converter_deck.start_when_free(lambda: 1, limit=3, count=lambda: 0, wait=lambda _: None) == 1
 
 
-def test_limit_is_one_and_a_half_times_the_cores():
+def test_limit_is_the_cores_and_a_quarter():
     cores = os.cpu_count() or 1
-    assert converter_deck.DECK_LIMIT == max(1, cores * 3 // 2)
+    assert converter_deck.DECK_LIMIT == max(1, cores * 5 // 4)
