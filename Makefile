@@ -45,14 +45,14 @@ test: setup build
 	$(MAKE) --no-print-directory signoff
 
 # The configurations run side by side, each into its own log, which is
-# printed once all have finished. The converter's configuration takes three
-# quarters of the cores and the delay loop's one. The gates, ramp and model
-# benches run several decks in one slot, which start only while fewer
-# ngspice runs than the cores and a quarter are under way
+# printed once all have finished. The converter's configuration takes as
+# many slots as there are cores and the delay loop's one. The gates, ramp
+# and model benches run several decks in one slot, which start only while
+# fewer ngspice runs than the cores and a quarter are under way
 # (benches/converter_deck.py). With one and a half times the cores as
-# slots, signoff's own mid runs kept the benches' decks waiting (design
-# notes, section 6.3).
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( n * 3 / 4 )); echo $$(( j > 0 ? j : 1 )))
+# slots, signoff's own mid runs kept the benches' decks waiting, and with
+# three quarters the mid runs left cores idle (design notes, section 6.3).
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff:
 	@mkdir -p build
