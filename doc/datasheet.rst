@@ -116,38 +116,150 @@ stays high, and falls at edge 5 of the first frame with enable low.
 6. Electrical characteristics
 =============================
 
-The figures in the following table come from the CI run of ``signoff run
-signoff/miyrin.toml`` on a clean clone (section 10 of the design notes
+The figures of this section come from the CI run of ``signoff run
+signoff/miyrin.toml`` on a clean clone (design notes, section 6.3,
 names the run), with the delay loop as its drawn layout's extraction
 (capacitance only) and the other analog blocks as schematics with
 estimated wire loads. SNDR, ENOB, THD, DNL and INL come from the model
 of the converter, whose curve and lap places come from block runs of the
-same extracted loop at each corner. Limits are the specification's.
+same extracted loop at each corner. Limits are the specification's, but
+for the tap dip and the conversion at 85 C, which are the project's own.
 
-@CHARACTERISTICS@
+The figures are given in the following table. Source: T is a transistor
+run of the whole core with the extracted delay loop, M the model of the
+converter fed by block runs of the same extracted loop, L the drawn loop
+alone (extraction, capacitance only).
+
+=================================  ===========  =======  =======  =======  =======  ======  =========================
+Parameter                          Limit        tt       ss_hot   ss_cold  ff_cold  Source  Run (bench)
+=================================  ===========  =======  =======  =======  =======  ======  =========================
+Code at 0.5 V                                   108      73       66       169      T       convert, controller RTL
+Code at 0.9 V                                   171      128      129      243      T       convert, controller RTL
+Code at 1.3 V                                   238      180      194      323      T       convert, controller RTL
+Span over the range (codes)        96 min       131      108      128      154      T       ramp
+Smallest step of the ramp (codes)  0 min        1        1        1        0        T       ramp
+Top code (codes)                   510 max      238      181      194      323      T       ramp
+Mid-scale sigma, 30 samples (LSB)  2 max        0.29     0.58     0.67     0.38     T       mid, kit mismatch
+Total power at 1.3 V (uW)          6 max        5.9955                              T       gates, routed controller
+Core power, worst frame (uW)                    2.42                                T       gates, routed controller
+Controller power, mean (uW)                     3.36                                T       gates, routed controller
+SNDR (dB)                          30 min       36.35    35.15    36.73    34.12    M       model
+SNDR, stretch goal (dB)            34 min       36.35    35.15    36.73    34.12    M       model
+ENOB (bits)                                     5.75     5.55     5.81     5.38     M       model
+THD (dBc)                                       -37.82   -36.52   -38.26   -35.17   M       model
+HD2 (dBc)                                       -38.11   -39.64   -47.93   -35.50   M       model
+HD3 (dBc)                                       -53.44   -39.98   -39.05   -46.83   M       model
+DNL, largest (LSB)                              0.82     0.71     0.69     1.17     M       model
+INL, largest (LSB)                              2.67     2.00     2.09     3.73     M       model
+Model against transistors (LSB)    2 max        0        0        0        0        M, T    model, one conversion
+Loop span (codes)                  96 min       128.4    107.6    127.6    156.6    L       loop
+Code error, tap dip at the close   1 max        1        1        1        1        T       latch_dip, ideal ring
+Conversion at ff, 1.98 V, 85 C     valid                                   invalid  T       convert, unmet
+=================================  ===========  =======  =======  =======  =======  ======  =========================
+
+The last row is at ff, 1.98 V and 85 C rather than ff_cold: there the
+fourth of five conversions latched a bubble of three bits, which the
+benches refuse as a valid conversion, though its code (156) is within one
+of the first conversion at the same input (157). It stands unmet in the
+pending list (design notes, section 7).
 
 Corners: tt is 1.80 V and 27 C, ss_hot 1.62 V and 85 C, ss_cold 1.62 V and
--40 C, ff_cold 1.98 V and -40 C. The codes come from the ramp bench, and
-the power is the worst of three frames at 0.5, 0.9 and 1.3 V with the
-controller as its routed standard-cell netlist with the routed wire
-capacitance. SNDR is for a 1 kHz sine at -1 dBFS and 100 kS/s. A coherent
-sine of 64 conversions through the whole transistor converter gave the
-figures in section 9 of this datasheet.
+-40 C, ff_cold 1.98 V and -40 C. The codes at three inputs come from the
+convert bench, the span and top code from the ramp bench, and the power is
+the worst of three frames at 0.5, 0.9 and 1.3 V with the controller as its
+routed standard-cell netlist with the routed wire capacitance. SNDR is for
+a 1 kHz sine at -1 dBFS and 100 kS/s. A coherent sine of 64 conversions
+through the whole transistor converter (``make sine``, outside CI, one run
+a corner, extracted loop, controller in Icarus) gave SNDR 33.55 dB, HD2
+-37.02 dBc and HD3 -40.22 dBc at ss_hot, 1.6 dB under the model, and SNDR
+34.33 dB, HD2 -35.12 dBc and HD3 -51.17 dBc at ff_cold, 0.2 dB over the
+model (design notes, section 6.9).
 
 7. Power-down and idle current
 ==============================
 
-@STANDBY@
+With enable low the controller holds ring_on low, so the ring and the
+phase latches are unpowered and the core draws only leakage. While
+enabled, the latches stay powered and the ring is powered from edge 5 of
+a frame to the freeze. The figures of the following table come from the
+standby bench at ff, 1.98 V and 85 C, the corner at which leakage is
+largest (extracted loop, one run each): in the CI run with the
+controller in Icarus for the core's figures, and with the routed
+controller (``make standby-routed``, outside CI, the same figures for the
+core within 0.16 uW) for the controller's. Enable is held low for 3 us
+after reset, and the converter then converts one frame at 1.3 V. The
+limits are those of the project's own rows standby_current and
+hot_core_power.
+
+=======================================  ==========  ========  =====================================
+Parameter                                Limit       Value     Run
+=======================================  ==========  ========  =====================================
+Core current, enable low (nA)            50 max      0.94      standby, CI
+Core power over a frame at 1.3 V (uW)    5 max       7.90      standby, CI; unmet
+Core current between windows (nA)                    1279      standby, CI
+Controller current, enable low (nA)                  1109      standby with the routed controller
+Controller power over a frame (uW)                   5.35      standby with the routed controller
+=======================================  ==========  ========  =====================================
+
+The core's frame power at this corner is over its 5 uW target. The
+window alone takes about 4.3 uW there, the standing ring's pull-ups leak
+for the microsecond before the start, and the latches' leakage of about
+1.3 uA runs between frames. It stands unmet in the pending list after
+four recorded attempts, the best at 6.82 uW (design notes, section 6.10).
+At tt the whole converter takes 5.9955 uW at 1.3 V (section 6).
 
 8. Supply sensitivity
 =====================
 
-@SUPPLY@
+The code at a fixed input depends on the supply, because the floor
+devices of the delay elements have their gates on the ring's rail. The
+codes in the following table come from one run of ``make supply`` at tt
+and 27 C (core and controller on one supply, extracted delay loop, the
+other analog blocks as schematics, controller in Icarus), outside CI.
+
+==========  =======  =======  =======
+Supply (V)  0.5 V    0.9 V    1.3 V
+==========  =======  =======  =======
+1.62        95       164      232
+1.80        108      171      237
+1.98        123      181      243
+==========  =======  =======  =======
+
+At 0.9 V the code rises by 4.7 codes per 100 mV of supply (3.9 below
+1.80 V, 5.6 above), about 29 mV of input per 100 mV of supply. The
+change is largest at the bottom of the range (28 codes from 1.62 to
+1.98 V at 0.5 V, 11 at 1.3 V), so the supply moves both gain and offset.
+No limit of the specification applies (design notes, section 6.11).
 
 9. Linearity
 ============
 
-@LINEARITY@
+DNL and INL are given at the raw count's resolution (one LSB is one
+code). The model's figures are those of its noiseless transfer over the
+input range, from the CI run of section 6. The ramp's come from one run
+of ``make linearity`` outside CI: 240 inputs from 0.5 to 1.3 V at tt on
+timed frame signals (extracted loop), so that about 1.8 conversions fall
+on each code. Codes narrower than its 3.35 mV step can be missed, so its
+DNL is known to about 0.6 LSB and its INL to about 0.3 LSB. It ran with
+the latches switched per frame, before they were kept powered while
+enabled.
+
+=============================  ========  ========  ========  ========
+Parameter                      tt        ss_hot    ss_cold   ff_cold
+=============================  ========  ========  ========  ========
+DNL, largest, model (LSB)      0.82      0.71      0.69      1.17
+INL, largest, model (LSB)      2.67      2.00      2.09      3.73
+DNL, largest, ramp (LSB)       1.17
+INL, largest, ramp (LSB)       2.98
+Codes with no hit, ramp        3 of 129
+=============================  ========  ========  ========  ========
+
+Code widths alternate between narrow and wide, because a rising ring node
+passes the latches' trip level before the falling node ahead of it, and
+the two states at the start gate's
+output are the widest and the narrowest of a lap. Most of the INL is the
+bow of the curve. By the sum of quantisation and THD, the alternating
+widths cost about 0.3 dB of SNDR at tt (design notes, section 6.12).
 
 10. Curves
 ==========

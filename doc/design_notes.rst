@@ -203,7 +203,7 @@ With the phase latches of section 3, attempt 8 reads 90/161/235, -38.1
 134/214/306, -30.6 (ff_cold), on the extracted loop (section 6.1). The
 power row then read 5.07 uW with the controller's synthesis netlist,
 with the core at 2.12 uW, because the slower ring makes fewer transitions
-in a window (5.50 uW with the routed controller, section 6.3).
+in a window (5.50 uW with the routed controller then, section 6.3).
 
 2.4 Start offset, ring power and the floor
 ------------------------------------------
@@ -224,43 +224,45 @@ The cause was cut in the frame. The ring and the latches are powered only
 around the window (section 2.5), so a stopped element stands for about
 1 us (edge 5 to edge 7) in place of 9.5 us, and the ring's rail is held at
 ground in between, so every frame starts from the same inner charge. The
-offset that remains is 0.7 to 1.6 states at 0.5 V and changes by 0.7 to
-1.5 states across the range, against 1.8 to 2.8 states before. It was not
+offset that remains is 0.8 to 1.6 states at 0.5 V and changes by 0.8 to
+1.6 states across the range, against 1.8 to 2.8 states before. It was not
 split further between the elements that still stand high for that
 microsecond and the start gate, whose first fall starts from a full node
 rather than from the partly discharged one of a running ring.
 
 The offset across the range, and the bend that it adds, are given in the
 following table for the element as it was (before) and as built, at 0.5
-and 1.3 V, from the model bench on the extracted loop (``signoff sim
-signoff/miyrin.toml model --corner C``, one run a corner).
+and 1.3 V, from the model bench on the extracted loop, one run a corner:
+before from ``signoff sim signoff/miyrin.toml model --corner C``, and as
+built from the CI run of section 6.3 (the run of section 6.8).
 
 =========  =====================  =====================  =====================  =====================
 Corner     Offset before (states  THD before, own /      Offset built (states   THD built, own /
            at 0.5 / 1.3 V)        free-running (dBc)     at 0.5 / 1.3 V)        free-running (dBc)
 =========  =====================  =====================  =====================  =====================
-tt         -2.83 / -0.01          -40.52 / -38.14        -1.53 / -0.94          -38.83 / -39.31
-ss_hot     -2.53 / -0.07          -31.12 / -32.22        -1.34 / +0.04          -37.66 / -36.10
-ss_cold    -1.69 / -0.19          -35.38 / -36.33        -0.73 / -0.29          -37.96 / -39.78
-ff_cold    -2.02 / -0.37          -30.38 / -31.33        -1.61 / -1.71          -36.38 / -36.63
+tt         -2.83 / -0.01          -40.52 / -38.14        -1.40 / -0.85          -38.58 / -39.51
+ss_hot     -2.53 / -0.07          -31.12 / -32.22        -1.17 / -0.63          -38.05 / -36.41
+ss_cold    -1.69 / -0.19          -35.38 / -36.33        -0.77 / -0.21          -38.16 / -38.52
+ff_cold    -2.02 / -0.37          -30.38 / -31.33        -1.56 / -1.09          -35.43 / -33.90
 =========  =====================  =====================  =====================  =====================
 
 The converter's own curve and the free-running one at the nine inputs of
-the built element are given in the following table, in states.
+the built element (the same CI run) are given in the following table, in
+states.
 
 =====  ===============  ===============  ===============  ===============
 Input  tt               ss_hot           ss_cold          ff_cold
 (V)    own / free       own / free       own / free       own / free
 =====  ===============  ===============  ===============  ===============
-0.5    108.3 / 109.9    73.7 / 75.0      66.5 / 67.2      169.2 / 170.8
-0.6    123.5 / 125.2    86.8 / 88.2      81.5 / 82.1      186.7 / 187.8
-0.7    139.4 / 140.8    100.9 / 102.2    96.9 / 98.0      205.3 / 206.9
-0.8    155.0 / 156.5    114.9 / 116.2    112.8 / 113.9    224.4 / 225.9
-0.9    171.4 / 172.8    128.6 / 129.9    130.2 / 131.0    243.6 / 244.9
-1.0    188.3 / 189.2    142.5 / 143.2    146.7 / 147.3    263.4 / 264.5
-1.1    204.7 / 205.6    155.5 / 156.2    163.2 / 164.0    283.4 / 285.4
-1.2    221.2 / 222.2    168.8 / 169.4    179.5 / 179.8    303.3 / 304.1
-1.3    237.8 / 238.7    181.1 / 181.0    194.1 / 194.4    323.9 / 325.6
+0.5    108.6 / 110.0    73.9 / 75.1      66.4 / 67.2      168.8 / 170.3
+0.6    123.4 / 124.8    87.0 / 88.1      81.5 / 82.3      186.6 / 188.1
+0.7    139.2 / 140.6    100.8 / 102.4    96.9 / 97.7      205.0 / 206.3
+0.8    155.4 / 157.1    114.6 / 116.3    112.7 / 114.1    223.5 / 224.7
+0.9    171.5 / 172.7    128.8 / 130.2    129.8 / 130.6    243.2 / 244.3
+1.0    187.9 / 189.3    143.0 / 143.5    146.7 / 147.6    263.3 / 263.8
+1.1    204.9 / 206.1    156.2 / 156.2    162.7 / 163.8    282.5 / 283.7
+1.2    221.4 / 222.7    169.6 / 169.9    179.1 / 179.7    303.1 / 304.4
+1.3    238.2 / 239.0    181.5 / 182.2    193.9 / 194.1    323.5 / 324.5
 =====  ===============  ===============  ===============  ===============
 
 The start offset against input, before and as built, is given in the
@@ -270,15 +272,15 @@ following table, in states.
 Input  tt                ss_hot            ss_cold           ff_cold
 (V)    before / built    before / built    before / built    before / built
 =====  ================  ================  ================  ================
-0.5    -2.83 / -1.53     -2.53 / -1.34     -1.69 / -0.73     -2.02 / -1.61
-0.6    -2.70 / -1.65     -1.79 / -1.45     -1.73 / -0.53     -2.30 / -1.05
-0.7    -1.78 / -1.44     -0.64 / -1.36     -1.75 / -1.03     -2.37 / -1.59
-0.8    -1.62 / -1.49     -0.39 / -1.30     -1.48 / -1.06     -1.93 / -1.49
-0.9    -1.07 / -1.40     +0.04 / -1.30     -0.67 / -0.74     -1.82 / -1.30
-1.0    -0.68 / -0.90     -1.21 / -0.69     -0.30 / -0.61     -1.38 / -1.11
-1.1    -0.84 / -0.92     -0.52 / -0.70     -0.15 / -0.81     -0.98 / -2.00
-1.2    -0.22 / -0.97     -0.31 / -0.60     +0.01 / -0.26     -0.25 / -0.88
-1.3    -0.01 / -0.94     -0.07 / +0.04     -0.19 / -0.29     -0.37 / -1.71
+0.5    -2.83 / -1.40     -2.53 / -1.17     -1.69 / -0.77     -2.02 / -1.56
+0.6    -2.70 / -1.41     -1.79 / -1.09     -1.73 / -0.82     -2.30 / -1.50
+0.7    -1.78 / -1.45     -0.64 / -1.56     -1.75 / -0.78     -2.37 / -1.28
+0.8    -1.62 / -1.69     -0.39 / -1.64     -1.48 / -1.37     -1.93 / -1.27
+0.9    -1.07 / -1.21     +0.04 / -1.38     -0.67 / -0.79     -1.82 / -1.09
+1.0    -0.68 / -1.35     -1.21 / -0.52     -0.30 / -0.91     -1.38 / -0.47
+1.1    -0.84 / -1.13     -0.52 / -0.05     -0.15 / -1.16     -0.98 / -1.24
+1.2    -0.22 / -1.30     -0.31 / -0.30     +0.01 / -0.52     -0.25 / -1.29
+1.3    -0.01 / -0.85     -0.07 / -0.63     -0.19 / -0.21     -0.37 / -1.09
 =====  ================  ================  ================  ================
 
 Cutting the standing time alone (attempt 9 below) cut the offset's change
@@ -297,12 +299,13 @@ No.   Change                                        tt                          
 10    As 9, standard pull-ups 0.84/0.2              not run                     30.45, -31.8, 43/88/130     not run                     30.45, -31.3, 90/148/212
 11    As 9, lvt pull-ups 0.84/0.5                   not run                     30.51, -31.6, 51/100/144    not run                     29.84, -30.2, 109/171/244
 12    As 9, lvt pull-ups 0.42/0.5                   not run                     26.49, -27.2, 48/94/132     not run                     30.67, -31.2, 108/171/242
-13    As 9, floor of three segments (built)         36.38, -38.8, 108/171/237   34.93, -37.7, 73/128/180    36.44, -38.0, 66/130/193    35.13, -36.4, 169/243/323
+13    As 9, floor of three segments, as built       36.38, -38.8, 108/171/237   34.93, -37.7, 73/128/180    36.44, -38.0, 66/130/193    35.13, -36.4, 169/243/323
 ====  ============================================  ==========================  ==========================  ==========================  ==========================
 
 Attempts 10 to 12 show that the pull-ups set the slow corner's bend. The
-next stage switches once its input has fallen to about vdd - |Vtp|, so a
-weaker or higher-threshold pull-up lets the native's drain fall further
+next stage switches once its input has fallen to about the supply less
+the pfet's threshold, so a weaker or higher-threshold pull-up lets the
+native's drain fall further
 before the state ends, and the native leaves saturation at the top of the
 range (design review, finding E3). Standard-threshold pull-ups cost 30
 percent of the codes at ss_hot and took its span under 96 codes.
@@ -314,7 +317,10 @@ saturation both bent it, and the curve straightens at both ends of the
 process. It also holds a falling node's low level against the lvt
 pull-ups' leakage at ff and 85 C, which made the latches read bubbles there
 (section 7). The span at ss_hot fell from 119 to 107 codes, under the
-110-code target but over the 96 of the span row.
+110-code target but over the 96 of the span row. Attempts 9 to 13 ran with
+the latches switched with the ring's frame; the element as built, with
+the latches powered while the converter is enabled (section 2.5), gives
+the figures of section 6.8 in the CI run (34.12 dB at ff_cold, the lowest).
 
 2.5 Ring and latch power
 ------------------------
@@ -362,10 +368,10 @@ rail now stays up while the converter is enabled. The ring's rail still
 takes about 2.4 pJ a frame at tt (a run of the core alone on timed frame
 signals at 1.3 V, schematic latches, extracted loop).
 
-The standby bench (``benches/standby.py``) runs the converter with the
-routed controller at ff, 1.98 V and 85 C: enable low for 3 us after reset,
-then one frame at 1.3 V, the input with the most ring transitions. Its
-figures are given in section 6.10.
+The standby bench (``benches/standby.py``) runs the converter at ff,
+1.98 V and 85 C: enable low for 3 us after reset, then one frame at
+1.3 V, the input with the most ring transitions. Its figures are given in
+section 6.10.
 
 3. Phase latches
 ================
@@ -568,10 +574,12 @@ in their own asynchronous groups. The tap clocks are timed at a 20 ns
 period, under the fastest lap (55.6 ns at ff_cold). Clock-tree synthesis
 did not finish on the tap clocks, which also feed the decoder, so only clk
 gets a tree. The tap lines stay as the phase latches drive them. The flow
-bench (``scripts/flow_report.sh``) reports on the build's run: no route
-violation, a worst setup slack of +16.77 ns and a worst hold slack of
-+0.24 ns over both corners, with 660 cells (tap and fill cells included),
-and a skew on clk of 0.45 ns with the SPEF loaded and the slow corner,
+bench (``scripts/flow_report.sh``) reports on the build's run. In the CI
+run of section 6.3 it gave no route violation, a worst setup slack of
++16.76 ns and a worst hold slack of +0.206 ns over both corners, with 667
+cells (tap and fill cells included), and a skew on clk of 0.53 ns with the
+SPEF loaded and the slow corner. Before the ring_on output and the decoder
+latches it gave +16.77 and +0.24 ns with 660 cells, and a skew of 0.45 ns
 between a sequencer flop behind its clock gate (0.72 ns) and the code
 register's clock gate (0.25 ns) (``signoff sim signoff/miyrin.toml
 flow``).
@@ -596,8 +604,11 @@ step of the flow (``flow/clock_root.tcl``) that removes the tree's buffers
 and lets one clkbuf_2 at the sinks' mean position drive them all. The
 power row then read 5.47 uW at 1.3 V (core 2.26 uW, controller 3.21 uW)
 and the controller took 3.35, 3.15 and 3.21 uW in the frames at 0.5, 0.9
-and 1.3 V, with the codes unchanged (85, 160, 235; section 6.3). With the
-bench's final step bound of section 6.4 the CI run gives 5.50 uW.
+and 1.3 V, with the codes unchanged (85, 160, 235). With the bench's final
+step bound of section 6.4 the CI run then gave 5.50 uW. With the switched
+rails and the decoder latches (sections 2.5 and 5) the CI run of section
+6.3 gives 5.9955 uW (core 2.42 uW at worst, controller 3.36 uW on
+average).
 
 6. Recorded runs
 ================
@@ -711,38 +722,36 @@ code as the controller does (section 6.5). gates uses the controller's
 routed standard-cell netlist. The figures of the CI run on a clean clone are
 given in the following table.
 
-=========================  ========  ========  =======  ========
-Figure                     tt        ss_hot    ss_cold  ff_cold
-=========================  ========  ========  =======  ========
-convert code at 0.5 V      86, 87    61, 62    52, 53   131, 131
-convert code at 1.3 V      235       182       191      306
-convert code at 0.9 V      160       125, 126  120      213
-ramp span (codes)          149       121       139      174
-ramp smallest step         2         2         1        1
-ramp conversions           22        19        21       25
-mid sigma (LSB, 30 runs)   0.65      0.79      0.17     0.59
-convert hold drift (mV)    0.81      0.93      0.75     1.26
-=========================  ========  ========  =======  ========
+=========================  ========  ========  ========  ========
+Figure                     tt        ss_hot    ss_cold   ff_cold
+=========================  ========  ========  ========  ========
+convert code at 0.5 V      108, 108  73, 73    66, 65    169, 169
+convert code at 1.3 V      238       180       194       323
+convert code at 0.9 V      171, 171  128, 128  129, 129  243, 242
+ramp span (codes)          131       108       128       154
+ramp smallest step         1         1         1         0
+ramp conversions           21        17        21        23
+mid sigma (LSB, 30 runs)   0.29      0.58      0.67      0.38
+convert hold drift (mV)    7.79      5.06      5.78      9.35
+=========================  ========  ========  ========  ========
 
 The two codes at 0.5 V are the first conversion after reset, which starts
 from the operating point, and the fourth, and the two at 0.9 V are the
 third and the fifth. Every repeat agrees within one code, and every mid
-run was accepted by its own check. Every conversion of convert and ramp
-ended with one pair of equal neighbours, or a one-bit bubble, and
-counters that agree.
+run was accepted by its own check. Every conversion of convert ended with
+a one-bit bubble (three equal pairs) and counters that agree. The hold
+drift now includes the kick of the ring rail's collapse after the capture
+(section 2.5). The function row at ff, 1.98 V and 85 C (function_hot) is
+missed: its fourth conversion latched a bubble of three bits (section 7).
 
 The gates bench at tt, with the controller as its routed netlist of
 extracted standard cells and SPEF wire loads (section 5), converted 0.5,
-0.9 and 1.3 V to 85, 160 and 235 (the RTL gives 86, 160 and 235) and took
-5.47 uW at worst over the three frames (core 2.26 uW at worst, controller
-3.24 uW on average; ``signoff sim signoff/miyrin.toml gates --corner
-tt``, 250 ps step bound). In the CI run, with the bench's 500 ps bound, it
-gave the same codes and 5.50 uW (core 2.26 uW, controller 3.25 uW on
-average). The delay loop's
-configuration gave loop_span of 147.4 (tt), 118.5 (ss_hot), 137.2
-(ss_cold) and 171.6 (ff_cold) codes in the CI run, which took 24.0
-minutes and 158.1 CPU minutes (the last run of the table below). An
-earlier whole run, before the routed controller and the model, took 31.1
+0.9 and 1.3 V to 107, 171 and 237 and took 5.9955 uW at worst over the
+three frames (core 2.42 uW at worst, controller 3.36 uW on average). The
+delay loop's configuration gave loop_span of 128.4 (tt), 107.6 (ss_hot),
+127.6 (ss_cold) and 156.6 (ff_cold) codes. These are the figures of the
+last CI run, the last of the last table of this section. An earlier whole run,
+before the routed controller and the model, took 31.1
 minutes on an 8-core machine that was idle but for one flow run at the
 lowest priority. Each bench's wall time in that earlier run is given in
 the following table.
@@ -827,6 +836,17 @@ gates step bound 500 ps, model decks three at a time
 Model decks four at a time, the longest first, the      24.0         158.1
 converter's configuration on three quarters of the
 cores
+Ring and latches on switched rails, decoder latches,    38.1         195.5
+standby rows with the routed controller, function
+row at ff and 85 C
+Standby bench with the controller in Icarus             31.3         210.6
+Decks gated at one and a half times the cores, the      33.8         237.3
+converter's configuration on as many
+Decks gated at the cores and a quarter, the             30.5         202.7
+converter's configuration on three quarters of the
+cores
+The converter's configuration on as many slots as       27.0         186.7
+cores
 ======================================================  ===========  =========
 
 The first of these runs spent a third more CPU than the second for the
@@ -842,8 +862,47 @@ reruns its row at every corner on its share of the whole run's cores
 (their number over the three faults), so with five cores the model's
 corners ran one or two at a time and set the faults' time. The last run
 spent 2.5 minutes on set-up and the build, 16.9 on the rows and 4.6 on the
-planted faults. It is the run of the figures in this section's table and
-README's.
+planted faults.
+
+The switched rails and the decoder latches made every deck of the
+converter longer, and the standby and hot function rows were added.
+signoff starts the rows at a corner with ``at`` only after those at the
+locked corners, so the standby bench with the routed controller (12
+minutes of one core) ran alone at the end of the next run, which took
+38.1 minutes; the figures of the first table of this section and of
+section 6.8 are that run's. With the controller in Icarus in that bench
+the run took 31.3 minutes and 210.6 CPU minutes, with the same figures
+for every other row. In that run the model bench's nine curve runs at
+ff_cold took 597 s of analysis run alone and 1183 s in the whole run, where
+four model corners of four decks each and the latch taps ran at once,
+about twenty decks on eight cores. Copies of one mid deck run together on
+the idle machine took 18.7 s of CPU each alone, 19.7 to 21.5 s with four
+to twelve at once, and 28.3 s with sixteen (``/usr/bin/time``), so the
+machine is used fully up to twelve runs and loses time past that. The
+benches' decks then started only while fewer ngspice runs than one and a
+half times the cores were under way on the machine, signoff's own deck
+runs included (``benches/converter_deck.py``), and the converter's
+configuration ran on as many slots, so that each planted fault would rerun
+its row at four corners at once. The model's decks ran faster (its curve
+runs at ff_cold in 843 s of analysis in place of 1183 s), but signoff
+then ran twelve mid runs at once, which never wait, the ramp's decks
+waited behind them, and the ramp at ff_cold finished last: the run took
+33.8 minutes. With the gate at the cores and a quarter and the
+converter's configuration on three quarters of the cores again, the run
+took 30.5 minutes and 202.7 CPU minutes: 2.6 on set-up and the build,
+21.4 on the rows and 6.5 on the planted faults. The model's four corners
+took 5.1 minutes in place of 6, but the mid runs left cores idle, at
+most six at a time. With the converter's configuration on as many slots
+as cores the run took 27.0 minutes and 186.7 CPU minutes: about 2.6 on
+set-up and the build, 19.5 on the rows and 5.0 on the planted faults. Its
+figures equal those of the 38.1-minute run in every row and model record
+but hot_core_power, which now comes from the bench with the controller in
+Icarus (7.9037 uW). It is the run of the figures in this section's tables,
+section 6.8 and the README. In it the longest run of each bench was: gates
+10.4 minutes (time-out 60), ramp at ff_cold 15.9 (50), convert at ff_cold
+4.7 (30), model at ff_cold 4.5 (20), latch_dip 3.4 (6, now 8), a mid run
+0.8 (6), standby 0.6 (10) and logic 0.3 (2); the loop's configuration's
+loop bench at ff_cold 8.4 (30).
 
 The CPU time of each bench at one corner, run alone with
 ``signoff sim signoff/miyrin.toml BENCH --corner C`` on an idle machine
@@ -856,8 +915,9 @@ mid, 30 runs                 11.7         20.2         eight runs at once
 ramp                         5.8          13.7         the straddles in two decks side by side
 convert                      2.0          3.9, 2.8     2.8 with KLU, beside the three gates decks
 latch_dip                    1.5          1.9          both taps side by side
-model                        3.9          7.5          tt: decks four at a time; ff_cold: two,
-                                                       KLU in the conversion, beside gates decks
+model                        5.4          10.3         decks four at a time, alone, on the
+                                                       element as built
+standby                                   0.56         at ff, 1.98 V, 85 C, controller in Icarus
 gates, three decks           28.2, 20.1                250 ps beside one deck, 500 ps beside the
                                                        convert and model runs (section 6.4)
 loop, its own configuration  1.4                       one deck
@@ -1195,67 +1255,69 @@ smooth in the input, while the code steps at the places.
 The transistor conversion of model_agreement is the second of two frames
 at 0.9 V with the controller in Icarus. It and the block runs keep trtol
 at 1 and the default largest step, and both solve with KLU. The Icarus
-run first used the default solver. With KLU it gave the same code, counters
-and latched phase at ff_cold (213, state 9) and every model figure there
-unchanged, in about half the analysis time (``signoff sim
-signoff/miyrin.toml model --corner ff_cold``), but at ss_hot it read 125
-in place of 126, so mid_error_lsb reads 1 there (the convert bench reads
-125 and 126 for its two conversions at 0.9 V at ss_hot). The element's .noise is an estimate,
+run first used the default solver. On the element of that time, with KLU
+it gave the same code, counters and latched phase at ff_cold (213, state
+9) and every model figure there unchanged, in about half the analysis
+time (``signoff sim signoff/miyrin.toml model --corner ff_cold``), but at
+ss_hot it read 125 in place of 126, so mid_error_lsb read 1 there. On the
+element as built it reads 0 at every corner in the CI run. The element's
+.noise is an estimate,
 because ngspice has no periodic noise analysis, and it reads low: the
 kit gives the fully-on thick-oxide floor devices negative thermal noise.
 The jitter is at most 0.026 states rms at every corner, so even four times
 the noise would not move the SNDR by a tenth of a decibel.
 
-The figures of the model bench (``signoff sim signoff/miyrin.toml model
---corner C``, one run a corner, extracted loop) are given in the following
-table.
+The figures of the model bench in the CI run on a clean clone (the run
+of section 6.3, one run a corner, extracted loop) are given in the
+following table.
 
-===========================  ==========  ==========  ==========  ==========
-Figure                       tt          ss_hot      ss_cold     ff_cold
-===========================  ==========  ==========  ==========  ==========
-sndr_db                      37.49       29.88       34.15       30.37
-enob                         5.94        4.67        5.38        4.75
-thd_db                       -39.36      -30.28      -34.78      -30.57
-hd2_db                       -44.30      -30.41      -38.00      -30.82
-hd3_db                       -41.35      -47.92      -37.71      -43.26
-dnl_lsb                      1.060       0.904       0.622       1.331
-inl_lsb                      2.407       4.193       3.065       6.669
-mid-scale code, model        160         126         120         213
-mid-scale code, transistors  160         125         120         213
-codes at 0.5 / 0.9 / 1.3 V   87/160/236  62/125/182  53/120/191  131/213/306
-latch trip (of vdd)          0.37        0.37        0.30        0.37
-latch delay (ns)             +0.37       -0.78       -0.45       -0.09
-common margin (ns)           0.84        0.55        0.80        0.38
-hold capacitance (pF)        3.64        4.08        4.08        3.22
-jitter at 1.3 V (states)     0.026       0.026       0.020       0.022
-===========================  ==========  ==========  ==========  ==========
+===========================  ===========  ===========  ===========  ===========
+Figure                       tt           ss_hot       ss_cold      ff_cold
+===========================  ===========  ===========  ===========  ===========
+sndr_db                      36.35        35.15        36.73        34.12
+enob                         5.75         5.55         5.81         5.38
+thd_db                       -37.82       -36.52       -38.26       -35.17
+hd2_db                       -38.11       -39.64       -47.93       -35.50
+hd3_db                       -53.44       -39.98       -39.05       -46.83
+dnl_lsb                      0.815        0.707        0.693        1.169
+inl_lsb                      2.671        1.995        2.094        3.725
+THD of own curve (dBc)       -38.58       -38.05       -38.16       -35.43
+THD of free-running (dBc)    -39.51       -36.41       -38.52       -33.90
+mid-scale code, model        171          128          129          243
+mid-scale code, transistors  171          128          129          243
+codes at 0.5 / 0.9 / 1.3 V   108/171/238  73/128/181   66/129/193   169/243/323
+latch trip (of vdd)          0.37         0.39         0.30         0.31
+latch delay (ns)             -0.08        -0.22        -0.94        -0.10
+common margin (ns)           0.75         0.52         1.80         0.76
+hold capacitance (pF)        3.64         4.08         4.08         3.22
+jitter at 1.3 V (states)     0.023        0.022        0.020        0.023
+===========================  ===========  ===========  ===========  ===========
 
 The model decodes each of the nine block runs to its own code at every
-corner. The sndr row is missed at ss_hot by 0.12 dB and met at ff_cold by
-0.37 dB, so it stays in signoff/pending. At both corners the second
-harmonic sets the SNDR, from the bend of the curve (design review, R6 and
-R7). Where the curve is straight (tt) the places of the lap cost most. As
-the latches read them, the states alternate between about 1.55 and 0.42
-of the mean width at 0.5 V and tt (1.3 and 0.7 at 1.3 V), because a
-rising node passes the trip level before the falling node ahead of it. The
-two states that end and begin at n0, the start gate's output, are 2.0 and
-0.04 of it, so the largest DNL is about 1 LSB. At tt the model gives
-37.5 dB where quantisation alone would allow about 44 dB for its span.
+corner. The sndr row (30 dB) is met at every corner with at least 4.1 dB
+to spare, and the sndr_stretch row (34 dB) with 0.12 dB at ff_cold. The
+THD rows of the table are those of a -1 dBFS sine through the block runs'
+own curve and through the free-running curve, unquantised. At ff_cold the
+second harmonic still sets the SNDR, from the upward bend of the curve;
+at ss_hot the second and third harmonics are about equal. As the latches
+read them, the states alternate between about 0.5 and 1.5 of the mean
+width, and the two states that end and begin at n0, the start gate's
+output, are about 2.0 and 0.02 of it at 0.5 V at tt and ff_cold, so the
+largest DNL is about 1 LSB. At tt the model gives 36.35 dB where
+quantisation alone would allow about 43 dB for its span.
+
+These figures differ from those of attempt 13 in section 2.4 (for
+example 35.13 dB at ff_cold there), which ran before the ring and the
+latches had switched rails (section 2.5).
 
 The planted fault of the model's row (``tests/faults/degeneration_length.patch``)
 types the native's degeneration resistor 7.5 um long in place of 75 um,
-in the element's schematic and in the drawn loop. Run on its own through
-the model bench it lowered the model's SNDR from 37.5 to 33.7 dB at tt
-and from 30.37 to 26.18 dB at ff_cold. In the whole run signoff does not
-count it as caught, because the sndr row already fails at ss_hot without
-it, so the fault stands in signoff/pending until the row is met. In the
-whole run's fault pass the model bench with the fault stopped at ss_cold
-("no one trip level and delay of the latches gives every block run its
-code"), so there the faulty circuit gives an error rather than a low
-SNDR. The
-model_agreement row cannot catch a circuit slip of this kind: the model's
-curve and its mid-scale conversion are run on the same netlists, so both
-move with it.
+in the element's schematic and in the drawn loop. In the CI run's fault
+pass the model bench gave 28.70 (tt), 36.41 (ss_hot), 29.09 (ss_cold) and
+25.89 dB (ff_cold) with it, so the sndr row caught it at three corners.
+The model_agreement row cannot catch a circuit slip of this kind: the
+model's curve and its mid-scale conversion are run on the same netlists,
+so both move with it.
 
 6.9 Transistor sine
 -------------------
@@ -1264,36 +1326,54 @@ move with it.
 (13 cycles in 64 frames at 100 kS/s, about 20.3 kHz, -1 dBFS) through the
 whole converter: the convert deck's netlist with the extracted loop and the
 controller in Icarus, split over eight decks of eight conversions, each
-after a skipped first conversion. The model's SNDR from section 6.8 is
-given beside it in the following table.
+after a skipped first conversion. Each corner was run once on the
+converter as built, outside CI. The model's figures of the CI run
+(section 6.8) are given beside it in the following table.
 
 ==========================  ==============  ==============  ==============  ==============
 Figure                      ss_hot, sine    ss_hot, model   ff_cold, sine   ff_cold, model
 ==========================  ==============  ==============  ==============  ==============
-SNDR (dB)                   29.81           29.88           29.99           30.37
-HD2 (dBc)                   -30.84          -30.41          -30.33          -30.82
-HD3 (dBc)                   -40.19          -47.92          -44.53          -43.26
-THD (dBc)                   -30.23          -30.28          -30.13          -30.57
-ENOB                        4.66            4.67            4.69            4.75
-CPU (min)                   33.7                            65.4
+SNDR (dB)                   33.55           35.15           34.33           34.12
+HD2 (dBc)                   -37.02          -39.64          -35.12          -35.50
+HD3 (dBc)                   -40.22          -39.98          -51.17          -46.83
+THD (dBc)                   -34.71          -36.52          -34.91          -35.17
+ENOB                        5.28            5.55            5.41            5.38
+CPU (min)                   36.1                            84.3
 ==========================  ==============  ==============  ==============  ==============
 
-The model and the sine differ by 0.07 dB at ss_hot and 0.38 dB at ff_cold,
-within the 1 dB that lets the model's figure stand for the converter, and
-their second harmonics by at most 0.43 dB. At ff_cold the sine reads just
-under the row's 30 dB and the model just over it, so the corner has no
-margin either way. The sine has 64 samples, so its noise floor is coarse
-and its HD3 carries the quantisation of a few codes, where the model's
-record has 4096. Each sine was run once, two decks at a time, on a machine
-shared with other simulations, so its CPU time carries some load.
+At ff_cold the model and the sine agree within 0.21 dB, and their second
+harmonics, which set the SNDR there, within 0.4 dB. At ss_hot the model
+reads 1.60 dB above the sine, over the 1 dB within which the model's
+figure may stand for the converter, so finding R9 of the design review
+stays open at that corner. There 22 of the sine's 64 codes differ by one
+or two from the model's noiseless code at the same held input, with no
+trend across the range, and the sine's HD2 is 2.6 dB higher than the
+model's. The sine has 64 samples, so its noise floor is coarse and its
+harmonics carry the quantisation of a few codes, where the model's record
+has 4096. Before the ring and the latches had switched rails, the same
+runs gave 29.81 dB (ss_hot) and 29.99 dB (ff_cold), within 0.38 dB of the
+model of that time.
+
+The model's curve runs stop the ring after a first window of 0.3 us from
+the operating point. In a scratch run of the model bench whose curve runs
+started instead from the operating point with the ring unpowered (``signoff
+sim ... model --corner C``, not kept), the model read 35.66 dB at tt and
+34.51 dB at ss_hot in place of 36.35 and 35.15 dB, and model_agreement
+read 1 LSB at ss_hot. The inner charge that the rail's collapse leaves
+after 9.5 us therefore still moves the start by a fraction of a state,
+and it may depend on the conversion before, which in the sine is a
+different input every frame. That may account for part of the gap at
+ss_hot; it was not tested further. Each sine ran two decks at a time on a machine shared
+with other simulations, so its CPU time carries some load.
 
 6.10 Standby and hot power
 --------------------------
 
-The standby bench (``signoff sim signoff/miyrin.toml standby --corner
-ff_cold --at temp=85 --at vdd=1.98``, one run, extracted loop, routed
-controller) holds enable low for 3 us after reset and then converts one
-frame at 1.3 V. Its current with enable low is the mean over 1.25 to
+The standby bench (``benches/standby.py``, extracted loop) holds enable
+low for 3 us after reset and then converts one frame at 1.3 V, at ff,
+1.98 V and 85 C. Each attempt of the following table ran it once with the
+routed controller (``signoff sim signoff/miyrin.toml standby --corner
+ff_cold --at temp=85 --at vdd=1.98`` as the bench then was). Its current with enable low is the mean over 1.25 to
 4.25 us, before the first frame, and its current between windows the mean
 from edge 10 to the next edge 0. Each attempt on the hot frame power was
 run once, in the order of the following table.
@@ -1327,6 +1407,21 @@ signoff/pending with its best figure, 6.82 uW. The enable-low current is
 0.94 nA against a limit of 50 nA. The controller's own current with
 enable low is about 1.1 uA there, from its standard cells' leakage.
 
+In the first whole CI run with the standby rows the routed bench gave the
+figures of attempt 4 again (8.0573 uW for the core's frame, 5.3528 uW for
+the controller's, 1278.9 nA between windows, 0.9386 nA and 1109 nA with
+enable low), but it took 12 minutes of one core at the end of the run,
+because signoff starts the rows at a corner with ``at`` only after those at
+the locked corners, and the run took 38.1 minutes. CI now runs the bench
+with the controller in Icarus, whose frame signals reach the core through
+kit buffers as in the convert bench, and reads the core's figures only.
+Run alone at that corner it took 33 s and gave 7.9037 uW for the core's
+frame, 0.15 uW less than with the routed controller, whose output cells
+drive the core's inputs in place of the bench's buffers, 1278.9 nA between windows and 0.9386 nA with enable low.
+The controller's own figures come from ``make standby-routed``, the same
+bench with the routed controller outside CI; the figures above are its
+last run.
+
 6.11 Supply sensitivity
 -----------------------
 
@@ -1347,9 +1442,12 @@ range (3.9 below 1.80 V and 5.6 above). The same run on the element with
 a floor of four segments gave 1.1 codes per 100 mV. The floor's gates sit
 on the ring's rail, so its current follows the supply, and its share of
 the falling current, now larger, is largest at low inputs (28 codes from
-1.62 to 1.98 V at 0.5 V, 11 at 1.3 V). The monitor sees its own supply, so
-a reading of a fixed input moves by about 0.7 LSB of the 7-bit scale per
-100 mV at mid-scale. No specification row bears on it.
+1.62 to 1.98 V at 0.5 V, 11 at 1.3 V). The span at tt is 129 codes for
+the 0.8 V range, about one code per step of the 7-bit scale, so a reading
+of a fixed input at mid-scale moves by about 4.7 LSB of that scale, or
+29 mV of input, per 100 mV of supply. The monitor sees its own supply,
+so a supply reading carries this as a gain error. No specification row
+bears on it.
 
 6.12 DNL and INL
 ----------------
@@ -1363,13 +1461,14 @@ and INL at each code's lower edge, with the end codes left out. Codes
 narrower than the 3.35 mV step can be missed, so its DNL is known to
 about 0.6 LSB and its INL to about 0.3 LSB. The ramp ran with the latches
 switched per frame, before they were kept up while enabled (section 2.5).
-The figures are given in the following table.
+The model's figures are those of the CI run (section 6.8). The figures
+are given in the following table.
 
 ===========================  ========  ========  ========  ========
 Figure                       tt        ss_hot    ss_cold   ff_cold
 ===========================  ========  ========  ========  ========
-Model DNL, largest (LSB)     @DNL_TT@  @DNL_SH@  @DNL_SC@  @DNL_FC@
-Model INL, largest (LSB)     @INL_TT@  @INL_SH@  @INL_SC@  @INL_FC@
+Model DNL, largest (LSB)     0.82      0.71      0.69      1.17
+Model INL, largest (LSB)     2.67      2.00      2.09      3.73
 Ramp DNL, largest (LSB)      1.17
 Ramp INL, largest (LSB)      2.98
 Ramp, codes with no hit      3 of 129
@@ -1378,9 +1477,11 @@ Ramp, codes with no hit      3 of 129
 The ramp's codes alternate between narrow and wide, as the states of the
 lap do (design review, R11), and its three codes with no hit are narrow
 ones. Most of the model's INL is the bow of the curve, which the SNDR
-already counts. The alternating widths cost SNDR as well. At tt the model
-gives @SNDR_TT@ dB where quantisation alone would allow about 43 dB for
-its span, and the rest of the gap is the curve's THD (-38.4 dBc).
+already counts. At tt quantisation of uniform codes over the model's span
+(about 130 codes, -1 dBFS) would allow 43.0 dB, and with the model's THD
+of -37.82 dBc the two sum to 36.7 dB. The model gives 36.35 dB, so by
+this sum the alternating widths, with the jitter and kT/C noise, cost
+about 0.3 dB at tt.
 
 7. Design failures
 ==================
@@ -1415,7 +1516,8 @@ Each failure met so far is listed with its cause and fix.
   seven to eleven sinks), a delay cell on every port, and five sequencer
   flops clocked on all twenty edges of a frame. Fix: one clkbuf_2 in
   place of the trees (``flow/clock_root.tcl``), unbuffered ports and a
-  clock gate on the sequencer; 5.50 uW in the CI run (section 5).
+  clock gate on the sequencer; 5.50 uW in the CI run of that time, and
+  5.9955 uW with the switched rails of section 2.5 (section 5).
 * The kit's standard-cell netlists carry no junction areas, so the
   controller was simulated without the junction capacitance that the
   specification asks of every schematic. Fix: the cells are extracted from
@@ -1466,6 +1568,26 @@ Each failure met so far is listed with its cause and fix.
   settled 0.2 to 0.6 V above ground and next to the latches' trip. Fix: a
   floor of three segments (section 2.4), and a function row at that
   corner in CI (function_hot).
+* Bubbles at ff, 1.98 V and 85 C, not yet repaired. In the first CI run
+  with the function_hot row, its convert bench latched five equal pairs
+  in the fourth of five conversions (0.5 V after 0.9 V, code 156) and a
+  one-bit bubble in the other four, alone and in the whole run alike.
+  Cause: at 0.5 V a falling node there takes about 16 ns (about five
+  states) to fall from the supply to 0.56 V, while the next element rises
+  as soon as its input has fallen by about 0.3 V. At the freeze (a run of
+  the same deck with the ring nodes saved) n1, n3 and n5 were still
+  falling, at 0.56, 1.01 and 1.61 V, and n6 was rising at 0.75 V. n5 and
+  n6 are the front, but n3, two states behind it, still stood above the
+  latches' trip of about 0.71 V, and the latched bubble grew by two bits.
+  The low trip was chosen for the slow cold corner (the entry above on
+  codes that stepped by two at ss_cold), so a higher trip is no fix on
+  its own. The row stands in signoff/pending. Ways to try: a weak
+  pull-down that the next element's output turns on, which ends a fall
+  once the next stage has switched, or a latch trip that follows the
+  pull-up's threshold as the next element's does. The first conducts
+  against the pull-up for one state in each lap of every element, about
+  0.2 uW at tt for a few microamperes (an estimate, not simulated), where
+  the typical power row has 0.0045 uW left.
 * Latch rail dip of 0.76 V at the close. Cause: a latch switch of two
   5 um devices against the latch clock drivers' milliampere. Fix: twenty
   5 um devices (section 2.5).

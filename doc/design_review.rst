@@ -28,9 +28,9 @@ run that covers it. Status gives what that run has shown so far.
        planned nfet_03v3_nvt, because the latter's model stops at l = 0.9 um
        (design notes, section 2).
      - Lap period against input at tt and ss_cold, with the harmonics of a
-       fitted sine, in the design notes. The model's sndr row gives 34.93
-       dB at ss_hot and at least 35.13 dB at the other corners (design
-       notes, sections 2.4 and 6.8, design-time runs). Met (R6, R7).
+       fitted sine, in the design notes. The model's sndr row gives
+       34.12 dB at ff_cold and at least 35.15 dB at the other corners in
+       the CI run (design notes, section 6.8). Met (R6, R7).
    * - 2
      - With run falling at the freeze the NAND forces n0 high before n0's
        latch closes, leaving a second pair of equal neighbours.
@@ -47,8 +47,9 @@ run that covers it. Status gives what that run has shown so far.
      - serious
      - Fifteen phase lines held while tracking, once-a-frame registers
        clock-gated with dlclkp.
-     - gates bench, power row: 5.50 uW at tt (core 2.26 uW, controller
-       3.25 uW on average), met with the delay loop extracted and the
+     - gates bench, power row: 5.9955 uW at tt in the last CI run (core
+       2.42 uW, controller 3.36 uW on average; 5.50 uW before the
+       switched rails of R8), met with the delay loop extracted and the
        controller routed, its cells extracted from the kit's layouts. The
        sequencer was moved behind a clock gate of its own for it (finding
        14).
@@ -146,9 +147,10 @@ run that covers it. Status gives what that run has shown so far.
        flow's clock trees are replaced by one clkbuf_2, the ports are not
        buffered, and the sequencer runs behind a clock gate (design notes,
        sections 5 and 7).
-     - gates bench at tt on the routed netlist in the CI run: power row
-       5.50 uW (core 2.26 uW, controller 3.25 uW on average), codes 85,
-       160, 235. Closed.
+     - gates bench at tt on the routed netlist in the CI run of that
+       time: power row 5.50 uW (core 2.26 uW, controller 3.25 uW on
+       average), codes 85, 160, 235; 5.9955 uW and codes 107, 171, 237 in
+       the last CI run. Closed.
 
 2. Review of the first converter
 ================================
@@ -350,10 +352,11 @@ findings are given in the following table.
        charge. The start offset's change across the range fell from 1.8
        to 2.8 states to 0.7 to 1.5 states at the four corners (design
        notes, sections 2.4 and 2.5).
-     - Model bench at the four corners (own curve beside the free-running
-       one): sndr_db 36.38 (tt), 34.93 (ss_hot), 36.44 (ss_cold) and
-       35.13 (ff_cold), design-time runs; the CI figures are in the
-       README. ``make sine`` at ss_hot: SNDR 33.55 dB, HD2 -37.02 dBc, HD3 -40.22 dBc, 1.4 dB under the model (R9). Closed.
+     - Model bench at the four corners in the CI run (own curve beside
+       the free-running one): sndr_db 36.35 (tt), 35.15 (ss_hot), 36.73
+       (ss_cold) and 34.12 (ff_cold). ``make sine`` at ss_hot: SNDR
+       33.55 dB, HD2 -37.02 dBc, HD3 -40.22 dBc, 1.6 dB under the model
+       (R9). Closed.
    * - R7
      - The same sine at ff_cold gave SNDR 29.7 dB, HD2 -30.0 dBc and HD3
        -45.0 dBc. The codes sat 2.3 codes below the free-running curve at
@@ -363,12 +366,13 @@ findings are given in the following table.
      - A floor of three 5 um segments (about 1.3 uA) in place of four.
        The floor's share of the falling current is largest at low inputs,
        so it lifts the bottom of the curve at both ends of the process.
-       THD of the converter's own curve is -38.8 (tt), -37.7 (ss_hot),
-       -38.0 (ss_cold) and -36.4 dBc (ff_cold), under the -34 dBc target
-       (design notes, section 2.4, attempt 13).
-     - ``make sine`` at ff_cold: @SINE_FF_COLD@. The ss_hot span is 107
-       codes, over the span row's 96 but under the 110-code target.
-       Closed.
+       THD of the converter's own curve is -38.6 (tt), -38.1 (ss_hot),
+       -38.2 (ss_cold) and -35.4 dBc (ff_cold) in the CI run, under the
+       -34 dBc target (design notes, sections 2.4 and 6.8).
+     - ``make sine`` at ff_cold: SNDR 34.33 dB, HD2 -35.12 dBc, HD3
+       -51.17 dBc, 0.21 dB over the model's 34.12 dB. The ss_hot span is
+       108 codes in the ramp bench (107.6 for the drawn loop alone), over
+       the span row's 96 but under the 110-code target. Closed.
    * - R8
      - With the ring stopped (start low, vctrl 0.9 V, schematic loop, mean
        supply current over 1 us after 1 us), the loop draws 6.06 uA at ff,
@@ -382,10 +386,13 @@ findings are given in the following table.
        are off (design notes, section 2.5).
      - Standby bench at ff, 1.98 V, 85 C (rows standby_current and
        hot_core_power): the core draws 0.94 nA with enable low (limit
-       50 nA). Its frame power at 1.3 V is 8.06 uW, over the 5 uW target,
-       after four recorded attempts (best 6.82 uW), and stands in
-       signoff/pending (design notes, section 6.10). Open for the frame
-       power only.
+       50 nA). Its frame power at 1.3 V is 7.90 uW in the CI run (8.06 uW
+       with the routed controller), over the 5 uW target, after four
+       recorded attempts (best 6.82 uW), and stands in signoff/pending
+       (design notes, section 6.10). The function row at the same corner
+       (function_hot) is missed too: one conversion of five latched a
+       bubble of three bits (design notes, section 7). Open for the frame
+       power and for the function row at that corner.
    * - R9
      - A model that reads the free-running curve would report about 3 dB
        more SNDR than the converter has at ss_hot, while model_agreement,
@@ -399,21 +406,23 @@ findings are given in the following table.
        to its own code at every corner. Its SNDR lay within 0.38 dB of the
        transistor sine at ss_hot and ff_cold before the rails were
        switched. As built, the sine at ss_hot reads 33.55 dB against the
-       model's 34.93 dB, and @SINE_FF_COLD_GAP@ at ff_cold. At ss_hot 22
-       of the sine's 64 codes differ by one or two from the model's
-       noiseless code at the same held input, with no trend across the
-       range, and the model's own 64-sample record gives 35.0 dB, so the
-       gap is the code scatter and not the record's length. Open at
-       ss_hot, where the model reads 1.4 dB high (design notes, section
-       6.9).
+       CI run's model at 35.15 dB, and 34.33 dB against 34.12 dB at
+       ff_cold. At ss_hot 22 of the sine's 64 codes differ by one or two
+       from the model's noiseless code at the same held input, with no
+       trend across the range, and a 64-sample record of the model in a
+       design-time run gave 35.0 dB, so the gap is the code scatter and
+       not the record's length. Open at ss_hot, where the model reads
+       1.6 dB high (design notes, section 6.9).
    * - R10
      - The code's dependence on supply at a fixed input has never been
        printed, though the monitor measures its own supply and the floor
        devices' gates sit on vdd.
      - minor
      - None needed: the sensitivity is given in the datasheet.
-     - ``make supply`` at tt: codes 164, 171 and 181 at 0.9 V for 1.62, 1.80 and 1.98 V, 4.7 codes per 100 mV, more than the 1.1 of the element with a floor of four segments, because the floor's gates sit on the supply (design notes, section 6.11).
-       Closed.
+     - ``make supply`` at tt: codes 164, 171 and 181 at 0.9 V for 1.62,
+       1.80 and 1.98 V, 4.7 codes per 100 mV, more than the 1.1 of the
+       element with a floor of four segments, because the floor's gates
+       sit on the supply (design notes, section 6.11). Closed.
    * - R11
      - Phase states alternate between a starved falling edge and a fast
        rising edge, so codes alternate in width. Of the 64 codes of the
@@ -424,5 +433,9 @@ findings are given in the following table.
        block runs, as the latches read them, and prints DNL and INL. The
        two states at n0, the start gate's output, are the widest and
        narrowest of the lap, beside the alternation.
-     - @LINEARITY@ (design notes, section 6.12). Measured and given in
-       the datasheet, not repaired, so R11 stays open as a note.
+     - ``make linearity`` at tt: DNL 1.17 LSB, INL 2.98 LSB, 3 of 129
+       codes with no hit. Model in the CI run: DNL 0.82, 0.71, 0.69 and
+       1.17 LSB, INL 2.67, 2.00, 2.09 and 3.73 LSB (tt, ss_hot, ss_cold,
+       ff_cold); the alternating widths cost about 0.3 dB of SNDR at tt
+       (design notes, section 6.12). Measured and given in the datasheet,
+       not repaired, so R11 stays open as a note.

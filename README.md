@@ -21,39 +21,44 @@ The ring is powered only from edge 5 of a frame to the freeze, and the phase lat
 
 ## Results
 
-The table below gives the figures of the CI run of `signoff run` on the commit that carries it. The delay loop is drawn (`layout/delay_loop.py`), and every transistor figure of the table comes from its extraction (capacitance only), with the other analog blocks as schematics with estimated wire loads. The gates rows run the controller as routed by the kit's OpenROAD flow (`make routed`), with the routed wire capacitance from its SPEF, and its standard cells are simulated from the kit's own layouts, extracted by Magic. The model rows come from the Python model of the converter (`model/miyrin_model.py`), whose curve, lap places and hold-node figures come from block runs of the same extracted loop at each corner, and whose mid-scale code is compared with one transistor conversion. The latch_dip rows run the phase latches on an ideal ring. The logic rows come from the controller's RTL testbench in Icarus, and the flow rows from the kit's stock OpenROAD flow at its slow and fast corners.
+The table below gives the figures of the last whole CI run of `signoff run` (design notes, section 6.3). The delay loop is drawn (`layout/delay_loop.py`), and every transistor figure of the table comes from its extraction (capacitance only), with the other analog blocks as schematics with estimated wire loads. The gates rows run the controller as routed by the kit's OpenROAD flow (`make routed`), with the routed wire capacitance from its SPEF, and its standard cells are simulated from the kit's own layouts, extracted by Magic. The model rows come from the Python model of the converter (`model/miyrin_model.py`), whose curve, lap places and hold-node figures come from block runs of the same extracted loop at each corner, and whose mid-scale code is compared with one transistor conversion. The standby rows and function_hot run the controller in Icarus, at ff with 1.98 V and 85 C. The latch_dip rows run the phase latches on an ideal ring. The logic rows come from the controller's RTL testbench in Icarus, and the flow rows from the kit's stock OpenROAD flow at its slow and fast corners.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | function (convert.valid) | 1 | 1 | 1 | 1 | 1 | met |
-| monotonic (ramp.min_step) | at least 0 codes | 2        | 2        | 1        | 1        | met |
-| span (ramp.span) | at least 96 codes | 149      | 121      | 139      | 174      | met |
-| no_saturation (ramp.top_code) | at most 510 codes | 235     | 182     | 191     | 305     | met |
-| mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.65 | 0.79 | 0.17 | 0.59 | met |
+| function_hot (convert.valid at ff, 1.98 V, 85 C) | 1 | | | | 0 | missed, pending |
+| monotonic (ramp.min_step) | at least 0 codes | 1 | 1 | 1 | 0 | met |
+| span (ramp.span) | at least 96 codes | 131 | 108 | 128 | 154 | met |
+| no_saturation (ramp.top_code) | at most 510 codes | 238 | 181 | 194 | 323 | met |
+| mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.29 | 0.58 | 0.67 | 0.38 | met |
 | function_gates (gates.valid) | 1 | 1 | | | | met |
-| power (gates.power_uw) | at most 6 uW | 5.50 | | | | met |
-| loop_span (loop.span, drawn loop alone) | at least 96 codes | 147 | 118 | 137 | 172 | met |
-| sndr (model.sndr_db) | at least 30 dB | 37.49 | 29.88 | 34.15 | 30.37 | missed at ss_hot, pending |
-| sndr_stretch (model.sndr_db, stretch) | at least 34 dB | 37.49 | 29.88 | 34.15 | 30.37 | missed at ss_hot and ff_cold |
-| model_agreement (model.mid_error_lsb) | at most 2 LSB | 0 | 1 | 0 | 0 | met |
-| SNDR of a 64-conversion transistor sine (`make sine`, outside CI) | beside sndr | | 29.81 | | 29.99 | recorded |
+| power (gates.power_uw) | at most 6 uW | 5.9955 | | | | met |
+| standby_current (standby.core_enable_low_na at ff, 1.98 V, 85 C) | at most 50 nA | | | | 0.94 | met |
+| hot_core_power (standby.core_frame_power_uw at ff, 1.98 V, 85 C) | at most 5 uW | | | | 7.90 | missed, pending |
+| loop_span (loop.span, drawn loop alone) | at least 96 codes | 128.4 | 107.6 | 127.6 | 156.6 | met |
+| sndr (model.sndr_db) | at least 30 dB | 36.35 | 35.15 | 36.73 | 34.12 | met |
+| sndr_stretch (model.sndr_db, stretch) | at least 34 dB | 36.35 | 35.15 | 36.73 | 34.12 | met |
+| model_agreement (model.mid_error_lsb) | at most 2 LSB | 0 | 0 | 0 | 0 | met |
+| SNDR of a 64-conversion transistor sine (`make sine`, outside CI) | beside sndr | | 33.55 | | 34.33 | recorded |
 | latch_dip (latch_dip.error) | at most 1 code | 1 | 1 | 1 | 1 | met |
 | latch_dip_clear (latch_dip.error_clear) | 0 codes | 0 | 0 | 0 | 0 | met |
 | logic_bench (logic.failures) | 0 | 0 | | | | met |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | | | | met |
 | flow_routed (flow.route_violations) | 0 | 0 | | | | met |
-| flow_setup (flow.setup_slack_ns, slow and fast) | at least 0 ns | +16.77 | | | | met |
-| flow_hold (flow.hold_slack_ns, slow and fast) | at least 0 ns | +0.24 | | | | met |
+| flow_setup (flow.setup_slack_ns, slow and fast) | at least 0 ns | +16.76 | | | | met |
+| flow_hold (flow.hold_slack_ns, slow and fast) | at least 0 ns | +0.206 | | | | met |
 
-The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because the sndr row is missed at ss_hot and stands in `signoff/pending`. A coherent sine of 64 conversions through the whole transistor converter gave 29.81 dB at ss_hot and 29.99 dB at ff_cold (`make sine`), beside the model's 29.88 and 30.37 dB (Miyrin design notes, sections 6.8 and 6.9). Its planted circuit fault `tests/faults/follow_latch_clocks.patch` is caught by the function row and its planted logic fault (`tests/faults/decoder_guard.patch`) by the logic bench. The planted model fault (`tests/faults/degeneration_length.patch`) lowered the model's SNDR at tt and at ff_cold when run alone, but signoff cannot count it as caught while the sndr row fails at ss_hot without it, so it stands in `signoff/pending` (design notes, section 6.8).
+The rows at ff, 1.98 V and 85 C run at the ff_cold corner's process with that temperature and supply, where leakage is largest. The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because two rows are missed and stand in `signoff/pending`. The core's frame power at ff, 1.98 V and 85 C is 7.90 uW against 5 uW after four recorded attempts (best 6.82 uW), and at that corner one of five conversions latched a bubble of three bits, because a falling ring node there keeps falling for about five states (Miyrin design notes, sections 6.10 and 7). A coherent sine of 64 conversions through the whole transistor converter gave 33.55 dB at ss_hot and 34.33 dB at ff_cold (`make sine`, outside CI), beside the model's 35.15 and 34.12 dB; at ss_hot the model reads 1.6 dB high (design notes, section 6.9). The planted circuit fault `tests/faults/follow_latch_clocks.patch` is caught by the function row, the planted model fault `tests/faults/degeneration_length.patch` by the sndr row (25.89 dB at ff_cold), and the planted logic fault `tests/faults/decoder_guard.patch` by the logic bench.
 
-The curve of code against input is shown below (free-running extracted loop, recorded by an earlier version of `scripts/loop_curve.py`). It bends down at ss_hot and up at ff_cold. A -1 dBFS sine through it gives THD of -38.1 dBc at tt, -35.2 at ss_cold, -32.6 at ss_hot and -30.6 at ff_cold, short of the -36 dBc design target at three corners (Miyrin design notes, sections 2.3 and 6.1).
+The converter's code against input at the four corners is shown below: the model's noiseless transfer (lines) and the block runs of the extracted loop (markers), from the CI run's model bench (`make plots`). A -1 dBFS sine through the block runs' own curve gives THD of -38.6 dBc at tt, -38.1 at ss_hot, -38.2 at ss_cold and -35.4 at ff_cold (design notes, section 6.8).
 
-![Code against input](doc/plots/code_vs_input.png)
+![Code against input](doc/plots/model_code_vs_input.png)
 
-The drawn delay loop is shown below (72.5 by 67.8 um, DRC and LVS clean in `signoff/miyrin_loop.toml`).
+The drawn delay loop is shown below (72.5 by 67.4 um, DRC and LVS clean in `signoff/miyrin_loop.toml`).
 
 ![Delay loop layout](doc/plots/delay_loop.png)
+
+The datasheet, `doc/datasheet.rst`, gives the pins, the frame, the characteristics by corner, the standby current, the supply sensitivity, DNL and INL.
 
 ## Getting started
 
@@ -66,7 +71,7 @@ make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V a
 make test       # builds everything, runs the unit tests and signoff on every configuration (the controller testbench runs there as the logic bench)
 ```
 
-`.ci/run` calls `make test`, which took @CI_WALL@ minutes and @CI_CPU@ CPU minutes (user plus sys) on an idle 8-core machine in its last whole run (design notes, section 6.3). Runs made once outside CI have their own targets: `make sine CORNER=ss_hot SINE_JOBS=2` (a coherent sine of 64 conversions through the whole transistor converter), `make supply` (codes at 0.5, 0.9 and 1.3 V for supplies of 1.62, 1.80 and 1.98 V at tt), `make linearity` (a fine input ramp at tt for DNL and INL), `make rails` and `make crossings` (design notes, section 6.6) and `make loop-curve`. `make plots` redraws the datasheet's model plots from the model bench's records of the last whole run, and `make layout-plot` redraws the layout's picture with the klayout binary.
+`.ci/run` calls `make test`, which took 27.0 minutes and 186.7 CPU minutes (user plus sys) on an idle 8-core machine in its last whole run (design notes, section 6.3). Runs made once outside CI have their own targets: `make sine CORNER=ss_hot SINE_JOBS=2` (a coherent sine of 64 conversions through the whole transistor converter), `make supply` (codes at 0.5, 0.9 and 1.3 V for supplies of 1.62, 1.80 and 1.98 V at tt), `make linearity` (a fine input ramp at tt for DNL and INL), `make standby-routed` (the standby bench with the routed controller at ff, 1.98 V, 85 C, for the controller's own current), `make rails` and `make crossings` (design notes, section 6.6) and `make loop-curve`. `make plots` redraws the datasheet's model plots from the model bench's records of the last whole run, and `make layout-plot` redraws the layout's picture with the klayout binary.
 
 ## Layout of the repository
 
