@@ -14,8 +14,8 @@ and a controller on sky130_fd_sc_hd counts laps on two taps and returns a
 
 The ring and the phase latches sit on switched rails. The ring is powered
 only around its window and the latches only while the converter is
-enabled, so the stopped ring neither leaks nor builds up the inner charge
-that would delay its first lap.
+enabled, so the stopped ring leaks only for the microsecond before its
+window, and every frame starts from the same inner charge.
 
 2. Block diagram
 ================
@@ -184,9 +184,10 @@ enabled, the latches stay powered and the ring is powered from edge 5 of
 a frame to the freeze. The figures of the following table come from the
 standby bench at ff, 1.98 V and 85 C, the corner at which leakage is
 largest (extracted loop, one run each): in the CI run with the
-controller in Icarus for the core's figures, and with the routed
-controller (``make standby-routed``, outside CI, the same figures for the
-core within 0.16 uW) for the controller's. Enable is held low for 3 us
+controller in Icarus for the core's figures, and for the controller's
+with the routed controller in an earlier CI run of the same circuit (the
+bench now run outside CI by ``make standby-routed``), which gave the
+core's figures within 0.16 uW. Enable is held low for 3 us
 after reset, and the converter then converts one frame at 1.3 V. The
 limits are those of the project's own rows standby_current and
 hot_core_power.

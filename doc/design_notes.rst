@@ -847,6 +847,7 @@ converter's configuration on three quarters of the
 cores
 The converter's configuration on as many slots as       27.0         186.7
 cores
+As above, latch_dip's time-out 8 minutes                25.4         173.8
 ======================================================  ===========  =========
 
 The first of these runs spent a third more CPU than the second for the
@@ -902,7 +903,9 @@ section 6.8 and the README. In it the longest run of each bench was: gates
 10.4 minutes (time-out 60), ramp at ff_cold 15.9 (50), convert at ff_cold
 4.7 (30), model at ff_cold 4.5 (20), latch_dip 3.4 (6, now 8), a mid run
 0.8 (6), standby 0.6 (10) and logic 0.3 (2); the loop's configuration's
-loop bench at ff_cold 8.4 (30).
+loop bench at ff_cold 8.4 (30). The next run, with only latch_dip's
+time-out changed, took 25.4 minutes and 173.8 CPU minutes and gave the
+same figures in every row; its latch_dip took at most 3.2 minutes.
 
 The CPU time of each bench at one corner, run alone with
 ``signoff sim signoff/miyrin.toml BENCH --corner C`` on an idle machine
@@ -1418,9 +1421,9 @@ kit buffers as in the convert bench, and reads the core's figures only.
 Run alone at that corner it took 33 s and gave 7.9037 uW for the core's
 frame, 0.15 uW less than with the routed controller, whose output cells
 drive the core's inputs in place of the bench's buffers, 1278.9 nA between windows and 0.9386 nA with enable low.
-The controller's own figures come from ``make standby-routed``, the same
-bench with the routed controller outside CI; the figures above are its
-last run.
+The controller's own figures are those of the routed bench in the 38.1-minute
+run above. That bench is now ``make standby-routed``, outside CI, which
+has not been run since it moved there; the circuit has not changed.
 
 6.11 Supply sensitivity
 -----------------------
