@@ -13,19 +13,31 @@
 XINN  d          clk        s        vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
 XINP  d          clk_b      s        vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
 
-* The storage inverter and the keeper are clocked off while tracking, so slow
-* ring edges on s draw no crowbar current. q_b and fb then float, and every gate
-* they drive is clocked off too, so their leakage drift draws no current.
+* The keeper is clocked off while tracking, so q_b's edges draw no crowbar
+* current there, and fb floats; every gate that fb drives is clocked off too.
 
-* The storage inverter trips near a third of the supply, not at half. A node
-* rises as soon as its input has fallen to about 0.55 to 0.7 vdd, so at a
-* mid-rail trip a falling state and the rising state after it were read
-* almost together. Reading the fall later spaces the two.
+* The storage inverter trips near 0.8 of the supply. A node starts to rise
+* as soon as its input has fallen past the lvt pull-ups' threshold, and a
+* falling node is slow to go the rest of the way, so a latch that read the
+* fall lower down read it after the next node's rise, at times several
+* states after it. Read near the top, a fall comes before the next rise, so
+* the latched word has one equal pair and its states are of about equal
+* width. The lvt pull-up sets the trip from the threshold of the ring's own
+* pull-ups, so the two move together across corners, and the pull-down
+* needs s two thresholds above ground (a diode under it), which also keeps
+* its crowbar current on slow ring edges small. A ratioed inverter resolves
+* slowly near its trip, so it follows s while tracking rather than deciding
+* at the close. Once the keeper loop has closed and s stands at a rail, the
+* diode is shorted, so q_b holds at ground, and the lvt pull-up is cut,
+* because it leaks against a high s; a high-threshold pfet holds q_b high
+* for a low s.
 * storage inverter
-XSDN  sn         s          vss      vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ strong low-threshold pull-down, trip near 0.36 vdd
-XSCN  q_b        clk_b      sn       vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
-XSDP  sp         s          vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak high-threshold pull-up, trip near 0.36 vdd
-XSCP  q_b        clk        sp       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock switch
+XSDN  q_b        s          sd       vss      sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for the ring node load; lvt, so the two thresholds leave drive at ss_cold
+XSDD  sd         sd         vss      vss      sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode, lifts the trip to about 0.8 vdd
+XSDB  sd         loop_on    vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shorts the diode once the loop has closed
+XSDP  q_b        s          sp       vdd      sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt like the ring's pull-ups; twice the nfets' width for a trip near 0.8 vdd
+XSCP  sp         loop_on    vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the lvt pull-up, which leaks about 0.4 uA against a high s at ff and 85 C, once the loop has closed
+XSHP  q_b        s          vdd      vdd      sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds q_b high for a low s once the lvt pull-up is cut; leaks little
 
 * keeper
 XKDN  kn         q_b        vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds s only
@@ -70,8 +82,12 @@ XINN  d          clk        s        vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.
 XINP  d          clk_b      s        vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
 
 * storage inverter
-XSN   q_b        s          vss      vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ same trip as the held latches
-XSP   q_b        s          vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same trip as the held latches
+XSN   q_b        s          sd       vss      sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same trip as the held latches
+XSD   sd         sd         vss      vss      sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same trip as the held latches
+XSB   sd         loop_on    vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the held latches
+XSP   q_b        s          sp       vdd      sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same trip as the held latches
+XSC   sp         loop_on    vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the held latches
+XSH   q_b        s          vdd      vdd      sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the held latches
 
 * keeper
 XKN   fb         q_b        vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

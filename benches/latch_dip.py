@@ -42,9 +42,9 @@ CLOSE_DELAY = 0.8e-9
 # Dip starts against the estimated close, all with the frozen state just
 # before the tap's falling edge, where the tap node is high and the decoder
 # trusts the other counter: recovered before the close, rising through the
-# latch trip (about a third of the supply) at the close, at 0 V, falling
+# latch trip (about 0.8 of the supply) at the close, at 0 V, falling
 # through the trip, and starting after the close
-OFFSETS = (-9.0e-9, -4.6e-9, -3.5e-9, -2.0e-9, 1.0e-9)
+OFFSETS = (-9.0e-9, -5.2e-9, -3.5e-9, -0.6e-9, 1.0e-9)
 
 MAX_STEP   = 100e-9
 CLOSE_FILE = "close.dat"

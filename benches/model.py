@@ -32,9 +32,9 @@ RECORD = "model.json"
 # with eight (design notes, section 6.3), so the bench does not take more.
 JOBS = 4
 
-# The latches' storage inverters trip near a third of the supply. Their
-# level and delay are read from the block runs over this range.
-TRIP_SHARES = tuple(round(0.20 + 0.01 * index, 2) for index in range(36))
+# The latches' storage inverters trip near 0.8 of the supply. Their level
+# and delay are read from the block runs over this range.
+TRIP_SHARES = tuple(round(0.20 + 0.01 * index, 2) for index in range(76))
 LATCH_CLOCK = "xcore.xlatches.clk"
 LATCH_CLOCK_PROBE = f"v({LATCH_CLOCK})"
 

@@ -139,7 +139,7 @@ Code at 1.3 V                                   238      180      194      323  
 Span over the range (codes)        96 min       131      108      128      154      T       ramp
 Smallest step of the ramp (codes)  0 min        1        1        1        0        T       ramp
 Top code (codes)                   510 max      238      181      194      323      T       ramp
-Mid-scale sigma, 30 samples (LSB)  2 max        0.29     0.58     0.67     0.38     T       mid, kit mismatch
+Mid-scale sigma, fine code (LSB)   2 max        0.29     0.58     0.67     0.38     T       mid, 30 mismatch samples
 Total power at 1.3 V (uW)          6 max        5.9955                              T       gates, routed controller
 Core power, worst frame (uW)                    2.42                                T       gates, routed controller
 Controller power, mean (uW)                     3.36                                T       gates, routed controller
@@ -154,14 +154,20 @@ INL, largest (LSB)                              2.67     2.00     2.09     3.73 
 Model against transistors (LSB)    2 max        0        0        0        0        M, T    model, one conversion
 Loop span (codes)                  96 min       128.4    107.6    127.6    156.6    L       loop
 Code error, tap dip at the close   1 max        1        1        1        1        T       latch_dip, ideal ring
-Conversion at ff, 1.98 V, 85 C     valid                                   invalid  T       convert, unmet
+Conversion at ff, 1.98 V, 85 C     valid                                   valid    T       convert
+Fine steps, tt, 1.98 V, 85 C       valid        valid                               T       fine
+Fine steps, ff, 1.98 V, 27 C       valid                                   valid    T       fine
 =================================  ===========  =======  =======  =======  =======  ======  =========================
 
-The last row is at ff, 1.98 V and 85 C rather than ff_cold: there the
-fourth of five conversions latched a bubble of three bits, which the
-benches refuse as a valid conversion, though its code (156) is within one
-of the first conversion at the same input (157). It stands unmet in the
-pending list (design notes, section 7).
+The mid-scale sigma is that of the fine code: the ring's transitions
+from the start to the freeze plus the elapsed share of the last state,
+taken before the latches and the decoder, so it leaves out the delivered
+code's quantisation. The conversion row is at ff, 1.98 V and 85 C rather
+than ff_cold, and the fine-step rows at tt with 1.98 V and 85 C and at ff
+with 1.98 V and 27 C: each converts twenty inputs 0.7 mV apart from 0.5 V
+on timed frame signals, and each conversion must latch one equal pair or
+a one-bit bubble, with no code falling as the input rises (design notes,
+section 3).
 
 Corners: tt is 1.80 V and 27 C, ss_hot 1.62 V and 85 C, ss_cold 1.62 V and
 -40 C, ff_cold 1.98 V and -40 C. The codes at three inputs come from the
@@ -216,7 +222,9 @@ The code at a fixed input depends on the supply, because the floor
 devices of the delay elements have their gates on the ring's rail. The
 codes in the following table come from one run of ``make supply`` at tt
 and 27 C (core and controller on one supply, extracted delay loop, the
-other analog blocks as schematics, controller in Icarus), outside CI.
+other analog blocks as schematics, controller in Icarus), outside CI. It
+ran with the phase latches as first built, whose trip lay near a third of
+the supply (design notes, section 3), and was not run again.
 
 ==========  =======  =======  =======
 Supply (V)  0.5 V    0.9 V    1.3 V
@@ -242,8 +250,8 @@ of ``make linearity`` outside CI: 240 inputs from 0.5 to 1.3 V at tt on
 timed frame signals (extracted loop), so that about 1.8 conversions fall
 on each code. Codes narrower than its 3.35 mV step can be missed, so its
 DNL is known to about 0.6 LSB and its INL to about 0.3 LSB. It ran with
-the latches switched per frame, before they were kept powered while
-enabled.
+the phase latches as first built, switched per frame and with a trip near
+a third of the supply, and was not run again.
 
 =============================  ========  ========  ========  ========
 Parameter                      tt        ss_hot    ss_cold   ff_cold

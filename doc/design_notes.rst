@@ -377,55 +377,80 @@ section 6.10.
 ================
 
 Each of the 17 latches has an input transmission gate of minimum devices
-into a storage node, a storage inverter and a keeper that closes through a
-second transmission gate. The keeper loop closes several gate delays after
-the input gate opens, once the storage inverter has followed the frozen
-level, so a stale keeper never writes back into the storage node. In the
-fifteen held latches the storage inverter and keeper are switched off while
-tracking, so slow ring edges draw no crowbar current, and a clocked-inverter
-slave stage passes the frozen level to the phase line once track has
-fallen. The two tap latches (nodes 1 and 9) follow the ring and drive their
-phase lines directly.
+into a storage node s, a storage inverter that follows s, and a keeper
+that closes through a second transmission gate. The keeper loop closes
+several gate delays after the input gate shuts, once the storage inverter
+and the keeper have followed the frozen level, so a stale keeper never
+writes back into s. In the fifteen held latches the keeper is switched
+off while tracking, and a clocked-inverter slave stage passes the frozen
+level to the phase line once track has fallen. The two tap latches (nodes
+1 and 9) follow the ring and drive their phase lines directly.
 
-One latch loads its ring node by 3.9 to 4.5 fF (section 6.2). clk and clk_b are a
-NOR3 and a NAND3 of track with the keeper and slave gate lines, so at track
-rise no latch opens before the keeper and slave gates have shut. stop_n is
-taken from the far end of the clock line through four inverters, two of
-them long, so the start gate can stop the ring only after every latch has
-closed.
+clk and clk_b are a NOR3 and a NAND3 of track with the keeper and slave
+gate lines, so at track rise no latch opens before the keeper and slave
+gates have shut. stop_n is taken from the far end of the clock line
+through four inverters, two of them long, so the start gate can stop the
+ring only after every latch has closed.
 
-The storage inverters trip near a third of the supply (a low-threshold
-nfet of 1.26 um against a minimum high-threshold pfet). A ring node has
-risen through half supply by the time its input has fallen to 0.44 to
-0.68 of the supply, because the lvt pull-ups turn on early and the
-starved pull-down they fight is weak. At a mid-rail trip the falling state and the rising state
-after it were therefore read almost together, and at ss_cold the shorter
-of the two states of a hop pair was 0.04 of a mean state, so the code
-stepped by two. A lower trip reads the fall later and spaces the pair.
-The trip was chosen from the DC transfer of the storage inverter at each
-corner and from the crossing times of every node of the free-running
-extracted loop with the earlier latches (20 ps steps), read at that trip.
-The trips and the shortest state are given in the following table, as a
-fraction of the supply and of a mean state.
+The storage inverters trip near 0.8 of the supply: an lvt pfet of
+0.84/0.35 um, like the ring's pull-ups, against two minimum lvt nfets in
+series, the lower one a diode, so that the pull-down needs s two
+thresholds above ground, and under them a minimum-width nfet 4 um long
+with its gate on the supply, which limits the pull-down where it is
+strongest (ff, high supply) and so lifts the trip there and bounds the
+crowbar current of slow ring edges. A node starts to rise as soon as its
+input has fallen past the lvt pull-ups' threshold, and a falling node is
+slow to go the rest of the way, more so at high supply and temperature.
+Latches that read the fall lower down read it after the next node's rise:
+at a third of the supply, as first built, the falling node was read about
+two states (tt) to three states (tt, 1.98 V, 85 C) after the next node's
+rise, so most latched words were one-bit bubbles, and at tt, 1.98 V and
+85 C a word of five equal pairs stood for 13 percent of the last two laps
+at 0.5 V. Read near the top, a fall comes before the next rise, so the
+latched word has one equal pair and the states are of about equal width.
+The trip follows the pull-ups' threshold as the ring's own switching
+point does. A ratioed inverter of this kind resolves slowly near its
+trip, so it follows s while tracking rather than deciding at the close.
+Once the keeper loop has closed and s stands at a rail, an nfet shorts
+the diode and the limiter, so q_b holds at ground, and a pfet cuts the
+lvt pull-up, which leaks about 0.4 uA against a high s at ff, 1.98 V and
+85 C; a minimum high-threshold pfet holds q_b high for a low s.
 
-===========================  =====  ======  =======  =======
-Figure                       tt     ss_hot  ss_cold  ff_cold
-===========================  =====  ======  =======  =======
-Trip, mid-rail latch         0.459  0.492   0.461    0.431
-Trip, built latch            0.361  0.378   0.373    0.333
-Shortest state, mid-rail     0.61   0.30    0.04     0.73
-Shortest state, built        0.51   0.65    0.34     0.41
-===========================  =====  ======  =======  =======
+The trips and the shortest state are given in the following table. The
+DC trip is that of the storage inverter alone (input at which its output
+crosses half supply). The trip at the close is that of the latch block
+alone with its inputs held at levels 0.02 of the supply apart for 40 ns
+before the close, after a frame at the complementary levels; it is the
+midpoint of the two levels between which the reading changed. The
+shortest state is the worst of 0.5, 0.9 and 1.3 V over the last two laps
+of single conversions of the core (extracted loop, the latches as first
+built as the load), read at a level, as a fraction of a mean state, and
+the five-pair share is the share of those laps in which a word read at
+0.35 of the supply has five or more equal pairs. All are scratch runs.
 
-The shortest state is the worst of 0.5, 0.9 and 1.3 V. It lies at 0.5 V
-for tt and ff_cold and at 1.3 V for ss_hot and ss_cold with the built
-latch. No single trip does better than about 0.36 at every corner,
-because at ss_cold the pull-ups turn on nearer mid-rail than elsewhere.
-The wider storage nfet adds about 1 fF to each ring node, and the codes
-of the loop curve fell by 4 to 5 percent (section 6.1).
+=================================  =====  ======  =======  =======  ===========  ==========
+Figure                             tt     ss_hot  ss_cold  ff_cold  tt, 1.98 V,  ff, 1.98 V,
+                                                                    85 C         27 C
+=================================  =====  ======  =======  =======  ===========  ==========
+DC trip, built                     0.790  0.828   0.782    0.750    0.797        0.776
+Trip at the close, built           0.79   0.83    0.81     0.75     0.81         0.79
+Shortest state, read at 0.35       0.18   0.02    0.48     0.17     0.05         0.03
+Shortest state, read at 0.78       0.67   0.69    0.78     0.70     0.48         0.53
+Five-pair share, read at 0.35      0.005  0.001   0        0.005    0.134        0.092
+=================================  =====  ======  =======  =======  ===========  ==========
 
-The figures below come from scratch runs of the block alone, its ring
-nodes driven from sources through 5 kohm onto 12 fF (0.5 ns rising and
+At ff, 1.98 V and 85 C the DC trip is 0.806 and the trip at the close
+0.83. The ring reads in node order from a level of about 0.55 (ss_cold)
+to 0.70 (tt, 1.98 V, 85 C) of the supply upward, and its states are most
+even at about 0.8, so one trip near 0.8 serves every corner. The storage
+devices' gate area on s rose from 0.25 to 0.42 um2, about 1.5 fF more on
+each ring node than the 3.9 to 4.5 fF of the latch in section 6.2, which
+was not measured again.
+
+The figures below come from scratch runs of the block alone with the
+latches as first built (storage inverters clocked off while tracking,
+trip near a third of the supply), and were not run again on the present
+storage stage. Its ring nodes were driven from sources through 5 kohm onto 12 fF (0.5 ns rising and
 3 ns falling edges, 2 ns states), with an estimated clock wire of 18 ohm
 and 4 fF for each 20 um latch pitch.
 
@@ -1561,9 +1586,10 @@ Each failure met so far is listed with its cause and fix.
   one mid run at ss_cold (sample 21) was refused because the latched code
   was two states under the ring's count: n7 had fallen through half supply
   0.6 ns and n8 had risen 0.15 ns before the freeze, and the latches read
-  neither. Fix: the storage inverters of every latch trip near a third of
-  the supply (section 3). The convert bench then read 52 and 53 at
-  ss_cold, and the 30 mid runs at ss_cold gave no refusal.
+  neither. Fix then: the storage inverters of every latch tripped near a
+  third of the supply. The convert bench then read 52 and 53 at ss_cold,
+  and the 30 mid runs at ss_cold gave no refusal. That trip was later
+  replaced by one near 0.8 of the supply (the entry on codes that fell).
 * Bubbles at ff, 1.98 V and 85 C. The convert bench there gave five
   equal pairs in four of five conversions, on the element as built before
   section 2.4 (a run outside CI). Cause: two lvt pull-ups leak about
@@ -1571,26 +1597,63 @@ Each failure met so far is listed with its cause and fix.
   settled 0.2 to 0.6 V above ground and next to the latches' trip. Fix: a
   floor of three segments (section 2.4), and a function row at that
   corner in CI (function_hot).
-* Bubbles at ff, 1.98 V and 85 C, not yet repaired. In the first CI run
-  with the function_hot row, its convert bench latched five equal pairs
-  in the fourth of five conversions (0.5 V after 0.9 V, code 156) and a
-  one-bit bubble in the other four, alone and in the whole run alike.
-  Cause: at 0.5 V a falling node there takes about 16 ns (about five
-  states) to fall from the supply to 0.56 V, while the next element rises
-  as soon as its input has fallen by about 0.3 V. At the freeze (a run of
-  the same deck with the ring nodes saved) n1, n3 and n5 were still
-  falling, at 0.56, 1.01 and 1.61 V, and n6 was rising at 0.75 V. n5 and
-  n6 are the front, but n3, two states behind it, still stood above the
-  latches' trip of about 0.71 V, and the latched bubble grew by two bits.
-  The low trip was chosen for the slow cold corner (the entry above on
-  codes that stepped by two at ss_cold), so a higher trip is no fix on
-  its own. The row stands in signoff/pending. Ways to try: a weak
-  pull-down that the next element's output turns on, which ends a fall
-  once the next stage has switched, or a latch trip that follows the
-  pull-up's threshold as the next element's does. The first conducts
-  against the pull-up for one state in each lap of every element, about
-  0.2 uW at tt for a few microamperes (an estimate, not simulated), where
-  the typical power row has 0.0045 uW left.
+* Codes that fell as the input rose, at tt and ff with 1.98 V. Twenty
+  conversions 0.7 mV apart from 0.5 V (fine bench) at tt, 1.98 V and
+  85 C read 121, then 120 twice among 123s, and code 122 never; two of
+  them latched five equal pairs (11111101010101010, phase0 first), and
+  the function_hot row at ff, 1.98 V and 85 C had latched five pairs in
+  one of five conversions. Cause: the latches tripped near a third of
+  the supply (the entry above on codes that stepped by two), while a ring
+  node starts to rise as soon as its input has fallen past the lvt
+  pull-ups' threshold. A falling node is slow to go the rest of the way,
+  so the latches read a fall about two states after the next node's rise
+  at tt and about three at tt, 1.98 V and 85 C, where a falling node two
+  states behind the front still stood above the trip: five equal pairs,
+  which the decoder, built for three, took at the lowest pair, two states
+  behind. Fix: storage inverters that trip near 0.8 of the supply and
+  follow s while tracking (section 3). Attempts, with the latch block's
+  trip at the close where it was measured:
+
+  1. lvt pfet 0.42/0.35 against two minimum standard nfets, one a diode
+     (DC trip 0.78 to 0.86 over 14 crossings of supply, temperature and
+     process), clocked off while tracking as before. The fine bench met
+     both rows, but the model bench's block run at 0.5 V (tt) latched 13
+     equal pairs and the ramp at tt refused all 17 conversions: at the
+     close q_b fell through the weak pull-down from 1.86 to 0.86 V in
+     0.5 ns, and the keeper loop closed at about 0.6 ns with a stale fb,
+     which it wrote back into s.
+  2. As 1, a keeper pfet of 1.26 um and the diode shorted once the loop
+     had closed: the ramp at tt refused 14 of 21 conversions, for the
+     same cause.
+  3. As 2 with the keeper pfet minimum again and q_b held low while
+     tracking: every conversion valid at tt, power 5.935 uW (gates, tt),
+     but the model bench read 35.33 dB and DNL 1.15 LSB at tt, its
+     latches' level fitted at 0.53 of the supply. A latch decides high
+     unless its pull-up wins within the loop delay, so its trip at the
+     close falls below the DC trip.
+  4. As 3 with the stop delay's second inverter 1.5 um long: 35.67 dB,
+     DNL 1.24 LSB at tt, trip at the close 0.65 (ss_hot) to 0.75 (ff,
+     1.98 V, 85 C), and under 0.56 at ss_cold.
+  5. Storage inverter unclocked, following s as in the tap latches, the
+     diode shorted once the loop has closed: trip at the close 0.79 (ff)
+     to 0.91 (ss_cold), model 37.34 dB and DNL 0.69 LSB at tt, both fine rows met with
+     one equal pair in every conversion. At ss_cold the two standard
+     thresholds left about 0.1 uA of pull-down, so static high nodes
+     were read low and the ramp read 30 at 1.3 V.
+  6. As 5 with both nfets lvt and the pfet 0.84/0.35: trip at the close
+     0.73 (ff) to 0.83 (ss_hot). Every row that held before held again in
+     a whole run of signoff/miyrin.toml but for two model figures: the
+     sndr_stretch row at ff_cold (33.54 dB against 34; the model read its
+     latches at 0.67 of the supply there, where their windows were as
+     wide from 0.66 to 0.81) and hot_core_power, 13.48 uW: the lvt
+     pull-up leaked about 0.4 uA against a high s for the whole hold.
+  7. As 6 with the lvt pull-up cut once the loop has closed and a
+     high-threshold pfet to hold q_b high: hot_core_power 9.18 uW, the
+     rest of the rise from the crowbar current of the following storage
+     inverters on the ring's slow edges at the fast corner.
+  8. As 7 with a nfet 4 um long under the diode (built): trip at the close
+     0.75 (ff_cold) to 0.83 (ss_hot and ff, 1.98 V, 85 C), higher at the
+     fast corners than in 6. Figures: FIGURES_PLACEHOLDER
 * Latch rail dip of 0.76 V at the close. Cause: a latch switch of two
   5 um devices against the latch clock drivers' milliampere. Fix: twenty
   5 um devices (section 2.5).

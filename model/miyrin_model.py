@@ -172,8 +172,8 @@ class Model:
         self.places = [np.polynomial.Polynomial.fit(held, places[:, place], BOUNDARY_DEGREE)
                        for place in range(1, STATES)]
 
-        # Starved states are the wider of the two kinds: a falling node read
-        # at the latches' low trip level
+        # Starved states are taken as the wider of the two kinds that
+        # alternate, whose width a falling node's starved current sets
         widths = np.diff(np.concatenate([places, np.full((len(held), 1), STATES)], axis=1), axis=1)
         even_wider = widths[:, 0::2].mean() > widths[:, 1::2].mean()
         self.starved = np.array([(place % 2 == 0) == even_wider for place in range(STATES)])

@@ -21,16 +21,18 @@ The ring is powered only from edge 5 of a frame to the freeze, and the phase lat
 
 ## Results
 
-The table below gives the figures of the last whole CI run of `signoff run` (design notes, section 6.3). The delay loop is drawn (`layout/delay_loop.py`), and every transistor figure of the table comes from its extraction (capacitance only), with the other analog blocks as schematics with estimated wire loads. The gates rows run the controller as routed by the kit's OpenROAD flow (`make routed`), with the routed wire capacitance from its SPEF, and its standard cells are simulated from the kit's own layouts, extracted by Magic. The model rows come from the Python model of the converter (`model/miyrin_model.py`), whose curve, lap places and hold-node figures come from block runs of the same extracted loop at each corner, and whose mid-scale code is compared with one transistor conversion. The standby rows and function_hot run the controller in Icarus, at ff with 1.98 V and 85 C. The latch_dip rows run the phase latches on an ideal ring. The logic rows come from the controller's RTL testbench in Icarus, and the flow rows from the kit's stock OpenROAD flow at its slow and fast corners.
+The table below gives the figures of the last whole CI run of `signoff run` (design notes, section 6.3). The delay loop is drawn (`layout/delay_loop.py`), and every transistor figure of the table comes from its extraction (capacitance only), with the other analog blocks as schematics with estimated wire loads. The gates rows run the controller as routed by the kit's OpenROAD flow (`make routed`), with the routed wire capacitance from its SPEF, and its standard cells are simulated from the kit's own layouts, extracted by Magic. The model rows come from the Python model of the converter (`model/miyrin_model.py`), whose curve, lap places and hold-node figures come from block runs of the same extracted loop at each corner, and whose mid-scale code is compared with one transistor conversion. The standby rows and function_hot run the controller in Icarus, at ff with 1.98 V and 85 C. The fine rows convert twenty inputs 0.7 mV apart from 0.5 V on timed frame signals, at tt with 1.98 V and 85 C and at ff with 1.98 V and 27 C. The latch_dip rows run the phase latches on an ideal ring. The logic rows come from the controller's RTL testbench in Icarus, and the flow rows from the kit's stock OpenROAD flow at its slow and fast corners.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | function (convert.valid) | 1 | 1 | 1 | 1 | 1 | met |
-| function_hot (convert.valid at ff, 1.98 V, 85 C) | 1 | | | | 0 | missed, pending |
+| function_hot (convert.valid at ff, 1.98 V, 85 C) | 1 | | | | 1 | met |
+| function_fine_hot (fine.valid at tt, 1.98 V, 85 C) | 1 | 1 | | | | met |
+| function_fine_fast (fine.valid at ff, 1.98 V, 27 C) | 1 | | | | 1 | met |
 | monotonic (ramp.min_step) | at least 0 codes | 1 | 1 | 1 | 0 | met |
 | span (ramp.span) | at least 96 codes | 131 | 108 | 128 | 154 | met |
 | no_saturation (ramp.top_code) | at most 510 codes | 238 | 181 | 194 | 323 | met |
-| mid_sigma (mid.code_fine, 30 samples) | at most 2 LSB | 0.29 | 0.58 | 0.67 | 0.38 | met |
+| mid_sigma (mid.code_fine: ring transitions to the freeze, before quantisation, 30 samples) | at most 2 LSB | 0.29 | 0.58 | 0.67 | 0.38 | met |
 | function_gates (gates.valid) | 1 | 1 | | | | met |
 | power (gates.power_uw) | at most 6 uW | 5.9955 | | | | met |
 | standby_current (standby.core_enable_low_na at ff, 1.98 V, 85 C) | at most 50 nA | | | | 0.94 | met |
