@@ -133,25 +133,25 @@ alone (extraction, capacitance only).
 =================================  ===========  =======  =======  =======  =======  ======  =========================
 Parameter                          Limit        tt       ss_hot   ss_cold  ff_cold  Source  Run (bench)
 =================================  ===========  =======  =======  =======  =======  ======  =========================
-Code at 0.5 V                                   108      73       66       169      T       convert, controller RTL
-Code at 0.9 V                                   171      128      129      243      T       convert, controller RTL
-Code at 1.3 V                                   238      180      194      323      T       convert, controller RTL
-Span over the range (codes)        96 min       131      108      128      154      T       ramp
-Smallest step of the ramp (codes)  0 min        1        1        1        0        T       ramp
-Top code (codes)                   510 max      238      181      194      323      T       ramp
-Mid-scale sigma, fine code (LSB)   2 max        0.29     0.58     0.67     0.38     T       mid, 30 mismatch samples
-Total power at 1.3 V (uW)          6 max        5.9955                              T       gates, routed controller
-Core power, worst frame (uW)                    2.42                                T       gates, routed controller
-Controller power, mean (uW)                     3.36                                T       gates, routed controller
-SNDR (dB)                          30 min       36.35    35.15    36.73    34.12    M       model
-SNDR, stretch goal (dB)            34 min       36.35    35.15    36.73    34.12    M       model
-ENOB (bits)                                     5.75     5.55     5.81     5.38     M       model
-THD (dBc)                                       -37.82   -36.52   -38.26   -35.17   M       model
-HD2 (dBc)                                       -38.11   -39.64   -47.93   -35.50   M       model
-HD3 (dBc)                                       -53.44   -39.98   -39.05   -46.83   M       model
-DNL, largest (LSB)                              0.82     0.71     0.69     1.17     M       model
-INL, largest (LSB)                              2.67     2.00     2.09     3.73     M       model
-Model against transistors (LSB)    2 max        0        0        0        0        M, T    model, one conversion
+Code at 0.5 V                                   108      74       68       168      T       convert, controller RTL
+Code at 0.9 V                                   170      128      131      242      T       convert, controller RTL
+Code at 1.3 V                                   236      180      196      321      T       convert, controller RTL
+Span over the range (codes)        96 min       127      107      130      152      T       ramp
+Smallest step of the ramp (codes)  0 min        1        1        2        1        T       ramp
+Top code (codes)                   510 max      235      180      197      321      T       ramp
+Mid-scale sigma, fine code (LSB)   2 max        0.59     0.65     0.59     0.72     T       mid, 30 mismatch samples
+Total power at 1.3 V (uW)          6 max        5.9594                              T       gates, routed controller
+Core power, worst frame (uW)                    2.44                                T       gates, routed controller
+Controller power, mean (uW)                     3.32                                T       gates, routed controller
+SNDR (dB)                          30 min       34.15    35.76    37.51    34.18    M       model
+SNDR, stretch goal (dB)            34 min       34.15    35.76    37.51    34.18    M       model
+ENOB (bits)                                     5.38     5.65     5.94     5.39     M       model
+THD (dBc)                                       -34.89   -37.56   -39.11   -34.84   M       model
+HD2 (dBc)                                       -35.62   -43.90   -47.84   -34.90   M       model
+HD3 (dBc)                                       -43.95   -39.19   -39.91   -55.79   M       model
+DNL, largest (LSB)                              0.56     0.69     0.45     1.01     M       model
+INL, largest (LSB)                              2.40     2.05     1.68     3.30     M       model
+Model against transistors (LSB)    2 max        0        0        1        1        M, T    model, one conversion
 Loop span (codes)                  96 min       128.4    107.6    127.6    156.6    L       loop
 Code error, tap dip at the close   1 max        1        1        1        1        T       latch_dip, ideal ring
 Conversion at ff, 1.98 V, 85 C     valid                                   valid    T       convert
@@ -191,9 +191,9 @@ a frame to the freeze. The figures of the following table come from the
 standby bench at ff, 1.98 V and 85 C, the corner at which leakage is
 largest (extracted loop, one run each): in the CI run with the
 controller in Icarus for the core's figures, and for the controller's
-with the routed controller in an earlier CI run of the same circuit (the
-bench now run outside CI by ``make standby-routed``), which gave the
-core's figures within 0.16 uW. Enable is held low for 3 us
+with the routed controller in an earlier CI run (the bench now run
+outside CI by ``make standby-routed``), which then gave the core's
+figures within 0.16 uW. Enable is held low for 3 us
 after reset, and the converter then converts one frame at 1.3 V. The
 limits are those of the project's own rows standby_current and
 hot_core_power.
@@ -202,18 +202,22 @@ hot_core_power.
 Parameter                                Limit       Value     Run
 =======================================  ==========  ========  =====================================
 Core current, enable low (nA)            50 max      0.94      standby, CI
-Core power over a frame at 1.3 V (uW)    5 max       7.90      standby, CI; unmet
-Core current between windows (nA)                    1279      standby, CI
-Controller current, enable low (nA)                  1109      standby with the routed controller
-Controller power over a frame (uW)                   5.35      standby with the routed controller
+Core power over a frame at 1.3 V (uW)    5 max       9.18      standby, CI; unmet
+Core current between windows (nA)                    1357      standby, CI
+Controller current, enable low (nA)                  1109      standby with the routed controller *
+Controller power over a frame (uW)                   5.35      standby with the routed controller *
 =======================================  ==========  ========  =====================================
 
-The core's frame power at this corner is over its 5 uW target. The
-window alone takes about 4.3 uW there, the standing ring's pull-ups leak
-for the microsecond before the start, and the latches' leakage of about
-1.3 uA runs between frames. It stands unmet in the pending list after
-four recorded attempts, the best at 6.82 uW (design notes, section 6.10).
-At tt the whole converter takes 5.9955 uW at 1.3 V (section 6).
+The rows marked * come from the routed run on the phase latches as first
+built (trip near a third of the supply), not run again since. The core's
+frame power at this corner is over its 5 uW target. The window alone
+takes about 4.3 uW there, the standing ring's pull-ups leak for the
+microsecond before the start, the phase latches' storage inverters, which
+follow the ring while tracking, draw crowbar current on its slow edges,
+and the latches' leakage of about 1.4 uA runs between frames. It stands
+unmet in the pending list; the best recorded attempt gave 6.82 uW, with
+the latches switched per frame (design notes, section 6.10).
+At tt the whole converter takes 5.9594 uW at 1.3 V (section 6).
 
 8. Supply sensitivity
 =====================
@@ -256,19 +260,19 @@ a third of the supply, and was not run again.
 =============================  ========  ========  ========  ========
 Parameter                      tt        ss_hot    ss_cold   ff_cold
 =============================  ========  ========  ========  ========
-DNL, largest, model (LSB)      0.82      0.71      0.69      1.17
-INL, largest, model (LSB)      2.67      2.00      2.09      3.73
+DNL, largest, model (LSB)      0.56      0.69      0.45      1.01
+INL, largest, model (LSB)      2.40      2.05      1.68      3.30
 DNL, largest, ramp (LSB)       1.17
 INL, largest, ramp (LSB)       2.98
 Codes with no hit, ramp        3 of 129
 =============================  ========  ========  ========  ========
 
-Code widths alternate between narrow and wide, because a rising ring node
-passes the latches' trip level before the falling node ahead of it, and
-the two states at the start gate's
-output are the widest and the narrowest of a lap. Most of the INL is the
-bow of the curve. By the sum of quantisation and THD, the alternating
-widths cost about 0.3 dB of SNDR at tt (design notes, section 6.12).
+The latches read a falling ring node before the next node's rise, so in
+the model's block runs the states of a lap span 0.70 to 1.58 of the mean
+width at 0.5 V and tt, and 0.45 to 1.86 at ff_cold, where the DNL is
+largest. Most of the INL is the bow of the curve (design notes, sections
+3 and 6.12). The ramp's figures are of the latches as first built, whose
+codes alternated between narrow and wide.
 
 10. Curves
 ==========

@@ -319,8 +319,9 @@ pull-ups' leakage at ff and 85 C, which made the latches read bubbles there
 (section 7). The span at ss_hot fell from 119 to 107 codes, under the
 110-code target but over the 96 of the span row. Attempts 9 to 13 ran with
 the latches switched with the ring's frame; the element as built, with
-the latches powered while the converter is enabled (section 2.5), gives
-the figures of section 6.8 in the CI run (34.12 dB at ff_cold, the lowest).
+the latches powered while the converter is enabled (section 2.5) and
+tripping near 0.8 of the supply (section 3), gives the figures of section
+6.8 in the CI run (34.15 dB at tt, the lowest).
 
 2.5 Ring and latch power
 ------------------------
@@ -395,26 +396,23 @@ ring only after every latch has closed.
 The storage inverters trip near 0.8 of the supply: an lvt pfet of
 0.84/0.35 um, like the ring's pull-ups, against two minimum lvt nfets in
 series, the lower one a diode, so that the pull-down needs s two
-thresholds above ground, and under them a minimum-width nfet 4 um long
-with its gate on the supply, which limits the pull-down where it is
-strongest (ff, high supply) and so lifts the trip there and bounds the
-crowbar current of slow ring edges. A node starts to rise as soon as its
-input has fallen past the lvt pull-ups' threshold, and a falling node is
-slow to go the rest of the way, more so at high supply and temperature.
-Latches that read the fall lower down read it after the next node's rise:
-at a third of the supply, as first built, the falling node was read about
-two states (tt) to three states (tt, 1.98 V, 85 C) after the next node's
-rise, so most latched words were one-bit bubbles, and at tt, 1.98 V and
-85 C a word of five equal pairs stood for 13 percent of the last two laps
-at 0.5 V. Read near the top, a fall comes before the next rise, so the
-latched word has one equal pair and the states are of about equal width.
+thresholds above ground. A node starts to rise as soon as its input has
+fallen past the lvt pull-ups' threshold, and a falling node is slow to go
+the rest of the way, more so at high supply and temperature. Latches that
+read the fall lower down read it after the next node's rise: at a third
+of the supply, as first built, the falling node was read about two states
+(tt) to three states (tt, 1.98 V, 85 C) after the next node's rise, so
+most latched words were one-bit bubbles, and at tt, 1.98 V and 85 C a
+word of five equal pairs stood for 13 percent of the last two laps at
+0.5 V. Read near the top, a fall comes before the next rise, so the
+latched word has one equal pair and the states are of more equal width.
 The trip follows the pull-ups' threshold as the ring's own switching
 point does. A ratioed inverter of this kind resolves slowly near its
 trip, so it follows s while tracking rather than deciding at the close.
 Once the keeper loop has closed and s stands at a rail, an nfet shorts
-the diode and the limiter, so q_b holds at ground, and a pfet cuts the
-lvt pull-up, which leaks about 0.4 uA against a high s at ff, 1.98 V and
-85 C; a minimum high-threshold pfet holds q_b high for a low s.
+the diode, so q_b holds at ground, and a pfet cuts the lvt pull-up, which
+leaks about 0.4 uA against a high s at ff, 1.98 V and 85 C; a minimum
+high-threshold pfet holds q_b high for a low s.
 
 The trips and the shortest state are given in the following table. The
 DC trip is that of the storage inverter alone (input at which its output
@@ -426,26 +424,30 @@ shortest state is the worst of 0.5, 0.9 and 1.3 V over the last two laps
 of single conversions of the core (extracted loop, the latches as first
 built as the load), read at a level, as a fraction of a mean state, and
 the five-pair share is the share of those laps in which a word read at
-0.35 of the supply has five or more equal pairs. All are scratch runs.
+0.35 of the supply has five or more equal pairs. The shortest state at
+the close trip is read at the trip at the close of the row above. All
+are scratch runs.
 
 =================================  =====  ======  =======  =======  ===========  ==========
 Figure                             tt     ss_hot  ss_cold  ff_cold  tt, 1.98 V,  ff, 1.98 V,
                                                                     85 C         27 C
 =================================  =====  ======  =======  =======  ===========  ==========
-DC trip, built                     0.790  0.828   0.782    0.750    0.797        0.776
-Trip at the close, built           0.79   0.83    0.81     0.75     0.81         0.79
+DC trip, built                     0.773  0.821   0.782    0.722    0.747        0.721
+Trip at the close, built           0.77   0.83    0.81     0.73     0.75         0.73
 Shortest state, read at 0.35       0.18   0.02    0.48     0.17     0.05         0.03
-Shortest state, read at 0.78       0.67   0.69    0.78     0.70     0.48         0.53
+Shortest state, at the close trip  0.62   0.64    0.67     0.47     0.30         0.23
 Five-pair share, read at 0.35      0.005  0.001   0        0.005    0.134        0.092
 =================================  =====  ======  =======  =======  ===========  ==========
 
-At ff, 1.98 V and 85 C the DC trip is 0.806 and the trip at the close
-0.83. The ring reads in node order from a level of about 0.55 (ss_cold)
+At ff, 1.98 V and 85 C the DC trip is 0.725 and the trip at the close
+0.73. The ring reads in node order from a level of about 0.55 (ss_cold)
 to 0.70 (tt, 1.98 V, 85 C) of the supply upward, and its states are most
-even at about 0.8, so one trip near 0.8 serves every corner. The storage
-devices' gate area on s rose from 0.25 to 0.42 um2, about 1.5 fF more on
-each ring node than the 3.9 to 4.5 fF of the latch in section 6.2, which
-was not measured again.
+even at about 0.8 (shortest state 0.48 to 0.78 of a mean state at every
+corner read at 0.78), so a trip a little higher at the fast corners would
+even the states there; the two attempts of section 7 that raised it cost
+the typical power row. The storage devices' gate area on s rose from 0.25 to
+0.42 um2, about 1.5 fF more on each ring node than the 3.9 to 4.5 fF of
+the latch in section 6.2, which was not measured again.
 
 The figures below come from scratch runs of the block alone with the
 latches as first built (storage inverters clocked off while tracking,
@@ -750,29 +752,30 @@ given in the following table.
 =========================  ========  ========  ========  ========
 Figure                     tt        ss_hot    ss_cold   ff_cold
 =========================  ========  ========  ========  ========
-convert code at 0.5 V      108, 108  73, 73    66, 65    169, 169
-convert code at 1.3 V      238       180       194       323
-convert code at 0.9 V      171, 171  128, 128  129, 129  243, 242
-ramp span (codes)          131       108       128       154
-ramp smallest step         1         1         1         0
-ramp conversions           21        17        21        23
-mid sigma (LSB, 30 runs)   0.29      0.58      0.67      0.38
-convert hold drift (mV)    7.79      5.06      5.78      9.35
+convert code at 0.5 V      108, 108  74, 73    68, 67    168, 168
+convert code at 1.3 V      236       180       196       321
+convert code at 0.9 V      170, 170  128, 128  131, 131  242, 241
+ramp span (codes)          127       107       130       152
+ramp smallest step         1         1         2         1
+ramp conversions           18        17        20        22
+mid sigma (LSB, 30 runs)   0.59      0.65      0.59      0.72
+convert hold drift (mV)    7.35      5.27      4.98      8.28
 =========================  ========  ========  ========  ========
 
 The two codes at 0.5 V are the first conversion after reset, which starts
 from the operating point, and the fourth, and the two at 0.9 V are the
 third and the fifth. Every repeat agrees within one code, and every mid
-run was accepted by its own check. Every conversion of convert ended with
-a one-bit bubble (three equal pairs) and counters that agree. The hold
-drift now includes the kick of the ring rail's collapse after the capture
-(section 2.5). The function row at ff, 1.98 V and 85 C (function_hot) is
-missed: its fourth conversion latched a bubble of three bits (section 7).
+run was accepted by its own check. Every conversion of convert latched
+one equal pair, with counters that agree. The hold drift includes the
+kick of the ring rail's collapse after the capture (section 2.5). The
+function row at ff, 1.98 V and 85 C (function_hot) is met, and the fine
+bench's twenty conversions 0.7 mV apart from 0.5 V read 122 to 124 at tt, 1.98 V and 85 C and 160 to 162 at ff, 1.98 V and
+27 C, one equal pair in every conversion and no code falling.
 
 The gates bench at tt, with the controller as its routed netlist of
 extracted standard cells and SPEF wire loads (section 5), converted 0.5,
-0.9 and 1.3 V to 107, 171 and 237 and took 5.9955 uW at worst over the
-three frames (core 2.42 uW at worst, controller 3.36 uW on average). The
+0.9 and 1.3 V to 107, 170 and 235 and took 5.9594 uW at worst over the
+three frames (core 2.44 uW at worst, controller 3.32 uW on average). The
 delay loop's configuration gave loop_span of 128.4 (tt), 107.6 (ss_hot),
 127.6 (ss_cold) and 156.6 (ff_cold) codes. These are the figures of the
 last CI run, the last of the last table of this section. An earlier whole run,
@@ -1302,37 +1305,41 @@ following table.
 ===========================  ===========  ===========  ===========  ===========
 Figure                       tt           ss_hot       ss_cold      ff_cold
 ===========================  ===========  ===========  ===========  ===========
-sndr_db                      36.35        35.15        36.73        34.12
-enob                         5.75         5.55         5.81         5.38
-thd_db                       -37.82       -36.52       -38.26       -35.17
-hd2_db                       -38.11       -39.64       -47.93       -35.50
-hd3_db                       -53.44       -39.98       -39.05       -46.83
-dnl_lsb                      0.815        0.707        0.693        1.169
-inl_lsb                      2.671        1.995        2.094        3.725
-THD of own curve (dBc)       -38.58       -38.05       -38.16       -35.43
-THD of free-running (dBc)    -39.51       -36.41       -38.52       -33.90
-mid-scale code, model        171          128          129          243
-mid-scale code, transistors  171          128          129          243
-codes at 0.5 / 0.9 / 1.3 V   108/171/238  73/128/181   66/129/193   169/243/323
-latch trip (of vdd)          0.37         0.39         0.30         0.31
-latch delay (ns)             -0.08        -0.22        -0.94        -0.10
-common margin (ns)           0.75         0.52         1.80         0.76
+sndr_db                      34.15        35.76        37.51        34.18
+enob                         5.38         5.65         5.94         5.39
+thd_db                       -34.89       -37.56       -39.11       -34.84
+hd2_db                       -35.62       -43.90       -47.84       -34.90
+hd3_db                       -43.95       -39.19       -39.91       -55.79
+dnl_lsb                      0.558        0.690        0.450        1.011
+inl_lsb                      2.398        2.051        1.684        3.304
+THD of own curve (dBc)       -34.77       -38.26       -38.70       -34.62
+THD of free-running (dBc)    -36.98       -41.17       -41.53       -33.17
+mid-scale code, model        170          128          132          242
+mid-scale code, transistors  170          128          131          241
+codes at 0.5 / 0.9 / 1.3 V   108/170/236  74/128/180   68/132/197   168/242/321
+latch trip (of vdd)          0.78         0.83         0.73         0.72
+latch delay (ns)             -0.23        -0.92        -0.62        -0.07
+common margin (ns)           0.43         1.30         1.23         0.42
 hold capacitance (pF)        3.64         4.08         4.08         3.22
-jitter at 1.3 V (states)     0.023        0.022        0.020        0.023
+jitter at 1.3 V (states)     0.021        0.026        0.019        0.021
 ===========================  ===========  ===========  ===========  ===========
 
 The model decodes each of the nine block runs to its own code at every
 corner. The sndr row (30 dB) is met at every corner with at least 4.1 dB
-to spare, and the sndr_stretch row (34 dB) with 0.12 dB at ff_cold. The
-THD rows of the table are those of a -1 dBFS sine through the block runs'
-own curve and through the free-running curve, unquantised. At ff_cold the
-second harmonic still sets the SNDR, from the upward bend of the curve;
-at ss_hot the second and third harmonics are about equal. As the latches
-read them, the states alternate between about 0.5 and 1.5 of the mean
-width, and the two states that end and begin at n0, the start gate's
-output, are about 2.0 and 0.02 of it at 0.5 V at tt and ff_cold, so the
-largest DNL is about 1 LSB. At tt the model gives 36.35 dB where
-quantisation alone would allow about 43 dB for its span.
+to spare, and the sndr_stretch row (34 dB) with 0.15 dB at tt and 0.18 dB
+at ff_cold. The THD rows of the table are those of a -1 dBFS sine through
+the block runs' own curve and through the free-running curve,
+unquantised. At tt and ff_cold the second harmonic sets the SNDR; at
+ss_hot and ss_cold the third. The latches read a falling node before the
+next node's rise (section 3), so the states of a lap span 0.70 to 1.58 of
+the mean width at 0.5 V at tt, 0.95 to 1.28 at ss_hot, 0.74 to 1.56 at
+ss_cold and 0.45 to 1.86 at ff_cold, and the largest DNL is about 1 LSB
+at ff_cold only. At tt the model gives 34.15 dB, with its own curve's THD
+at -34.77 dBc; the latches of the run before gave 36.35 dB at tt with a
+THD of -38.58 dBc, on the same loop, and the model's curve moves by a
+fraction of a state with the latches' load and level (attempts of the
+entry on codes that fell, section 7), which its nine block runs fit
+through a degree-5 polynomial.
 
 These figures differ from those of attempt 13 in section 2.4 (for
 example 35.13 dB at ff_cold there), which ran before the ring and the
@@ -1354,9 +1361,11 @@ so both move with it.
 (13 cycles in 64 frames at 100 kS/s, about 20.3 kHz, -1 dBFS) through the
 whole converter: the convert deck's netlist with the extracted loop and the
 controller in Icarus, split over eight decks of eight conversions, each
-after a skipped first conversion. Each corner was run once on the
-converter as built, outside CI. The model's figures of the CI run
-(section 6.8) are given beside it in the following table.
+after a skipped first conversion. Each corner was run once, outside CI,
+on the converter with the phase latches as first built (trip near a third
+of the supply), and was not run again on the latches of section 3. The
+model's figures beside them in the following table are those of the CI
+run of that time on the same circuit.
 
 ==========================  ==============  ==============  ==============  ==============
 Figure                      ss_hot, sine    ss_hot, model   ff_cold, sine   ff_cold, model
@@ -1416,7 +1425,10 @@ No.  Circuit                                              Core frame   Controlle
 2    Ring switched while the latches track (stop_n)       7.19         6.66         9.4             0.27
 3    As 2, floor of three segments, latch switch 100 um,  6.82         5.34         38.0            0.94
      decoder latches
-4    As 3, latches powered while enabled (built)          8.06         5.35         1279            0.94
+4    As 3, latches powered while enabled                  8.06         5.35         1279            0.94
+5    As 4, latches that trip near 0.8 of the supply and   9.18         not run      1357            0.94
+     follow the ring (section 3, built; Icarus
+     controller)
 ===  ===================================================  ===========  ===========  ==============  ==========
 
 Attempt 1 read its conversion as invalid, because the lap counters
@@ -1431,7 +1443,11 @@ Attempt 4 gave back 1.2 uW at this corner to meet the typical power row
 (section 2.5), because the latches' own leakage, about 1.3 uA here, now
 runs between frames. Pull-ups that leak less (attempts 10 to 12 of
 section 2.4) bent the slow corner and cost its span. The row stays in
-signoff/pending with its best figure, 6.82 uW. The enable-low current is
+signoff/pending, at 9.18 uW since the latches of section 3 (attempt 5),
+whose storage inverters follow the ring while tracking and draw crowbar
+current on its slow edges, and whose diode and cut-off devices add to the
+latches' leakage between windows (1357 nA). Its best figure, 6.82 uW, was
+that of attempt 3. The enable-low current is
 0.94 nA against a limit of 50 nA. The controller's own current with
 enable low is about 1.1 uA there, from its standard cells' leakage.
 
@@ -1448,14 +1464,16 @@ frame, 0.15 uW less than with the routed controller, whose output cells
 drive the core's inputs in place of the bench's buffers, 1278.9 nA between windows and 0.9386 nA with enable low.
 The controller's own figures are those of the routed bench in the 38.1-minute
 run above. That bench is now ``make standby-routed``, outside CI, which
-has not been run since it moved there; the circuit has not changed.
+has not been run since it moved there, nor on the latches of section 3.
 
 6.11 Supply sensitivity
 -----------------------
 
 ``make supply`` converts 0.5, 0.9 and 1.3 V at tt with core and controller
 on one supply of 1.62, 1.80 and 1.98 V (controller in Icarus, extracted
-loop, one run a supply). Its codes are given in the following table.
+loop, one run a supply). It ran with the phase latches as first built and
+was not run again on those of section 3. Its codes are given in the
+following table.
 
 ==========  =======  =======  =======
 Supply (V)  0.5 V    0.9 V    1.3 V
@@ -1488,28 +1506,29 @@ signals (16 decks of 15 conversions, extracted loop, one run), so about
 and INL at each code's lower edge, with the end codes left out. Codes
 narrower than the 3.35 mV step can be missed, so its DNL is known to
 about 0.6 LSB and its INL to about 0.3 LSB. The ramp ran with the latches
-switched per frame, before they were kept up while enabled (section 2.5).
+as first built, switched per frame and with a trip near a third of the
+supply, and was not run again on those of section 3.
 The model's figures are those of the CI run (section 6.8). The figures
 are given in the following table.
 
 ===========================  ========  ========  ========  ========
 Figure                       tt        ss_hot    ss_cold   ff_cold
 ===========================  ========  ========  ========  ========
-Model DNL, largest (LSB)     0.82      0.71      0.69      1.17
-Model INL, largest (LSB)     2.67      2.00      2.09      3.73
+Model DNL, largest (LSB)     0.56      0.69      0.45      1.01
+Model INL, largest (LSB)     2.40      2.05      1.68      3.30
 Ramp DNL, largest (LSB)      1.17
 Ramp INL, largest (LSB)      2.98
 Ramp, codes with no hit      3 of 129
 ===========================  ========  ========  ========  ========
 
-The ramp's codes alternate between narrow and wide, as the states of the
-lap do (design review, R11), and its three codes with no hit are narrow
-ones. Most of the model's INL is the bow of the curve, which the SNDR
-already counts. At tt quantisation of uniform codes over the model's span
-(about 130 codes, -1 dBFS) would allow 43.0 dB, and with the model's THD
-of -37.82 dBc the two sum to 36.7 dB. The model gives 36.35 dB, so by
-this sum the alternating widths, with the jitter and kT/C noise, cost
-about 0.3 dB at tt.
+The ramp's codes, with the latches as first built, alternated between
+narrow and wide, as the states of the lap then did (design review, R11),
+and its three codes with no hit were narrow ones. With the latches of
+section 3 the model's states at tt span 0.70 to 1.58 of the mean at
+0.5 V and 0.89 to 1.30 at 1.3 V. Most of the model's INL is the bow of the
+curve, which the SNDR already counts: at tt its THD of -34.89 dBc, with
+quantisation of uniform codes over its span (43.0 dB), sums to 34.3 dB,
+and the model gives 34.15 dB.
 
 7. Design failures
 ==================
@@ -1641,19 +1660,28 @@ Each failure met so far is listed with its cause and fix.
      thresholds left about 0.1 uA of pull-down, so static high nodes
      were read low and the ramp read 30 at 1.3 V.
   6. As 5 with both nfets lvt and the pfet 0.84/0.35: trip at the close
-     0.73 (ff) to 0.83 (ss_hot). Every row that held before held again in
-     a whole run of signoff/miyrin.toml but for two model figures: the
-     sndr_stretch row at ff_cold (33.54 dB against 34; the model read its
-     latches at 0.67 of the supply there, where their windows were as
-     wide from 0.66 to 0.81) and hot_core_power, 13.48 uW: the lvt
+     0.73 (ff) to 0.83 (ss_hot). In a whole run of signoff/miyrin.toml
+     every row that had held held again, power 5.8245 uW at tt, but the
+     sndr_stretch row at ff_cold read 33.54 dB against 34 (the model read
+     its latches at 0.67 of the supply there, where their windows were as
+     wide from 0.66 to 0.81), and hot_core_power rose to 13.48 uW: the lvt
      pull-up leaked about 0.4 uA against a high s for the whole hold.
   7. As 6 with the lvt pull-up cut once the loop has closed and a
-     high-threshold pfet to hold q_b high: hot_core_power 9.18 uW, the
-     rest of the rise from the crowbar current of the following storage
-     inverters on the ring's slow edges at the fast corner.
-  8. As 7 with a nfet 4 um long under the diode (built): trip at the close
-     0.75 (ff_cold) to 0.83 (ss_hot and ff, 1.98 V, 85 C), higher at the
-     fast corners than in 6. Figures: FIGURES_PLACEHOLDER
+     high-threshold pfet to hold q_b high (built): hot_core_power 9.18 uW,
+     the rest of the rise over 7.90 uW from the crowbar current of the
+     following storage inverters on the ring's slow edges at that corner;
+     power 5.9594 uW at tt (gates bench alone).
+  8. As 7 with a nfet 4 um long under the diode, which lifted the trip at
+     the fast corners to 0.75 to 0.83: model 36.76 dB at tt and 34.10 dB
+     at ff_cold, hot_core_power 9.10 uW, but power 6.034 uW at tt in a
+     whole run (codes 107, 170 and 235; the controller took 3.532 uW in
+     the frame at 1.3 V against 3.358 uW at code 238 in attempt 6).
+  9. As 8 with the pfet 0.42/0.35 and the long nfet 8 um: power 6.0343 uW
+     at tt (gates bench alone), its codes 1 to 3 higher with the lighter
+     latch load.
+
+  The figures of the built latch are those of sections 6.3, 6.8 and 6.10.
+
 * Latch rail dip of 0.76 V at the close. Cause: a latch switch of two
   5 um devices against the latch clock drivers' milliampere. Fix: twenty
   5 um devices (section 2.5).

@@ -29,8 +29,9 @@ run that covers it. Status gives what that run has shown so far.
        (design notes, section 2).
      - Lap period against input at tt and ss_cold, with the harmonics of a
        fitted sine, in the design notes. The model's sndr row gives
-       34.12 dB at ff_cold and at least 35.15 dB at the other corners in
-       the CI run (design notes, section 6.8). Met (R6, R7).
+       34.15 dB at tt, 34.18 dB at ff_cold and at least 35.76 dB at the
+       other corners in the CI run (design notes, section 6.8). Met (R6,
+       R7).
    * - 2
      - With run falling at the freeze the NAND forces n0 high before n0's
        latch closes, leaving a second pair of equal neighbours.
@@ -47,8 +48,8 @@ run that covers it. Status gives what that run has shown so far.
      - serious
      - Fifteen phase lines held while tracking, once-a-frame registers
        clock-gated with dlclkp.
-     - gates bench, power row: 5.9955 uW at tt in the last CI run (core
-       2.42 uW, controller 3.36 uW on average; 5.50 uW before the
+     - gates bench, power row: 5.9594 uW at tt in the last CI run (core
+       2.44 uW, controller 3.32 uW on average; 5.50 uW before the
        switched rails of R8), met with the delay loop extracted and the
        controller routed, its cells extracted from the kit's layouts. The
        sequencer was moved behind a clock gate of its own for it (finding
@@ -149,7 +150,7 @@ run that covers it. Status gives what that run has shown so far.
        sections 5 and 7).
      - gates bench at tt on the routed netlist in the CI run of that
        time: power row 5.50 uW (core 2.26 uW, controller 3.25 uW on
-       average), codes 85, 160, 235; 5.9955 uW and codes 107, 171, 237 in
+       average), codes 85, 160, 235; 5.9594 uW and codes 107, 170, 235 in
        the last CI run. Closed.
 
 2. Review of the first converter
@@ -353,8 +354,9 @@ findings are given in the following table.
        to 2.8 states to 0.7 to 1.5 states at the four corners (design
        notes, sections 2.4 and 2.5).
      - Model bench at the four corners in the CI run (own curve beside
-       the free-running one): sndr_db 36.35 (tt), 35.15 (ss_hot), 36.73
-       (ss_cold) and 34.12 (ff_cold). ``make sine`` at ss_hot: SNDR
+       the free-running one): sndr_db 34.15 (tt), 35.76 (ss_hot), 37.51
+       (ss_cold) and 34.18 (ff_cold). ``make sine`` at ss_hot, on the
+       latches as first built: SNDR
        33.55 dB, HD2 -37.02 dBc, HD3 -40.22 dBc, 1.6 dB under the model
        (R9). Closed.
    * - R7
@@ -366,12 +368,13 @@ findings are given in the following table.
      - A floor of three 5 um segments (about 1.3 uA) in place of four.
        The floor's share of the falling current is largest at low inputs,
        so it lifts the bottom of the curve at both ends of the process.
-       THD of the converter's own curve is -38.6 (tt), -38.1 (ss_hot),
-       -38.2 (ss_cold) and -35.4 dBc (ff_cold) in the CI run, under the
+       THD of the converter's own curve is -34.8 (tt), -38.3 (ss_hot),
+       -38.7 (ss_cold) and -34.6 dBc (ff_cold) in the CI run, under the
        -34 dBc target (design notes, sections 2.4 and 6.8).
      - ``make sine`` at ff_cold: SNDR 34.33 dB, HD2 -35.12 dBc, HD3
-       -51.17 dBc, 0.21 dB over the model's 34.12 dB. The ss_hot span is
-       108 codes in the ramp bench (107.6 for the drawn loop alone), over
+       -51.17 dBc, on the latches as first built, 0.21 dB over the model's
+       34.12 dB of that time. The ss_hot span is 107 codes in the ramp
+       bench (107.6 for the drawn loop alone), over
        the span row's 96 but under the 110-code target. Closed.
    * - R8
      - With the ring stopped (start low, vctrl 0.9 V, schematic loop, mean
@@ -386,9 +389,9 @@ findings are given in the following table.
        are off (design notes, section 2.5).
      - Standby bench at ff, 1.98 V, 85 C (rows standby_current and
        hot_core_power): the core draws 0.94 nA with enable low (limit
-       50 nA). Its frame power at 1.3 V is 7.90 uW in the CI run (8.06 uW
-       with the routed controller), over the 5 uW target, after four
-       recorded attempts (best 6.82 uW), and stands in signoff/pending
+       50 nA). Its frame power at 1.3 V is 9.18 uW in the CI run, over
+       the 5 uW target (best recorded attempt 6.82 uW), and stands in
+       signoff/pending
        (design notes, section 6.10). Open for the frame power.
    * - R9
      - A model that reads the free-running curve would report about 3 dB
@@ -402,9 +405,10 @@ findings are given in the following table.
      - Model bench at the four corners. The model decodes every block run
        to its own code at every corner. Its SNDR lay within 0.38 dB of the
        transistor sine at ss_hot and ff_cold before the rails were
-       switched. As built, the sine at ss_hot reads 33.55 dB against the
-       CI run's model at 35.15 dB, and 34.33 dB against 34.12 dB at
-       ff_cold. At ss_hot 22 of the sine's 64 codes differ by one or two
+       switched. On the latches as first built, the sine at ss_hot read
+       33.55 dB against that CI run's model at 35.15 dB, and 34.33 dB
+       against 34.12 dB at ff_cold; the sine was not run again on the
+       latches of design notes, section 3. At ss_hot 22 of the sine's 64 codes differ by one or two
        from the model's noiseless code at the same held input, with no
        trend across the range, and a 64-sample record of the model in a
        design-time run gave 35.0 dB, so the gap is the code scatter and
@@ -430,12 +434,13 @@ findings are given in the following table.
        block runs, as the latches read them, and prints DNL and INL. The
        two states at n0, the start gate's output, are the widest and
        narrowest of the lap, beside the alternation.
-     - ``make linearity`` at tt: DNL 1.17 LSB, INL 2.98 LSB, 3 of 129
-       codes with no hit. Model in the CI run: DNL 0.82, 0.71, 0.69 and
-       1.17 LSB, INL 2.67, 2.00, 2.09 and 3.73 LSB (tt, ss_hot, ss_cold,
-       ff_cold); the alternating widths cost about 0.3 dB of SNDR at tt
-       (design notes, section 6.12). Measured and given in the datasheet,
-       not repaired, so R11 stays open as a note.
+     - ``make linearity`` at tt, on the latches as first built: DNL
+       1.17 LSB, INL 2.98 LSB, 3 of 129 codes with no hit. The latches
+       now read a fall before the next rise (R12). Model in the CI run:
+       DNL 0.56, 0.69, 0.45 and 1.01 LSB, INL 2.40, 2.05, 1.68 and
+       3.30 LSB (tt, ss_hot, ss_cold, ff_cold) (design notes, section
+       6.12). The fine ramp was not run again, so R11 stays open as a
+       note.
    * - R12
      - Fine steps at 0.5 V (tt and ff, 1.98 V) latched five equal pairs;
        codes fell.

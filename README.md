@@ -29,18 +29,18 @@ The table below gives the figures of the last whole CI run of `signoff run` (des
 | function_hot (convert.valid at ff, 1.98 V, 85 C) | 1 | | | | 1 | met |
 | function_fine_hot (fine.valid at tt, 1.98 V, 85 C) | 1 | 1 | | | | met |
 | function_fine_fast (fine.valid at ff, 1.98 V, 27 C) | 1 | | | | 1 | met |
-| monotonic (ramp.min_step) | at least 0 codes | 1 | 1 | 1 | 0 | met |
-| span (ramp.span) | at least 96 codes | 131 | 108 | 128 | 154 | met |
-| no_saturation (ramp.top_code) | at most 510 codes | 238 | 181 | 194 | 323 | met |
-| mid_sigma (mid.code_fine: ring transitions to the freeze, before quantisation, 30 samples) | at most 2 LSB | 0.29 | 0.58 | 0.67 | 0.38 | met |
+| monotonic (ramp.min_step) | at least 0 codes | 1 | 1 | 2 | 1 | met |
+| span (ramp.span) | at least 96 codes | 127 | 107 | 130 | 152 | met |
+| no_saturation (ramp.top_code) | at most 510 codes | 235 | 180 | 197 | 321 | met |
+| mid_sigma (mid.code_fine: ring transitions to the freeze, before quantisation, 30 samples) | at most 2 LSB | 0.59 | 0.65 | 0.59 | 0.72 | met |
 | function_gates (gates.valid) | 1 | 1 | | | | met |
-| power (gates.power_uw) | at most 6 uW | 5.9955 | | | | met |
+| power (gates.power_uw) | at most 6 uW | 5.9594 | | | | met |
 | standby_current (standby.core_enable_low_na at ff, 1.98 V, 85 C) | at most 50 nA | | | | 0.94 | met |
-| hot_core_power (standby.core_frame_power_uw at ff, 1.98 V, 85 C) | at most 5 uW | | | | 7.90 | missed, pending |
+| hot_core_power (standby.core_frame_power_uw at ff, 1.98 V, 85 C) | at most 5 uW | | | | 9.18 | missed, pending |
 | loop_span (loop.span, drawn loop alone) | at least 96 codes | 128.4 | 107.6 | 127.6 | 156.6 | met |
-| sndr (model.sndr_db) | at least 30 dB | 36.35 | 35.15 | 36.73 | 34.12 | met |
-| sndr_stretch (model.sndr_db, stretch) | at least 34 dB | 36.35 | 35.15 | 36.73 | 34.12 | met |
-| model_agreement (model.mid_error_lsb) | at most 2 LSB | 0 | 0 | 0 | 0 | met |
+| sndr (model.sndr_db) | at least 30 dB | 34.15 | 35.76 | 37.51 | 34.18 | met |
+| sndr_stretch (model.sndr_db, stretch) | at least 34 dB | 34.15 | 35.76 | 37.51 | 34.18 | met |
+| model_agreement (model.mid_error_lsb) | at most 2 LSB | 0 | 0 | 1 | 1 | met |
 | SNDR of a 64-conversion transistor sine (`make sine`, outside CI) | beside sndr | | 33.55 | | 34.33 | recorded |
 | latch_dip (latch_dip.error) | at most 1 code | 1 | 1 | 1 | 1 | met |
 | latch_dip_clear (latch_dip.error_clear) | 0 codes | 0 | 0 | 0 | 0 | met |
@@ -50,9 +50,9 @@ The table below gives the figures of the last whole CI run of `signoff run` (des
 | flow_setup (flow.setup_slack_ns, slow and fast) | at least 0 ns | +16.76 | | | | met |
 | flow_hold (flow.hold_slack_ns, slow and fast) | at least 0 ns | +0.206 | | | | met |
 
-The rows at ff, 1.98 V and 85 C run at the ff_cold corner's process with that temperature and supply, where leakage is largest. The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because two rows are missed and stand in `signoff/pending`. The core's frame power at ff, 1.98 V and 85 C is 7.90 uW against 5 uW after four recorded attempts (best 6.82 uW), and at that corner one of five conversions latched a bubble of three bits, because a falling ring node there keeps falling for about five states (Miyrin design notes, sections 6.10 and 7). A coherent sine of 64 conversions through the whole transistor converter gave 33.55 dB at ss_hot and 34.33 dB at ff_cold (`make sine`, outside CI), beside the model's 35.15 and 34.12 dB; at ss_hot the model reads 1.6 dB high (design notes, section 6.9). The planted circuit fault `tests/faults/follow_latch_clocks.patch` is caught by the function row, the planted model fault `tests/faults/degeneration_length.patch` by the sndr row (25.89 dB at ff_cold), and the planted logic fault `tests/faults/decoder_guard.patch` by the logic bench.
+The rows at ff, 1.98 V and 85 C run at the ff_cold corner's process with that temperature and supply, where leakage is largest. The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because one row is missed and stands in `signoff/pending`: the core's frame power at ff, 1.98 V and 85 C is 9.18 uW against 5 uW (best recorded attempt 6.82 uW; Miyrin design notes, section 6.10). The phase latches trip near 0.8 of the supply, so a falling ring node is read before the next node's rise and every latched word holds one pair of equal neighbours (design notes, section 3). A coherent sine of 64 conversions through the whole transistor converter gave 33.55 dB at ss_hot and 34.33 dB at ff_cold (`make sine`, outside CI), on the phase latches as first built, which tripped near a third of the supply; it was not run again (design notes, section 6.9). The planted circuit fault `tests/faults/follow_latch_clocks.patch` is caught by the function row, the planted model fault `tests/faults/degeneration_length.patch` by the sndr row (25.89 dB at ff_cold), and the planted logic fault `tests/faults/decoder_guard.patch` by the logic bench.
 
-The converter's code against input at the four corners is shown below: the model's noiseless transfer (lines) and the block runs of the extracted loop (markers), from the CI run's model bench (`make plots`). A -1 dBFS sine through the block runs' own curve gives THD of -38.6 dBc at tt, -38.1 at ss_hot, -38.2 at ss_cold and -35.4 at ff_cold (design notes, section 6.8).
+The converter's code against input at the four corners is shown below: the model's noiseless transfer (lines) and the block runs of the extracted loop (markers), from the CI run's model bench (`make plots`). A -1 dBFS sine through the block runs' own curve gives THD of -34.8 dBc at tt, -38.3 at ss_hot, -38.7 at ss_cold and -34.6 at ff_cold (design notes, section 6.8).
 
 ![Code against input](doc/plots/model_code_vs_input.png)
 
