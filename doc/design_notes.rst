@@ -876,6 +876,8 @@ cores
 The converter's configuration on as many slots as       27.0         186.7
 cores
 As above, latch_dip's time-out 8 minutes                25.4         173.8
+Latches tripping near 0.8 of the supply (section 3),    64.6         447.2
+the fine bench at two corners
 ======================================================  ===========  =========
 
 The first of these runs spent a third more CPU than the second for the

@@ -73,7 +73,7 @@ make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V a
 make test       # builds everything, runs the unit tests and signoff on every configuration (the controller testbench runs there as the logic bench)
 ```
 
-`.ci/run` calls `make test`, which took 25.4 minutes and 173.8 CPU minutes (user plus sys) on an idle 8-core machine in its last whole run (design notes, section 6.3). Runs made once outside CI have their own targets: `make sine CORNER=ss_hot SINE_JOBS=2` (a coherent sine of 64 conversions through the whole transistor converter), `make supply` (codes at 0.5, 0.9 and 1.3 V for supplies of 1.62, 1.80 and 1.98 V at tt), `make linearity` (a fine input ramp at tt for DNL and INL), `make standby-routed` (the standby bench with the routed controller at ff, 1.98 V, 85 C, for the controller's own current), `make rails` and `make crossings` (design notes, section 6.6) and `make loop-curve`. `make plots` redraws the datasheet's model plots from the model bench's records of the last whole run, and `make layout-plot` redraws the layout's picture with the klayout binary.
+`.ci/run` calls `make test`, which took 64.6 minutes and 447.2 CPU minutes (user plus sys) on an 8-core machine in its last whole run, over the budget of 30 minutes and 200 CPU minutes: every deck of the core runs longer with the latches of design notes section 3, and the fine bench adds forty conversions (design notes, section 6.3). Runs made once outside CI have their own targets: `make sine CORNER=ss_hot SINE_JOBS=2` (a coherent sine of 64 conversions through the whole transistor converter), `make supply` (codes at 0.5, 0.9 and 1.3 V for supplies of 1.62, 1.80 and 1.98 V at tt), `make linearity` (a fine input ramp at tt for DNL and INL), `make standby-routed` (the standby bench with the routed controller at ff, 1.98 V, 85 C, for the controller's own current), `make rails` and `make crossings` (design notes, section 6.6) and `make loop-curve`. `make plots` redraws the datasheet's model plots from the model bench's records of the last whole run, and `make layout-plot` redraws the layout's picture with the klayout binary.
 
 ## Layout of the repository
 
