@@ -12,7 +12,6 @@
 # within a few states; each conversion must latch one equal pair or a
 # one-bit bubble, and no code may fall as the input rises.
 
-import concurrent.futures
 import os
 import sys
 
@@ -61,12 +60,8 @@ def main():
     if environment is None:
         return 2
     root = os.getcwd()
-    groups = ramp.deck_groups(levels(), DECKS)
     try:
-        with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
-            parts = pool.map(lambda item: ramp.convert_all(item[1], f"fine{item[0]}", environment, root),
-                             enumerate(groups, start=1))
-            records = [record for part in parts for record in part]
+        records = ramp.convert_groups(levels(), "fine", environment, root, DECKS)
         for record in sorted(records, key=lambda record: record["input"]):
             print(f"input {record['input']:.6f} V  " + measure.describe(record))
         result = figures(records)

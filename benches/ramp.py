@@ -52,9 +52,9 @@ def deck_groups(levels, decks):
     return [levels[start:stop] for start, stop in zip(cuts, cuts[1:])]
 
 
-def convert_groups(levels, stage, environment, root):
+def convert_groups(levels, stage, environment, root, decks=STRADDLE_DECKS):
     """Conversions of a stage as decks that run side by side, one folder each."""
-    groups = deck_groups(levels, STRADDLE_DECKS)
+    groups = deck_groups(levels, decks)
     with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
         parts = pool.map(lambda item: convert_all(item[1], f"{stage}{item[0]}", environment, root),
                          enumerate(groups, start=1))
