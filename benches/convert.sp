@@ -25,6 +25,10 @@ xcontroller clk rst_n enable
 * counters and latched phases unchanged (design notes, section 6.3).
 .option klu
 
+* Device bypass skips devices whose terminal voltages have not moved, as in
+* the timed-frame decks (benches/ring_frame.spice).
+.option bypass=1
+
 * Between clock edges the step may grow to 100 ns; the output grid alone
 * would hold it at 20 ns while the converter is idle.
 .control

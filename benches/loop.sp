@@ -80,8 +80,9 @@ save v(l8) v(h8)
 
 * A 1 ns step ceiling leaves the edges to the truncation error control. At
 * tt the span reads 147.4 against 145.5 with a 100 ps ceiling, in a ninth
-* of the time.
-tran 1n 1.1u
+* of the time. The slowest loop, at 0.5 V and ss_cold, ends its second lap
+* by about 0.72 us.
+tran 1n 0.85u
 
 * second lap of node 8, as ring states in 500 ns
 meas tran low_first  when v(l8)=$&half rise=2
