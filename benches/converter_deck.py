@@ -246,11 +246,24 @@ def core_deck(title, includes, lines, control):
     ])
 
 
-def timed_deck(title, sources, previous, probes, stop, environment, root):
+# Device bypass skips the evaluation of devices whose terminal voltages have
+# not moved, which most of the ring and its latches are at any instant. Run
+# beside an equal deck, a mid run took a quarter to 30 percent less CPU time
+# with it, and its fine code moved by 0.16 of a state at ff_cold. The
+# conversions of the ramp, fine, mid and convert benches use it. The
+# model's block runs and its mid conversion do not: with bypass the block
+# runs at ff_cold agreed on one latch read only within 0.22 ns, and the
+# model's SNDR there moved from 34.18 to 33.26 dB (design notes, section
+# 6.3).
+BYPASS = ".option bypass=1"
+
+
+def timed_deck(title, sources, previous, probes, stop, environment, root, options=()):
     """The converter core on timed frame signals, writing raw time points to converter.dat.
 
     The hold capacitor starts at the previous level, so the first sample
-    phase settles it as the others do.
+    phase settles it as the others do. options are further lines of the
+    deck, such as BYPASS.
     """
     includes = [environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                 f"{root}/analog/miyrin_core.spice", f"{root}/benches/ring_frame.spice"]
@@ -262,13 +275,13 @@ def timed_deck(title, sources, previous, probes, stop, environment, root):
         "set wr_vecnames",
         "wrdata converter.dat " + " ".join(probes),
     ]
-    return core_deck(title, includes, [*sources, f".ic v(xcore.vhold)={previous:.6f}"], control)
+    return core_deck(title, includes, [*sources, f".ic v(xcore.vhold)={previous:.6f}", *options], control)
 
 
 def ring_deck(title, inputs, environment, root, previous):
-    """Conversions on timed frame signals, one a frame."""
+    """Conversions on timed frame signals, one a frame, with device bypass."""
     stop = ring_start(len(inputs) - 1) + RING_EDGES["freeze"] + measure.READ_DELAY + 20e-9
-    return timed_deck(title, ring_sources(inputs), previous, RING_PROBES, stop, environment, root)
+    return timed_deck(title, ring_sources(inputs), previous, RING_PROBES, stop, environment, root, [BYPASS])
 
 
 def stopped_start_deck(title, level, environment, root, probes=()):

@@ -12,6 +12,9 @@ Miyrin mid bench: one conversion at 0.9 V on timed frame signals
 vsource    vin_source 0 0.9
 .ic v(xcore.vhold)=0.5
 
+* Device bypass, as in the ramp and fine decks (benches/converter_deck.py)
+.option bypass=1
+
 * frame signals at the controller's edges 0, 5, 6, 7 and 8, edge 0 at 100 ns
 vsample    sample_source  0 pwl(0 0 100n 0 100.1n {vdd} 3.1u {vdd} 3.1001u 0)
 vring      ring_on_source 0 pwl(0 0 2.6u 0 2.6001u {vdd})

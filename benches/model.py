@@ -41,7 +41,7 @@ LATCH_CLOCK_PROBE = f"v({LATCH_CLOCK})"
 # The mid-scale conversion runs two frames under the controller and keeps
 # the second, which starts after a frame's stop as in use. It keeps the
 # block runs' step control (trtol 1, default largest step) and, like them,
-# solves with KLU and device bypass.
+# solves with KLU.
 MID_STOP = converter_deck.frame_edge(1, 9) + 450e-9
 
 # Element bias of the noise estimate: mid-scale held voltage, output held
@@ -130,7 +130,7 @@ def model_runs(runs, share, delay):
 def mid_conversion(folder, environment, root):
     """Code of the second of two mid-scale conversions under the controller in Icarus."""
     text = converter_deck.deck(f"Miyrin model mid-scale conversion at {MID_INPUT} V", [MID_INPUT, MID_INPUT],
-                               environment, root, "icarus", MID_STOP, extra=[".option klu", ".option bypass=1"])
+                               environment, root, "icarus", MID_STOP, extra=[".option klu"])
     records = measure.conversions(converter_deck.simulate(folder, text))
     if len(records) != 2:
         raise measure.MeasureError(f"{folder}: {len(records)} conversions, expected two")

@@ -52,9 +52,3 @@ xload16    phase16 0 0 vdd_bench vdd_bench load16 sky130_fd_sc_hd__inv_1
 * decks. Four mid runs moved by 0.02 to 0.25 of a state with it, less than
 * a tighter trtol and reltol move them.
 .option klu
-
-* Device bypass skips the evaluation of devices whose terminal voltages
-* have not moved, which most of the ring and its latches are at any
-* instant. It took 30 percent off a mid run at ff_cold and moved its fine
-* code by 0.16 of a state.
-.option bypass=1

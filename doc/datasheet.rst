@@ -133,13 +133,13 @@ alone (extraction, capacitance only).
 =================================  ===========  =======  =======  =======  =======  ======  =========================
 Parameter                          Limit        tt       ss_hot   ss_cold  ff_cold  Source  Run (bench)
 =================================  ===========  =======  =======  =======  =======  ======  =========================
-Code at 0.5 V                                   108      74       68       168      T       convert, controller RTL
-Code at 0.9 V                                   170      128      131      242      T       convert, controller RTL
+Code at 0.5 V                                   108      74       67       169      T       convert, controller RTL
+Code at 0.9 V                                   170      128      132      242      T       convert, controller RTL
 Code at 1.3 V                                   236      180      196      321      T       convert, controller RTL
-Span over the range (codes)        96 min       127      107      130      152      T       ramp
-Smallest step of the ramp (codes)  0 min        1        1        2        1        T       ramp
-Top code (codes)                   510 max      235      180      197      321      T       ramp
-Mid-scale sigma, fine code (LSB)   2 max        0.59     0.65     0.59     0.72     T       mid, 30 mismatch samples
+Span over the range (codes)        96 min       128      107      130      153      T       ramp
+Smallest step of the ramp (codes)  0 min        1        1        2        0        T       ramp
+Top code (codes)                   510 max      236      180      196      322      T       ramp
+Mid-scale sigma, fine code (LSB)   2 max        0.54     0.61     0.61     0.63     T       mid, 30 mismatch samples
 Total power at 1.3 V (uW)          6 max        5.9594                              T       gates, routed controller
 Core power, worst frame (uW)                    2.44                                T       gates, routed controller
 Controller power, mean (uW)                     3.32                                T       gates, routed controller
@@ -152,7 +152,7 @@ HD3 (dBc)                                       -43.95   -39.19   -39.91   -55.7
 DNL, largest (LSB)                              0.56     0.69     0.45     1.01     M       model
 INL, largest (LSB)                              2.40     2.05     1.68     3.30     M       model
 Model against transistors (LSB)    2 max        0        0        1        1        M, T    model, one conversion
-Loop span (codes)                  96 min       128.4    107.6    127.6    156.6    L       loop
+Loop span (codes)                  96 min       127.5    106.9    128.9    160.3    L       loop
 Code error, tap dip at the close   1 max        1        1        1        1        T       latch_dip, ideal ring
 Conversion at ff, 1.98 V, 85 C     valid                                   valid    T       convert
 Fine steps, tt, 1.98 V, 85 C       valid        valid                               T       fine

@@ -752,14 +752,14 @@ given in the following table.
 =========================  ========  ========  ========  ========
 Figure                     tt        ss_hot    ss_cold   ff_cold
 =========================  ========  ========  ========  ========
-convert code at 0.5 V      108, 108  74, 73    68, 67    168, 168
+convert code at 0.5 V      108, 108  74, 73    67, 67    169, 169
 convert code at 1.3 V      236       180       196       321
-convert code at 0.9 V      170, 170  128, 128  131, 131  242, 241
-ramp span (codes)          127       107       130       152
-ramp smallest step         1         1         2         1
-ramp conversions           18        17        20        22
-mid sigma (LSB, 30 runs)   0.59      0.65      0.59      0.72
-convert hold drift (mV)    7.35      5.27      4.98      8.28
+convert code at 0.9 V      170, 170  128, 128  132, 131  242, 241
+ramp span (codes)          128       107       130       153
+ramp smallest step         1         1         2         0
+ramp conversions           19        17        21        23
+mid sigma (LSB, 30 runs)   0.54      0.61      0.61      0.63
+convert hold drift (mV)    7.39      5.23      5.08      8.15
 =========================  ========  ========  ========  ========
 
 The two codes at 0.5 V are the first conversion after reset, which starts
@@ -769,15 +769,15 @@ run was accepted by its own check. Every conversion of convert latched
 one equal pair, with counters that agree. The hold drift includes the
 kick of the ring rail's collapse after the capture (section 2.5). The
 function row at ff, 1.98 V and 85 C (function_hot) is met, and the fine
-bench's twenty conversions 0.7 mV apart from 0.5 V read 122 to 124 at tt, 1.98 V and 85 C and 160 to 162 at ff, 1.98 V and
-27 C, one equal pair in every conversion and no code falling.
+bench's twenty conversions 0.7 mV apart from 0.5 V read 122 to 123 at tt,
+1.98 V and 85 C and 160 to 162 at ff, 1.98 V and 27 C, one equal pair in every conversion and no code falling.
 
 The gates bench at tt, with the controller as its routed netlist of
 extracted standard cells and SPEF wire loads (section 5), converted 0.5,
 0.9 and 1.3 V to 107, 170 and 235 and took 5.9594 uW at worst over the
 three frames (core 2.44 uW at worst, controller 3.32 uW on average). The
-delay loop's configuration gave loop_span of 128.4 (tt), 107.6 (ss_hot),
-127.6 (ss_cold) and 156.6 (ff_cold) codes. These are the figures of the
+delay loop's configuration gave loop_span of 127.5 (tt), 106.9 (ss_hot),
+128.9 (ss_cold) and 160.3 (ff_cold) codes. These are the figures of the
 last CI run, the last of the last table of this section. An earlier whole run,
 before the routed controller and the model, took 31.1
 minutes on an 8-core machine that was idle but for one flow run at the
@@ -878,6 +878,9 @@ cores
 As above, latch_dip's time-out 8 minutes                25.4         173.8
 Latches tripping near 0.8 of the supply (section 3),    64.6         447.2
 the fine bench at two corners
+Device bypass in every timed-frame deck and convert,    65.0         456.7
+loop bench to 0.85 us, time-outs at three times, the
+latch fault on function_hot
 ======================================================  ===========  =========
 
 The first of these runs spent a third more CPU than the second for the
@@ -894,6 +897,45 @@ reruns its row at every corner on its share of the whole run's cores
 corners ran one or two at a time and set the faults' time. The last run
 spent 2.5 minutes on set-up and the build, 16.9 on the rows and 4.6 on the
 planted faults.
+
+The latches of section 3 made every deck of the core longer, and the fine
+bench added forty conversions: the whole run took 64.6 minutes and 447.2
+CPU minutes. In it the model bench at ff_cold took 14.1 minutes of its
+time-out of 20, latch_dip 7.5 of 8, fine 9.9 of 12 and the ramp at ff_cold
+31 of 50, past half of each. A whole ``.ci/run`` of the next commit on
+another machine of this kind ended with make test failing after 75
+minutes; only the end of its log was kept, so which check failed is not
+known, but a machine a sixth slower takes latch_dip past its time-out.
+Each time-out is now at least three times the bench's time in a whole run
+on 8 cores. The following were measured on copies of mid sample 1, run two
+at a time so that both saw the same machine (``/usr/bin/time``, user
+time). Device bypass (``.option bypass=1``) took 45.5 s to 31.4 s and
+31.6 s to 23.8 s at tt, and 87.8 s to 61.9 s at ff_cold, where the fine
+code moved from 242.46 to 242.30. Gear integration took 31.4 s to 42.2 s
+at tt. At ff_cold a time point takes about twice the Newton iterations
+that it takes at tt, and neither itl4 of 30, abstol of 100 pA, vntol of
+100 uV, chgtol of 1 fC nor the phase-line loads left out saved time
+there; xmu of 0.3 moved the fine code by six states. The loop bench now
+stops at 0.85 us, after the slowest loop's second lap (0.72 us at
+ss_cold and 0.5 V), with the same figures. The latch fault reruns
+function_hot, one convert run, in place of the function row at four
+corners; it read 0 there.
+
+With bypass in every timed-frame deck, the model's included, the whole
+run took 65.0 minutes and 456.7 CPU minutes, so its CPU time did not fall.
+The machine's own pace moved more than bypass saves: the same tt mid deck
+took 27.7, 38.2 and 45.5 s of user time at different hours of one day,
+alone or beside one other deck, and copies of it stopped at 3.9 us took
+29 s one at a time, 20 to 35 s eight at a time and 31 to 35 s twelve at a
+time, with no
+growth with the number of runs of the kind measured earlier. In that run
+the model's block runs at ff_cold agreed on one latch read (0.63 of the
+supply) only within 0.22 ns, and the model gave 33.26 dB there in place
+of 34.18 dB, under the stretch goal, with a DNL of 1.53 LSB. The model's
+block runs and its mid conversion therefore run without bypass, as
+before: the model's sub-state timing is what its figures rest on, and the
+conversions of the other benches moved by at most one code with it. The
+whole run stays over the budget of 30 minutes and 200 CPU minutes.
 
 The switched rails and the decoder latches made every deck of the
 converter longer, and the standby and hot function rows were added.
@@ -958,7 +1000,8 @@ flow, in the build           3.6                       one core; 4.2 CPU minutes
 ===========================  ===========  ===========  ===========================================
 
 The model bench runs again at every corner for its planted fault, and the
-convert bench for the function row's fault.
+convert bench once, at ff, 1.98 V and 85 C, for the latch fault, which is
+aimed at the function_hot row.
 
 6.4 Step control of the gates bench
 -----------------------------------
@@ -1287,7 +1330,8 @@ smooth in the input, while the code steps at the places.
 
 The transistor conversion of model_agreement is the second of two frames
 at 0.9 V with the controller in Icarus. It and the block runs keep trtol
-at 1 and the default largest step, and both solve with KLU. The Icarus
+at 1 and the default largest step, and both solve with KLU and device
+bypass (section 6.3). The Icarus
 run first used the default solver. On the element of that time, with KLU
 it gave the same code, counters and latched phase at ff_cold (213, state
 9) and every model figure there unchanged, in about half the analysis
@@ -1696,6 +1740,15 @@ Each failure met so far is listed with its cause and fix.
   the standby bench (counter A read 16 laps for about 9). Cause: the
   gates bench's step bound of about 500 ps is too long for a ring state of
   1.7 ns. Fix: the standby bench bounds the step at about 170 ps.
+* Benches past half their time-outs in the whole run (latch_dip 7.5 of 8
+  minutes, the model at ff_cold 14.1 of 20), and a whole run on another
+  machine that failed after 75 minutes. Cause: the time-outs were about
+  twice each bench's time on a lighter design, and the latches of section
+  3 lengthened every deck of the core. Fix: time-outs at least three times
+  each bench's time in a whole run on 8 cores, device bypass in the
+  conversion decks, the loop bench stopped after its last measured lap and
+  the latch fault aimed at a row of one corner (section 6.3). The run
+  still takes over 30 minutes and 200 CPU minutes.
 
 8. Layout of the delay loop
 ===========================

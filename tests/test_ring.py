@@ -243,6 +243,15 @@ def test_ring_deck_stops_after_the_last_read():
     assert read < stop < read + 100e-9
 
 
+def test_ring_decks_bypass_and_the_model_block_runs_do_not():
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    ring = converter_deck.ring_deck("title", [0.5, 0.9], environment, "/root", previous=0.9).splitlines()
+    block = converter_deck.stopped_start_deck("title", 0.9, environment, "/root").splitlines()
+    assert ring.count(".option bypass=1") == 1
+    assert ring.index(".option bypass=1") < ring.index(".control")
+    assert not any("bypass" in line for line in block)
+
+
 def bowed_code(level):
     """A transfer curve 9 codes above the line through its ends at mid-range."""
     share = (level - ramp.LOW) / (ramp.HIGH - ramp.LOW)
