@@ -26,7 +26,7 @@ xcontroller clk rst_n enable
 .option klu
 
 * Device bypass skips devices whose terminal voltages have not moved, as in
-* the timed-frame decks (benches/ring_frame.spice).
+* the ramp, fine and mid decks (benches/converter_deck.py).
 .option bypass=1
 
 * Between clock edges the step may grow to 100 ns; the output grid alone

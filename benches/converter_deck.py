@@ -252,9 +252,9 @@ def core_deck(title, includes, lines, control):
 # with it, and its fine code moved by 0.16 of a state at ff_cold. The
 # conversions of the ramp, fine, mid and convert benches use it. The
 # model's block runs and its mid conversion do not: with bypass the block
-# runs at ff_cold agreed on one latch read only within 0.22 ns, and the
-# model's SNDR there moved from 34.18 to 33.26 dB (design notes, section
-# 6.3).
+# runs at ff_cold agreed on one latch read only within 0.22 ns, against
+# 0.42 ns without it, and the model's SNDR there moved from 34.18 to
+# 33.26 dB (design notes, section 6.3).
 BYPASS = ".option bypass=1"
 
 

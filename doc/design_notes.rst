@@ -881,6 +881,8 @@ the fine bench at two corners
 Device bypass in every timed-frame deck and convert,    65.0         456.7
 loop bench to 0.85 us, time-outs at three times, the
 latch fault on function_hot
+The model's block runs and mid conversion without      59.3         399.1
+bypass
 ======================================================  ===========  =========
 
 The first of these runs spent a third more CPU than the second for the
@@ -930,12 +932,21 @@ alone or beside one other deck, and copies of it stopped at 3.9 us took
 time, with no
 growth with the number of runs of the kind measured earlier. In that run
 the model's block runs at ff_cold agreed on one latch read (0.63 of the
-supply) only within 0.22 ns, and the model gave 33.26 dB there in place
-of 34.18 dB, under the stretch goal, with a DNL of 1.53 LSB. The model's
+supply) only within 0.22 ns, against 0.42 ns at 0.72 of the supply
+without bypass, and the model gave 33.26 dB there in place of 34.18 dB, under the stretch goal, with a DNL of 1.53 LSB. The model's
 block runs and its mid conversion therefore run without bypass, as
 before: the model's sub-state timing is what its figures rest on, and the
 conversions of the other benches moved by at most one code with it. The
-whole run stays over the budget of 30 minutes and 200 CPU minutes.
+next run, on a clean clone with an empty HOME, took 59.3 minutes and
+399.1 CPU minutes and gave the model's figures of the run before bypass
+in every row; its other figures equal those of the run with bypass
+everywhere. It is the run of this section's first table, section 6.8 and
+the README. In it the longest run of each bench was: the ramp at ff_cold
+30.2 minutes (time-out 90), gates 15.9 (60), the model at ff_cold 13.5
+(60), convert at ff_cold 8.6 (45), latch_dip 7.7 (30), a mid run 2.0
+(10), and the loop's configuration's loop bench at ff_cold 10.9 (45); the
+planted faults took 16.4 minutes. The whole run stays over the budget of
+30 minutes and 200 CPU minutes.
 
 The switched rails and the decoder latches made every deck of the
 converter longer, and the standby and hot function rows were added.
@@ -1394,8 +1405,8 @@ latches had switched rails (section 2.5).
 The planted fault of the model's row (``tests/faults/degeneration_length.patch``)
 types the native's degeneration resistor 7.5 um long in place of 75 um,
 in the element's schematic and in the drawn loop. In the CI run's fault
-pass the model bench gave 28.70 (tt), 36.41 (ss_hot), 29.09 (ss_cold) and
-25.89 dB (ff_cold) with it, so the sndr row caught it at three corners.
+pass the model bench gave 29.21 (tt), 36.08 (ss_hot), 28.33 (ss_cold) and
+25.64 dB (ff_cold) with it, so the sndr row caught it at three corners.
 The model_agreement row cannot catch a circuit slip of this kind: the
 model's curve and its mid-scale conversion are run on the same netlists,
 so both move with it.

@@ -191,11 +191,13 @@ table.
      - serious
      - The benches were shortened without cutting rows or samples (design
        notes, section 6.5).
-     - The CI run on a clean clone with an empty HOME took 24.0 minutes
-       and 158 CPU minutes on an idle 8-core machine, within 30 minutes
-       and 200 CPU minutes, with every row, sample and corner kept. The whole run takes three quarters of the cores, since
-       a deck's CPU time grew steeply beyond that (design notes, section
-       6.3). Closed.
+     - A CI run on a clean clone with an empty HOME once took 24.0
+       minutes and 158 CPU minutes on an idle 8-core machine. With the
+       latches of R12 and the fine bench it took 64.6 minutes and 447.2
+       CPU minutes, and 59.3 and 399.1 with device bypass in the
+       conversion decks; time-outs are now three times each bench's time
+       (design notes, section 6.3). Open: over 30 minutes and 200 CPU
+       minutes.
    * - R3
      - The gates bench read 22 for 124 at 0.5 V. Bits 0 and 1 of counter B
        fell with no clock edge during a step of about 1 ns that followed a

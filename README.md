@@ -50,7 +50,7 @@ The table below gives the figures of the last whole CI run of `signoff run` (des
 | flow_setup (flow.setup_slack_ns, slow and fast) | at least 0 ns | +16.76 | | | | met |
 | flow_hold (flow.hold_slack_ns, slow and fast) | at least 0 ns | +0.206 | | | | met |
 
-The rows at ff, 1.98 V and 85 C run at the ff_cold corner's process with that temperature and supply, where leakage is largest. The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because one row is missed and stands in `signoff/pending`: the core's frame power at ff, 1.98 V and 85 C is 9.18 uW against 5 uW (best recorded attempt 6.82 uW; Miyrin design notes, section 6.10). The phase latches trip near 0.8 of the supply, so a falling ring node is read before the next node's rise and every latched word holds one pair of equal neighbours (design notes, section 3). A coherent sine of 64 conversions through the whole transistor converter gave 33.55 dB at ss_hot and 34.33 dB at ff_cold (`make sine`, outside CI), on the phase latches as first built, which tripped near a third of the supply; it was not run again (design notes, section 6.9). The planted circuit fault `tests/faults/follow_latch_clocks.patch` is caught by the function row at ff, 1.98 V and 85 C (function_hot), the planted model fault `tests/faults/degeneration_length.patch` by the sndr row (25.89 dB at ff_cold), and the planted logic fault `tests/faults/decoder_guard.patch` by the logic bench.
+The rows at ff, 1.98 V and 85 C run at the ff_cold corner's process with that temperature and supply, where leakage is largest. The delay loop's own configuration, `signoff/miyrin_loop.toml`, ends in SIGNOFF PASS: DRC and LVS clean and loop_span met. The converter's, `signoff/miyrin.toml`, ends in SIGNOFF OPEN, because one row is missed and stands in `signoff/pending`: the core's frame power at ff, 1.98 V and 85 C is 9.18 uW against 5 uW (best recorded attempt 6.82 uW; Miyrin design notes, section 6.10). The phase latches trip near 0.8 of the supply, so a falling ring node is read before the next node's rise and every latched word holds one pair of equal neighbours (design notes, section 3). A coherent sine of 64 conversions through the whole transistor converter gave 33.55 dB at ss_hot and 34.33 dB at ff_cold (`make sine`, outside CI), on the phase latches as first built, which tripped near a third of the supply; it was not run again (design notes, section 6.9). The planted circuit fault `tests/faults/follow_latch_clocks.patch` is caught by the function row at ff, 1.98 V and 85 C (function_hot), the planted model fault `tests/faults/degeneration_length.patch` by the sndr row (25.64 dB at ff_cold), and the planted logic fault `tests/faults/decoder_guard.patch` by the logic bench.
 
 The converter's code against input at the four corners is shown below: the model's noiseless transfer (lines) and the block runs of the extracted loop (markers), from the CI run's model bench (`make plots`). A -1 dBFS sine through the block runs' own curve gives THD of -34.8 dBc at tt, -38.3 at ss_hot, -38.7 at ss_cold and -34.6 at ff_cold (design notes, section 6.8).
 
@@ -73,7 +73,7 @@ make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V a
 make test       # builds everything, runs the unit tests and signoff on every configuration (the controller testbench runs there as the logic bench)
 ```
 
-`.ci/run` calls `make test`, which took 65.0 minutes and 456.7 CPU minutes (user plus sys) on an 8-core machine in its last whole run, over the budget of 30 minutes and 200 CPU minutes. Every deck of the core runs longer with the latches of design notes section 3, and the fine bench adds forty conversions. Device bypass in the decks takes a quarter off a deck run beside an equal one, but the whole run's CPU time did not fall with it; on this machine one deck's CPU time moved by up to 40 percent between runs in the same hour (design notes, section 6.3). Each bench's time-out is at least three times its time in that run. Runs made once outside CI have their own targets: `make sine CORNER=ss_hot SINE_JOBS=2` (a coherent sine of 64 conversions through the whole transistor converter), `make supply` (codes at 0.5, 0.9 and 1.3 V for supplies of 1.62, 1.80 and 1.98 V at tt), `make linearity` (a fine input ramp at tt for DNL and INL), `make standby-routed` (the standby bench with the routed controller at ff, 1.98 V, 85 C, for the controller's own current), `make rails` and `make crossings` (design notes, section 6.6) and `make loop-curve`. `make plots` redraws the datasheet's model plots from the model bench's records of the last whole run, and `make layout-plot` redraws the layout's picture with the klayout binary.
+`.ci/run` calls `make test`, which took 59.3 minutes and 399.1 CPU minutes (user plus sys) on an 8-core machine in its last whole run, over the budget of 30 minutes and 200 CPU minutes. Every deck of the core runs longer with the latches of design notes section 3, and the fine bench adds forty conversions. Device bypass in the conversion decks takes a quarter off a deck run beside an equal one, but on this machine one deck's CPU time moved by up to 40 percent between runs on the same day (design notes, section 6.3). Each bench's time-out is at least three times its time in that run. Runs made once outside CI have their own targets: `make sine CORNER=ss_hot SINE_JOBS=2` (a coherent sine of 64 conversions through the whole transistor converter), `make supply` (codes at 0.5, 0.9 and 1.3 V for supplies of 1.62, 1.80 and 1.98 V at tt), `make linearity` (a fine input ramp at tt for DNL and INL), `make standby-routed` (the standby bench with the routed controller at ff, 1.98 V, 85 C, for the controller's own current), `make rails` and `make crossings` (design notes, section 6.6) and `make loop-curve`. `make plots` redraws the datasheet's model plots from the model bench's records of the last whole run, and `make layout-plot` redraws the layout's picture with the klayout binary.
 
 ## Layout of the repository
 
