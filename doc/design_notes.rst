@@ -945,8 +945,11 @@ the README. In it the longest run of each bench was: the ramp at ff_cold
 30.2 minutes (time-out 90), gates 15.9 (60), the model at ff_cold 13.5
 (60), convert at ff_cold 8.6 (45), latch_dip 7.7 (30), a mid run 2.0
 (10), and the loop's configuration's loop bench at ff_cold 10.9 (45); the
-planted faults took 16.4 minutes. The whole run stays over the budget of
-30 minutes and 200 CPU minutes.
+planted faults took 16.4 minutes. A whole run of the next commit, whose
+changes are comments and documents only, gave the same figures in every
+row in 81.6 minutes and 562.6 CPU minutes; its ramp at ff_cold took 40.8
+minutes. The whole run stays over the budget of 30 minutes and 200 CPU
+minutes.
 
 The switched rails and the decoder latches made every deck of the
 converter longer, and the standby and hot function rows were added.

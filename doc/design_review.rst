@@ -194,8 +194,8 @@ table.
      - A CI run on a clean clone with an empty HOME once took 24.0
        minutes and 158 CPU minutes on an idle 8-core machine. With the
        latches of R12 and the fine bench it took 64.6 minutes and 447.2
-       CPU minutes, and 59.3 and 399.1 with device bypass in the
-       conversion decks; time-outs are now three times each bench's time
+       CPU minutes, and 59.3 and 399.1 (81.6 and 562.6 in a repeat) with
+       device bypass in the conversion decks; time-outs are now three times each bench's time
        (design notes, section 6.3). Open: over 30 minutes and 200 CPU
        minutes.
    * - R3

@@ -73,7 +73,7 @@ make convert    # builds the controller and converts 0.5, 1.3, 0.9, 0.5, 0.9 V a
 make test       # builds everything, runs the unit tests and signoff on every configuration (the controller testbench runs there as the logic bench)
 ```
 
-`.ci/run` calls `make test`, which took 59.3 minutes and 399.1 CPU minutes (user plus sys) on an 8-core machine in its last whole run, over the budget of 30 minutes and 200 CPU minutes. Every deck of the core runs longer with the latches of design notes section 3, and the fine bench adds forty conversions. Device bypass in the conversion decks takes a quarter off a deck run beside an equal one, but on this machine one deck's CPU time moved by up to 40 percent between runs on the same day (design notes, section 6.3). Each bench's time-out is at least three times its time in that run. Runs made once outside CI have their own targets: `make sine CORNER=ss_hot SINE_JOBS=2` (a coherent sine of 64 conversions through the whole transistor converter), `make supply` (codes at 0.5, 0.9 and 1.3 V for supplies of 1.62, 1.80 and 1.98 V at tt), `make linearity` (a fine input ramp at tt for DNL and INL), `make standby-routed` (the standby bench with the routed controller at ff, 1.98 V, 85 C, for the controller's own current), `make rails` and `make crossings` (design notes, section 6.6) and `make loop-curve`. `make plots` redraws the datasheet's model plots from the model bench's records of the last whole run, and `make layout-plot` redraws the layout's picture with the klayout binary.
+`.ci/run` calls `make test`, which took 59.3 minutes and 399.1 CPU minutes (user plus sys) on an 8-core machine in one whole run and 81.6 minutes and 562.6 CPU minutes in the next, with the same decks and figures, over the budget of 30 minutes and 200 CPU minutes. Every deck of the core runs longer with the latches of design notes section 3, and the fine bench adds forty conversions. Device bypass in the conversion decks takes a quarter off a deck run beside an equal one, but on this machine one deck's CPU time moved by up to 40 percent between runs on the same day (design notes, section 6.3). Each bench's time-out is at least three times its time in that run. Runs made once outside CI have their own targets: `make sine CORNER=ss_hot SINE_JOBS=2` (a coherent sine of 64 conversions through the whole transistor converter), `make supply` (codes at 0.5, 0.9 and 1.3 V for supplies of 1.62, 1.80 and 1.98 V at tt), `make linearity` (a fine input ramp at tt for DNL and INL), `make standby-routed` (the standby bench with the routed controller at ff, 1.98 V, 85 C, for the controller's own current), `make rails` and `make crossings` (design notes, section 6.6) and `make loop-curve`. `make plots` redraws the datasheet's model plots from the model bench's records of the last whole run, and `make layout-plot` redraws the layout's picture with the klayout binary.
 
 ## Layout of the repository
 
